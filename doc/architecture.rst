@@ -1,0 +1,85 @@
+Architecture
+============
+
+hoatileclock multiplies a 125 MHz reference by N = 16 to 31 in a fully differential, wideband charge-pump
+loop. A four-stage npn13G2 ECL ring runs at the output frequency (2.0 to 3.875 GHz), so there is no output
+divider. The loop bandwidth is about 7 MHz, one eighteenth of the reference, so the reference path and not
+the ring sets the noise inside it.
+
+Loop
+----
+
+The loop is fixed by ratios so that process and temperature move it little before trim. The bias block makes
+a PTAT current (ΔVBE/R) and a temperature-flat one (ΔVBE/R plus VBE/R). The pump DAC and the ring's steering
+pairs take the flat current, and the filter resistor and the steering degeneration are the same rppd. Icp·R
+and the fine-tuning gain Krel (Δf/f per volt) are then both set by resistor ratios and a flat voltage. Since
+KVCO is proportional to f, KVCO/N equals Krel·fref when locked, and the crossover ωc = 2·Icp·R·Krel·fref does
+not depend on N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value (per side where it applies)
+   * - Fine tuning Krel
+     - about 0.2 /V differential, over ±0.5 V differential (about ±10 % of f)
+   * - Control common mode
+     - vrep from tune_replica, ±0.25 V a side about it
+   * - Pump unit current, codes
+     - 6.25 µA, codes 1 to 31, code 16 (100 µA) nominal
+   * - R, C1, C2
+     - 6 kΩ rppd, 27.6 pF cmim, 1.1 pF cmim
+   * - Crossover, zero, third pole
+     - 4.8 MHz, 0.96 MHz, 24 MHz
+   * - Opamp
+     - GBW at least 200 MHz with its loads, DC gain at least 60 dB
+
+The differential control is Vc = 2·i·Zf. We halved the control swing of the first plan (±1 V at 0.1 /V),
+because at 2.375 V and -40 °C the steering pair's upper input then came within 0.2 V of the supply and the
+pair saturated against its PMOS mirror. Doubling Krel and halving R keeps the crossover, and C1 and C2 double
+to keep the zero and the third pole.
+
+Sign convention
+---------------
+
+With up asserted, the pump draws Icp from the filter into its outp pin and pushes Icp out of its outn pin. The
+opamp is inverting (Vout_diff = -A·Vin_diff) with the filter network from each input to the output of the same
+name, so up raises ctlp against ctln, and a higher control makes the ring faster.
+
+Sampled common-mode feedback
+----------------------------
+
+The opamp has no common-mode loop of its own. The voltage on cmc sets its output common mode. cmfb senses
+the filter's output common mode, compares it with vrep and drives cmc through a switch that is closed only
+while the pump reports idle (no steering switch conducts, with margin on both edges). A hold capacitor keeps
+cmc between samples. With the PFD disabled idle stays high and the feedback acts continuously. The opamp's
+inputs are the pump's outputs, and nothing else defines their common mode, so the pump has a slow continuous
+loop that trims its top sources until the input common mode sits at vrep.
+
+Start-up, calibration and hops
+------------------------------
+
+The sequencer runs on the reference clock and counts the divider output through tspc_div2 on both edges.
+Every flop in the counted domains resets asynchronously and is released through a two-flop synchroniser.
+
+1. Bias. en raises the bias, then 1 µs wait.
+2. Common-mode settle. hold = 1 and the PFD is disabled while cmfb and the pump's CM loop settle for 1 µs.
+3. Band search at N = 31 with hold = 1, so the control is at zero differential. A binary search, MSB first,
+   with windows of 32, 64, 128 and 256 reference cycles, is followed by a count of both neighbours of its
+   result for 256 cycles each, and the band nearest the target is kept.
+4. Gain trim. The pump is forced up, then down, at code 5 with hold = 1, so ±2·Icp·R sits on the control.
+   The force must cover only part of each reference cycle, so that idle recurs and the CMFB refreshes, and
+   the trim scales its count for that duty. D = C(up) - C(down) over W cycles gives
+   code = round(A·N·512/(W·D)), clamped to 1..31, with W = 1,024 below N = 24 and 512 from N = 24.
+5. Lock. hold = 0, p set for the target, the divider restarted on a reference edge through its reset input,
+   PFD enabled. A running sum of counted minus expected edges is kept. Lock is declared when the sum stays
+   within ±1 for 1 µs, and cal_fail is raised if lock does not come within 4 µs of a fresh calibration.
+6. Locked. A sum that reaches ±2 is a slip and a loss of lock. The sequencer retries lock three times and
+   then recalibrates. The retry count is cleared only after a calibration or a hop, never on lock, so that
+   a slow drift past the fine range ends in a recalibration rather than in endless relocks.
+
+Registers hold N and, for each of the 16 settings, a band, a pump code and a valid bit. A hop to a valid
+setting loads the codes, pulses hold for one reference cycle, restarts the divider on a reference edge and
+enables the PFD, with no search.
+
+The logic and the model are not built yet. Their rules are kept here so that they are built as stated.
