@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -137,3 +139,20 @@ def overlap(first, second):
     following = np.searchsorted(second[:, 1], first[:, 0], side="right")
     valid = following < len(second)
     return bool(np.any(second[following[valid], 0] < first[valid, 1]))
+
+
+def phase_edges(time_s, phase_cycles, fnom_hz):
+    """Rising edges of an oscillator whose phase is given in cycles off a fnom_hz grid.
+
+    The total phase u = phase + fnom*t is monotonic for any real oscillator, and an edge
+    is placed where u passes a whole number.
+    """
+    time_s, phase_cycles = _check(time_s, phase_cycles)
+    total = phase_cycles + fnom_hz * time_s
+    if np.any(np.diff(total) <= 0):
+        raise MeasureError("oscillator phase does not advance")
+    first = math.floor(total[0]) + 1
+    last = math.floor(total[-1])
+    if last < first:
+        raise MeasureError("oscillator phase spans no whole cycle")
+    return np.interp(np.arange(first, last + 1, dtype=float), total, time_s)

@@ -536,3 +536,67 @@ def test_cli_truncated_file(tmp_path):
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert result.stdout == "" and "truncated" in result.stderr
+
+
+# PHASE-DOMAIN OSCILLATOR
+
+def test_phase_edges_offset_grid():
+    fnom = 3.875e9
+    t = np.linspace(0.0, 20e-9, 4001)
+    phase = 0.25 + 1e-4 * fnom * t          # 100 ppm fast, a quarter cycle ahead
+    found = edges.phase_edges(t, phase, fnom)
+    expected = (np.arange(1, found.size + 1) - 0.25) / (fnom * (1 + 1e-4))
+    assert found.size == int(np.floor(0.25 + fnom * 1.0001 * 20e-9))
+    assert np.max(np.abs(found - expected)) < 1e-15
+    fout = edges.average_frequency_hz(found, 2e-9, 18e-9)
+    assert fout / fnom - 1 == pytest.approx(1e-4, rel=1e-6)
+
+
+def test_phase_edges_slow_oscillator():
+    fnom = 3.875e9
+    t = np.linspace(0.0, 10e-9, 2001)
+    found = edges.phase_edges(t, -0.5e-4 * fnom * t, fnom)
+    assert np.diff(found) == pytest.approx(1 / (fnom * (1 - 0.5e-4)), rel=1e-9)
+
+
+def test_phase_edges_reversing_phase_fails():
+    t = np.linspace(0.0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        edges.phase_edges(t, -2.0 * 3.875e9 * t, 3.875e9)
+
+
+# CORRECTION SIGN
+
+def correction_bench(lags_ps, slope):
+    """ref and fb edges with the given lags; the control steps by slope * lag after each pair."""
+    rises = ref_edges(len(lags_ps)) + TREF
+    stop = rises[-1] + 6e-9
+    grid = np.linspace(0.0, stop, 40001)
+    ref = on_grid(grid, pwl_logic(rises, rises + 0.5 * TREF, VDD))
+    fb_rises = rises + np.array(lags_ps) * 1e-12
+    fb = on_grid(grid, pwl_logic(fb_rises, fb_rises + 0.5 * TREF, VDD))
+    vc = np.zeros_like(grid)
+    for edge, lag in zip(rises, lags_ps):
+        vc += np.where(grid > edge + 0.5e-9, slope * lag * 1e-3, 0.0)
+    return grid, ref, fb, vc
+
+
+def test_correction_right_sign():
+    t, ref, fb, vc = correction_bench([50, 30, -20, 3, 15], slope=+0.01)
+    judged, wrong = loop.correction_signs(t, ref, fb, vc, VDD, FREF)
+    assert (judged, wrong) == (4, 0)
+
+
+def test_correction_wrong_sign():
+    t, ref, fb, vc = correction_bench([50, 30, -20, 3, 15], slope=-0.01)
+    judged, wrong = loop.correction_signs(t, ref, fb, vc, VDD, FREF)
+    assert (judged, wrong) == (4, 4)
+
+
+def test_correction_one_wrong_either_order():
+    for lags in ([50, -40, 30], [30, -40, 50]):
+        t, ref, fb, vc = correction_bench(lags, slope=+0.01)
+        flip = int(np.argmin(lags))
+        edge = ref_edges(len(lags))[flip] + TREF
+        vc = vc - np.where(t > edge + 0.5e-9, 2 * 0.01 * lags[flip] * 1e-3, 0.0)
+        assert loop.correction_signs(t, ref, fb, vc, VDD, FREF) == (3, 1)

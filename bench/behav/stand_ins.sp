@@ -143,3 +143,44 @@ rin ibias vss 40k
 bo o vss v = v(vdd)*0.5*(1+tanh((v(inp)-v(inn))/0.03))*(v(en)>0.6?1:0)
 ro o clk_out 200
 .ends clkout_behav
+
+* PHASE-DOMAIN OSCILLATOR AND DIVIDER FOR THE SETTLING RUN
+* oscp carries the output phase in cycles against a free-running N*fref grid, so no
+* GHz waveform is simulated. f = f0 + k1*vc + k2*vc^2 is fitted to the transistor ring.
+.subckt ring_phase_behav ctlp ctln band0 band1 band2 band3 iptat iflat oscp oscn vdd vddhv vss
++ params: fnom=3.875g f0=3.875g k1=0.775g k2=0
+rin1 iptat vss 40k
+rin2 iflat vss 40k
+bf oscp vss i = -({f0}-{fnom}+{k1}*(v(ctlp)-v(ctln))+{k2}*(v(ctlp)-v(ctln))*(v(ctlp)-v(ctln)))
+cphase oscp vss 1
+rnull oscn vss 1k
+.ends ring_phase_behav
+
+.subckt divider_phase_behav inp inn p0 p1 p2 p3 rst ib0 ib1 ib2 ib3 fbp fbn vdd vddhv vss
++ params: n=31 fnom=3.875g high=2.45 swing=0.4
+rin0 ib0 vss 40k
+rin1 ib1 vss 40k
+rin2 ib2 vss 40k
+rin3 ib3 vss 40k
+bsq sq vss v = tanh(40*sin(6.283185307*(v(inp)+{fnom}*time)/{n}))
+bfp fbp vss v = {high}-{swing}/2+{swing}/2*v(sq)
+bfn fbn vss v = {high}-{swing}/2-{swing}/2*v(sq)
+.ends divider_phase_behav
+
+.subckt clkout_load_behav inp inn en ibias clk_out vdd vddhv vss
+rin ibias vss 40k
+rout clk_out vss 10k
+.ends clkout_load_behav
+
+* RING HELD STILL FOR THE POWER-UP RUN
+* The bias pins end in diodes and the outputs sit at the ring's mean level, so every
+* other block settles as it would around a running ring.
+.subckt ring_still_behav ctlp ctln band0 band1 band2 band3 iptat iflat oscp oscn vdd vddhv vss
+XQptat iptat iptat vss vss npn13G2 Nx=1
+XQflat iflat iflat vss vss npn13G2 Nx=1
+rctlp ctlp vss 1meg
+rctln ctln vss 1meg
+vmid mid vss {vddhv-0.3}
+rmidp mid oscp 400
+rmidn mid oscn 400
+.ends ring_still_behav

@@ -1,0 +1,73 @@
+# Design failures
+
+Each note gives what failed, why, and what changed. Figures come from schematic simulations with estimated wire loads.
+
+## Closed loop
+
+- The behavioural stand-in of the detector would not load, because a digital inverter in ngspice takes scalar connections only. Each output now has its own inverter.
+- ngspice could not find the operating point of the whole transistor loop at the typical corner. The VBIC self-heating of an npn13G2 received NaN on the first iteration, and gmin stepping, source stepping and the transient operating point all failed. Removing any single block did not help, and neither did rshunt or looser tolerances. The loop bench now powers the circuit up from zero with ramped supplies and the ring held still, then carries the settled node voltages into the loop runs.
+- The first power-up ended with the opamp outputs and inputs near 0 V and cmc at 0.08 V, a stuck state of the active filter. The power-up now holds C1 shorted with the PFD disabled, as the start-up sequence does during its common-mode settle, and the filter comes up at vrep.
+- The ring fit failed to find its operating point at ±0.4 V control while the control was taken from the replica through a controlled source. The fit now applies fixed controls about the vrep of the power-up run.
+- Starting the loop runs with uic from the carried node voltages failed at the first time point, because ngspice starts every bipolar junction from zero under uic whatever the node voltages are.
+
+## bias
+
+- The core stayed at about 1 nA after a supply ramp at typical. The first start-up leg kicked only the PMOS mirror gate, but the cascode bias comes from the core and was still off, so no current could pass the cascodes, and the PMOS kicker reached only 1.7 V against its body effect. An inverter now drives two NMOS kickers that pull both the mirror gate and the cascode gate to ground.
+- The start-up leg then stayed half on and the outputs settled at 26 µA instead of 20 µA. A quarter-unit sense copy against a 20 µm keeper left the sense node at 1.0 V, so the kick never fully released. The sense copy is now half a unit against a 50 µm keeper.
+- ngspice could not solve the operating point from cold at -40 °C, at 125 °C or with en low. VBIC self-heating reported NaN and gmin and source stepping failed. The bench now reads every static figure as a 100 ns mean late in a transient that starts from a supply ramp or from an .ic state.
+
+## opamp, lpf_net and cmfb
+
+- With hold closed the opamp had a second operating point with both outputs near 0 V and the input pair off, because the output sinks were mirrored from ibias and R tied the low outputs back to the inputs. The fixed sinks now copy the first-stage load current, so they turn off with the pair.
+- With idle held low the output common mode drifted 21 mV/µs, because the ibias-mirrored sinks did not follow the tail current as the input common mode moved it. The same change to the sinks brought the drift to 0.01 to 0.05 mV/µs.
+- At vrep = 1.7 V the CMFB amplifier sat in triode with cmc at 0.93 V, the CM loop gain fell to 37 dB and the error reached -6.6 mV. The cmc device in the opamp became 6/2 µm, so cmc now sits at 1.15 to 1.45 V.
+- The degenerated CMFB amplifier had a -4.8 mV systematic offset from unequal drain voltages on its pair. It now runs 1 µA tails with a 4 µm pair length.
+- GBW at the slow corner was 192 MHz. The Miller capacitor went from 0.49 pF to 0.24 pF.
+- The output swing at vrep = 1.7 V, slow corner, was 0.31 V a side. The output PMOS went from 28 µm to 48 µm a unit.
+- The hold switch on the input side of C1 left a 2.9 % error on R. It moved to the output side and was widened to 100/200 µm, which gives 0.6 to 1.3 %.
+- The CM loop settled in 1.15 µs with 10 pF and 200 kΩ. 3.3 pF and 100 kΩ give 0.45 to 0.62 µs with at least 59° of CM phase margin.
+
+## pump
+- A code source was written without its second node, so the MSB floated and code 16 read 0 µA. The ground node was added.
+- A latch level shifter with a 4 µm thick-oxide NMOS at 1.2 V gate drive could not flip within 200 ps, because that NMOS is too weak against the latch PMOS. The pull-down was widened and the PMOS weakened.
+- A current-mirror level shifter was tried and dropped. Its diode node swung 1.7 V at 0.5 mA because the thick-oxide PMOS is weak, and the pulse was lost.
+- An inverter chain with a fanout of 3 or more swallowed 200 ps pulses. The early idle tap moved onto its own inverter, and a weak latch recovery now stretches the switch window by 0.9 to 1.6 ns.
+- At the slow corner the 150 ps pulse was lost, because the 54 fF thick-oxide input gate slowed the pin edge and 1.14 V drive was weak. The input is now a thin-oxide NMOS under a thick-oxide cascode biased at vdd (10 fF a pin).
+- About 9 ps of up/dn skew after an unbalanced event came from charge left on the cascode source. A thin-oxide PMOS now resets that node to vdd between pulses.
+- The idle NOR's single series stack loaded up and dn differently, which gave 2 to 4 ps of skew. It is now two stacks in opposite order.
+- The idle NOR's tall series stack lagged 1.4 ns. The stack was made stronger.
+- Resetting the cascode took part of the stretch away (down to 0.65 ns) and 150 ps pulses failed again at slow. The latch PMOS was lengthened to 0.9 µm.
+
+## clkout
+- Weak cross-coupled keepers on the small first inverters latched, because the 0.35 V coupled swing could not flip them. The first stage was widened to 6/12 µm with 216 fF coupling, and the keepers moved to the full-swing second stage.
+- A replica-biased input gave 54 to 59 % duty, because small-swing inverters fall fast and rise slowly. Each first inverter is now self-biased through its own feedback resistor.
+- At slow the driver chain shrank or stretched pulses by 3 to 4 % a stage. It now has a stronger taper (fanout at most 2.5, driver 36/18 µm).
+- A charge-pump duty correction settled at 58 to 60 % duty, because switching charge on its source nodes equalled the pumped charge. It was dropped.
+- With the enable flops on the falling edge of clkp, their clock-to-output time changed the NAND input after clkp rose, which cut pulses. The flops now run on a delayed copy of clkp, followed by a latch open only while clkp is low.
+- Clocking the flops from clkp cut its swing to 0.16 to 0.90 V. The flops moved to an inverter driven from clkn, with a dummy load on clkn.
+- A TSPC output driving the latch directly drooped to 0.5 to 0.7 V at 125 °C. A static inverter now sits between them.
+- Open: at the slow corner the first pulse after enable is a 44 ps runt, and at 4.5 to 5 GHz (slow) and 3.875 GHz (slow and cold) the front end latches and the output stops.
+
+## pfd, tspc_div2 and cml2cmos
+- The first PFD gave a 505 ps reset pulse, because a plain RC drove a weak gate and the nodes had a fanout of 5 to 7. The loop was made leaner and the RC detector upsized.
+- A reset delay made of gates alone spread 1.84 times over the corners, against the 1.67 times that 150 to 250 ps allows. An RC now sets most of the pulse, and a rise-only delay chain takes the gate part out of the output pulse.
+- A small RC detector inverter made the RC path track the transistors. It was upsized to 1.6/0.8 µm.
+- The PFD slope near zero phase was 1.2, because the output path shared an inverter with the reset gate. A separate output inverter brought typical to 1.07. The slow corner still reads 1.22.
+- The masters stayed reset until the end of the reset, so the flops were blind for about 1 ns and edges at ±7 ns were missed. Masters are now cleared only while their own slave is set. This fixed typical and fast. Open: the slow corner still misses an edge at ±7 ns, and the reset pulse is 284 ps at the slow-cold crossing.
+- Clearing the master from the delayed reset left only 55 ps, the master set the slave again and up stayed high for 4.45 ns. The master is now cleared from the undelayed both-high signal.
+
+## div23
+- A dummy npn with collector and emitter on vddhv and its base on mip made the kit's thermal node NaN, and the operating point aborted. The dummy was removed.
+- One hv NMOS finger 40 µm wide gave 266 µA where 20 parallel 2 µm units gave 409 µA. Every tail is now m copies of the 20 µA unit.
+- In the 0.5 mA cells the modulus-out arrived 1.5 input cycles after its clock and missed the sampling edge, so p0 and p1 had no effect. The clock followers, latches and the modulus-in gate now have current floors.
+- The weak cross-coupled reset and p level shifters take about 1.3 ns to settle, so a 0.3 ns reset never asserted. The reset must be held for at least 2 ns.
+
+## ring and tune_replica
+
+- The first sizing ran far too fast, because the bare npn13G2 stage has little capacitance. A 10 fF capacitor now sits across each stage and the band units are 9 fF.
+- Krel was 0.29 /V with 10 kΩ of steering degeneration, above the 0.2 /V target. The degeneration is now 15 kΩ and Krel reads 0.20 to 0.28 /V over the corners.
+- The top-band swing was 0.28 V at typical because the stage is bandwidth-limited there. The loads went from 330 Ω to 420 Ω with less fixed capacitance.
+- An .ic on the inner ring nodes made the starting solution fail (NaN) once clkout was attached. The bench starts the ring with a 40 ps, 1 mA current kick on oscp.
+- The divider stand-in in the oscillator bench hung floating because its wire was written as a four-node capacitor, so the first typical figures read about 9 % fast. The wire is now a series resistor with a capacitor to ground.
+- The fine-margin figure first charged the whole gap below the lowest band centre against the smallest half-span of any band, and read -0.8 % at the fast corner. It now takes the reach of each pair of adjacent bands against that pair's residual.
+- Open: at the slow corner the swing is 0.26 to 0.29 V, under the 0.30 V floor, because the stage current falls about 20 % at 125 °C with an ideal bias. With the real div23 in the oscillator bench the starting solution failed at about 2 of 7 control points a band, so the bench still loads the ring with a stand-in of the div23 input.
