@@ -13,7 +13,7 @@ unit:
 
 signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "signoff run $$config"; signoff run $$config; done
+		echo "signoff run $$config"; signoff run $$config -j $$(nproc); done
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending

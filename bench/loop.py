@@ -333,7 +333,7 @@ def settle_figures(raw, args, corner):
     result["phase_ps"], result["phase_mean_ps"] = figures.phase_error_ps(
         t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref, args.window)
     start16, stop16 = window(t, fref, args.spur_window)
-    result["spur_settle_dbc"] = figures.spur_from_edges_dbc(out, fref, start16, stop16)
+    result["spur_dbc"] = figures.spur_from_edges_dbc(out, fref, start16, stop16)
     result.update(common_figures(waves, args, corner))
     return result
 
@@ -346,9 +346,6 @@ def common_figures(waves, args, corner):
                                               waves["v(xpll.vrep)"], fref, args.window)
     result["cmfb_closed_pct"], result["cmfb_closed_min_pct"] = figures.cmfb_closed_pct(
         t, waves["v(xpll.idle)"], waves["v(ref)"], corner.vdd, corner.vddhv, fref, args.window)
-    result["idle_overlap"] = figures.idle_overlap(t, waves["v(xpll.idle)"], waves["v(xpll.up)"],
-                                                  waves["v(xpll.dn)"], corner.vdd, corner.vddhv,
-                                                  fref, args.window)
     return result
 
 

@@ -21,8 +21,8 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Breaks band overlap, hop settling and lock at the slow corner
      - The pump DAC and the steering pairs take a temperature-flat current. Ring stage tails stay PTAT.
        Trim at code 5.
-     - vco bench rows at every corner, the vco bench's fine_margin_pct project row, the bias bench's
-       flat_dev_pct project row. The model's trim is pending.
+     - vco bench rows at every corner, the vco bench's fine_range project row, the bias bench's
+       bias_flat project row. The model's trim is pending.
    * - 2
      - A four-step binary band search only learns the side of the target, so at N = 29 it can keep a band
        9 % away, and the sequencer then recalibrates to the same band for ever.
@@ -55,7 +55,7 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Loop gain 1.33 with a 100 MHz opamp and the kit's asymmetric R·C1 spread gives 10.04 MHz and 1.88 dB.
      - Breaks the bandwidth rows at the edge of the tolerance
      - Trim to loop gain 0.8 to 1.2, opamp GBW at least 200 MHz, D at least 70 counts.
-     - filter bench gbw_mhz project row. Model bandwidth rows and the loop-gain sweep are pending.
+     - filter bench opamp_gbw project row. Model bandwidth rows and the loop-gain sweep are pending.
    * - 8
      - Bias, settle, search and lock leave about 140 reference cycles for the trim inside 8 µs.
      - Stretch row only
@@ -68,14 +68,17 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - The control swing is halved to ±0.5 V differential with Krel near 0.2 /V. R is halved to 6 kΩ and
        C1 and C2 doubled to 27.6 pF and 1.1 pF, so the crossover is unchanged. The ring lists its
        sg13_hv_pmos mirrors.
-     - vco bench at the fast corner (-40 °C) and the slow-cold crossing run
+     - vco bench at the fast corner (-40 °C), and one run of the vco bench at the slow-cold crossing (ss,
+       -40 °C, 2.375 V) outside CI, in which every control point oscillated and the upper steering device was
+       forward-biased base to collector by at most 0.46 V
    * - 10
      - During gain trim the pump is forced for 1,024 cycles, idle stays low and the CMFB is open for 8 µs,
        so a 1 mV error at cmc walks the output common mode into the rails.
      - Breaks the gain trim and so the bandwidth rows
      - Force the pump for only part of each reference cycle so that idle recurs, and scale the trim for
        that duty. cmfb keeps its droop small.
-     - filter bench droop_mv_us figure. The trim logic and a transistor trim window are pending.
+     - filter bench cmfb_droop project row (droop of cmc with idle held low). The trim logic and a transistor
+       trim window are pending.
    * - 11
      - A slow drift past the fine range trips loss of lock, the retry succeeds within the 1 µs window, and
        the retry count restarts, so the tile never recalibrates.
@@ -88,4 +91,5 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Breaks hop settling on silicon while the model still passes
      - div23 has a reset input, level-shifted and released in step with the ring clock. ctrl gets a restart
        output.
-     - divider bench restart test. The restart output in the logic and the model's fitted restart are pending.
+     - divider bench restart figures (restart_cycles, restart_spread_cycles). The restart output in the logic
+       and the model's fitted restart are pending.

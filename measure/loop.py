@@ -149,37 +149,6 @@ def idle_overlap(time_s, idle_v, up_v, dn_v, vdd_v, vddhv_v, fref_hz, cycles=10)
     return int(overlap(idle, up) or overlap(idle, dn))
 
 
-# LOOP CORRECTION
-
-def correction_signs(time_s, ref_v, fb_v, vc_v, vdd_v, fref_hz, threshold_ps=10.0):
-    """(judged, wrong) reference cycles: the control must move with the sign of t_fb - t_ref.
-
-    Each reference edge is paired with the nearest feedback edge. A cycle whose phase error
-    exceeds threshold_ps is judged by the mean control 1 ns to 2 ns before the earlier edge
-    against 1.5 ns to 2.5 ns after the later one. A lagging fb must raise the control.
-    """
-    time_s = np.asarray(time_s, dtype=float)
-    ref = reference_edges_s(time_s, ref_v, vdd_v, fref_hz)
-    fb = crossings(time_s, fb_v, 0.5 * vdd_v, "rising", LOGIC_HYSTERESIS * vdd_v)
-    if fb.size == 0 or ref.size == 0:
-        raise MeasureError("no reference or feedback edge to judge the correction")
-    judged = wrong = 0
-    for edge in ref:
-        pair = fb[np.argmin(np.abs(fb - edge))]
-        error_s = pair - edge
-        if abs(error_s) * 1e12 <= threshold_ps:
-            continue
-        early, late = min(edge, pair), max(edge, pair)
-        if early - 2e-9 < time_s[0] or late + 2.5e-9 > time_s[-1]:
-            continue
-        before = window_mean(time_s, vc_v, early - 2e-9, early - 1e-9)
-        after = window_mean(time_s, vc_v, late + 1.5e-9, late + 2.5e-9)
-        judged += 1
-        if np.sign(after - before) != np.sign(error_s):
-            wrong += 1
-    return judged, wrong
-
-
 # WHOLE LOOP
 
 DEFAULT_NAMES = {

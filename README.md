@@ -21,7 +21,49 @@ charge pump is idle.
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic with estimated wire loads (no layout is drawn yet), from one whole
+`signoff run` of 2026-12-20 on this repository. The loop figures come from the settling run of the loop bench:
+every block on transistors except the ring, the divider and the output buffer, which are behavioural, with the
+ring fitted at that corner. No model figure exists yet.
+
+| Row | Specification | typ | slow | fast | Source |
+|---|---|---|---|---|---|
+| Lowest frequency, lowest band | at most 2.0 GHz | 1.51 | 1.21 | 1.80 | vco bench, schematic |
+| Highest frequency, highest band | at least 3.875 GHz | 5.42 | 4.07 | 6.84 | vco bench, schematic |
+| Smallest band overlap | at least 15 % | 62 | 58 | 69 | vco bench, schematic |
+| Fine range less worst residual (project) | at least 2 % | 8.0 | 5.1 | 7.6 | vco bench, schematic |
+| Lock error, last 10 reference cycles | at most 100 ppm | 93 | 32 | **793** | loop bench, settling run |
+| Largest PFD phase error, last 10 cycles | at most 100 ps | 93 | **302** | 87 | loop bench, settling run |
+| Reference spur | at most -32 dBc | **-22** | **-12** | -36 | loop bench, settling run |
+| Power at 3.875 GHz | at most 60 mW | 39.8 | 32.7 | 46.8 | loop bench, settling run plus ring fit run |
+| Filter output CM against vrep (project) | within ±10 mV | 3.2 | 7.2 | -6.3 | loop bench, settling run |
+| CMFB switch closed, share of a reference period | | 74 % | 67 % | 81 % | loop bench, settling run |
+| Pump current at code 16 (project) | 90 to 110 µA | 101.9 | 101.1 | 103.0 | pump bench, schematic |
+| Pump up/dn match (project) | at most 2 % | 0.25 | 0.27 | 0.33 | pump bench, schematic |
+| Divider count error at 6 GHz (project) | 0 | 0 | no run | 0 | divider bench, schematic |
+| Flat bias drift, -40 to 125 °C (project) | at most 5 % | 0.43 | 0.54 | 0.48 | bias bench, schematic |
+| PFD reset pulse (project) | 150 to 250 ps | 213 | no run | 182 | pfd bench, schematic |
+| Opamp GBW with loads (project) | at least 200 MHz | 281 | 222 | 333 | filter bench, schematic |
+| Output clock duty at 3.875 GHz (project) | 45 to 55 % | 49.7 | no run | 50.8 | clkout bench, schematic |
+
+Bold figures miss their limit. "no run" means that the bench failed at that corner (an operating point that
+did not converge or a measure that found nothing), so the row has no figure there. Every unmet row, and every
+part of the specification not built yet, is listed with its reason in `signoff/pending`, which `make test`
+prints. The loop settles into a period-2 limit cycle at every corner, with the phase error alternating by about
+120 ps from one reference cycle to the next, and this sets the spur and the phase figures. Its cause is not
+found yet.
+
+The loop bench takes the two-run form, because the whole transistor deck would need over 25 minutes a
+corner (the ring alone takes 4.5 ms a time step and the divider bench 24 ms, at about 200 steps a
+nanosecond) and its operating point does not converge. Only the settling run exists so far. The second run, ten reference
+cycles on transistors alone started in lock, is not built and is listed as pending.
+
+## Run time
+
+The whole `signoff run` took 25 min 41 s of wall time with `-j 7` on 8 cores (170 min of CPU). The loop bench
+took 24 to 25 min of wall time a corner (1,440 s slow, 1,469 s fast, 1,506 s typical), of which the settling run
+took 19 to 21 min, with every other bench running beside it. This is near the 25 minute mark at which the
+settling run alone would have to be split further.
 
 ## Tools
 
@@ -33,7 +75,7 @@ which `make test` prints.
 On a fresh machine:
 
 ```
-make lock     # the closed loop on transistors at the typical corner, N = 31
+make lock     # the loop bench at the typical corner, N = 31 (ring fit and settling run)
 make test     # unit tests of the measurement code, signoff run on each configuration, open items
 ```
 

@@ -71,3 +71,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The divider stand-in in the oscillator bench hung floating because its wire was written as a four-node capacitor, so the first typical figures read about 9 % fast. The wire is now a series resistor with a capacitor to ground.
 - The fine-margin figure first charged the whole gap below the lowest band centre against the smallest half-span of any band, and read -0.8 % at the fast corner. It now takes the reach of each pair of adjacent bands against that pair's residual.
 - Open: at the slow corner the swing is 0.26 to 0.29 V, under the 0.30 V floor, because the stage current falls about 20 % at 125 °C with an ideal bias. With the real div23 in the oscillator bench the starting solution failed at about 2 of 7 control points a band, so the bench still loads the ring with a stand-in of the div23 input.
+- The operating point of the divider chain with the ring and clkout attached failed at most control points, so the ring fit powers the ring, divider and clkout up from zero and sweeps the control slowly in one transient. A 1 mA burst charges the ring's PTAT line, which 20 µA alone took 15 ns to charge.
+- The first settling run spent 50 ps steps on a 2.5 µs power-up. The step limit is now 100 ps, which the PFD and pump edges tighten where they need to.
+- Presetting cmc, the filter nodes or the pump's CM node under uic did not hold. The pump node stopped the run at its first time step, and cmc was pulled to zero while the supplies ramped. After power-up the CMFB takes about 2 µs to bring the filter output from the rail to vrep, because its hold capacitor is charged by 1 µA tails. This is longer than the 1 µs common-mode settle step of the sequencer and is listed as open.
+- Open: the loop settles into a period-2 limit cycle at every corner. At typical the phase error alternates between about -70 ps and +50 ps, and the control between about 50 mV and 210 mV, from one reference cycle to the next, with the opamp inputs moving by ±140 mV during each pump event. The spur is -22 dBc at typical and -12 dBc at slow. The cause is not found yet.
+- The loop's check that idle stays low while up or dn is high compared idle with the detector outputs, not with the pump switches. idle falls 65 ps before a switch conducts but about 300 ps after the detector output rises, because the pump's level shifters take that long, so the check failed while the pump behaved as designed. The row was removed, and the pump bench keeps the check against the switches (idle_lead_ps, idle_lag_ps).
