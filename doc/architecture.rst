@@ -83,3 +83,25 @@ setting loads the codes, pulses hold for one reference cycle, restarts the divid
 enables the PFD, with no search.
 
 The logic and the model are not built yet. Their rules are kept here so that they are built as stated.
+
+Loop bench
+----------
+
+The loop bench (``bench/loop.py``) runs at N = 31 at each corner in three steps.
+
+1. The transistor ring is fitted at the corner. One transient powers the ring, the divider and clkout up from
+   zero and sweeps the control slowly over ±0.4 V, and a quadratic f(Vc) is fitted to the measured periods.
+   The bench starts from the corner's preset band and moves to the neighbour that needs less control, as the
+   band search would. The same run gives the power of the ring, the divider and clkout.
+2. The settling run powers the rest of the loop up from zero on transistors, with the ring, the divider and
+   clkout replaced by a phase-domain oscillator with the fitted f(Vc), an exact divide by N and a load. C1
+   stays shorted and the PFD disabled for 2.5 µs, as in the common-mode settle step, then a forced pump pulse
+   puts the fitted control on C1, and the PFD is enabled with the reference 300 ps ahead of the feedback edge.
+   A first pass finds that edge and a second pass runs 0.5 µs after the step.
+3. The run of ten reference cycles on transistors alone, started in lock, is not built yet, because the
+   operating point of the whole deck does not converge and the running ring makes a power-up from zero too
+   slow.
+
+Lock, phase error, spur, the filter's output common mode against vrep and the CMFB switch's share of each
+reference period come from the last 10 (spur 16) reference cycles of the settling run. Power is the settling
+run's supply power plus the fit run's power of the ring, divider and clkout.

@@ -50,8 +50,10 @@ Bold figures miss their limit. "no run" means that the bench failed at that corn
 did not converge or a measure that found nothing), so the row has no figure there. Every unmet row, and every
 part of the specification not built yet, is listed with its reason in `signoff/pending`, which `make test`
 prints. The loop settles into a period-2 limit cycle at every corner, with the phase error alternating by about
-120 ps from one reference cycle to the next, and this sets the spur and the phase figures. Its cause is not
-found yet.
+120 ps from one reference cycle to the next, and this sets the spur and the phase figures. In the settling run
+at typical the detector gives only the leading output pulse in each cycle (about 190 ps wide, 0.7 ns after the
+reference edge), and the lagging output never rises. The pump then stretches that lone pulse into about 1.5 ns
+of one-sided current, so each cycle corrects too far. The detector and pump pair is the next design item.
 
 The loop bench takes the two-run form, because the whole transistor deck would need over 25 minutes a
 corner (the ring alone takes 4.5 ms a time step and the divider bench 24 ms, at about 200 steps a
@@ -60,10 +62,12 @@ cycles on transistors alone started in lock, is not built and is listed as pendi
 
 ## Run time
 
-The whole `signoff run` took 25 min 41 s of wall time with `-j 7` on 8 cores (170 min of CPU). The loop bench
-took 24 to 25 min of wall time a corner (1,440 s slow, 1,469 s fast, 1,506 s typical), of which the settling run
-took 19 to 21 min, with every other bench running beside it. This is near the 25 minute mark at which the
-settling run alone would have to be split further.
+`.ci/run` on a clean clone took 1,485 s of wall time (24 min 45 s) on this 8-core machine on 2026-12-20, and
+ended in `SIGNOFF OPEN` with 62 unit tests passed. In the work tree, the whole `signoff run` took 25 min 41 s
+of wall time with `-j 7` (170 min of CPU). The loop bench took 24 to 25 min of wall time a corner (1,440 s
+slow, 1,469 s fast, 1,506 s typical), of which the settling run took 19 to 21 min, with every other bench
+running beside it. This is near the 25 minute mark at which the settling run alone would have to be split
+further. On a 2-core machine the same CPU time means about 90 minutes of wall time.
 
 ## Tools
 

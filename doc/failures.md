@@ -5,10 +5,15 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 ## Closed loop
 
 - The behavioural stand-in of the detector would not load, because a digital inverter in ngspice takes scalar connections only. Each output now has its own inverter.
-- ngspice could not find the operating point of the whole transistor loop at the typical corner. The VBIC self-heating of an npn13G2 received NaN on the first iteration, and gmin stepping, source stepping and the transient operating point all failed. Removing any single block did not help, and neither did rshunt or looser tolerances. The loop bench now powers the circuit up from zero with ramped supplies and the ring held still, then carries the settled node voltages into the loop runs.
+- ngspice could not find the operating point of the whole transistor loop at the typical corner. The VBIC self-heating of an npn13G2 received NaN on the first iteration, and gmin stepping, source stepping and the transient operating point all failed. Removing any single block did not help, and neither did rshunt or looser tolerances. A power-up from zero with ramped supplies, with the ring held still, reached a clean state in 3 µs.
 - The first power-up ended with the opamp outputs and inputs near 0 V and cmc at 0.08 V, a stuck state of the active filter. The power-up now holds C1 shorted with the PFD disabled, as the start-up sequence does during its common-mode settle, and the filter comes up at vrep.
 - The ring fit failed to find its operating point at ±0.4 V control while the control was taken from the replica through a controlled source. The fit now applies fixed controls about the vrep of the power-up run.
-- Starting the loop runs with uic from the carried node voltages failed at the first time point, because ngspice starts every bipolar junction from zero under uic whatever the node voltages are.
+- Starting the loop runs with uic from the carried node voltages failed at the first time point, because ngspice starts every bipolar junction from zero under uic whatever the node voltages are. Clamping every node with .ic for the operating point did not converge either. Each settling run therefore powers up from zero inside its own transient, and the run on transistors alone, which the ring makes too slow to power up the same way, is not built yet.
+- The operating point of the divider chain with the ring and clkout attached failed at most control points, so the ring fit powers the ring, divider and clkout up from zero and sweeps the control slowly in one transient. A 1 mA burst charges the ring's PTAT line, which 20 µA alone took 15 ns to charge.
+- The first settling run spent 50 ps steps on a 2.5 µs power-up. The step limit is now 100 ps, which the PFD and pump edges tighten where they need to.
+- Presetting cmc, the filter nodes or the pump's CM node under uic did not hold. The pump node stopped the run at its first time step, and cmc was pulled to zero while the supplies ramped. After power-up the CMFB takes about 2 µs to bring the filter output from the rail to vrep, because its hold capacitor is charged by 1 µA tails. This is longer than the 1 µs common-mode settle step of the sequencer and is listed as open.
+- Open: the loop settles into a period-2 limit cycle at every corner. At typical the phase error alternates between about -70 ps and +50 ps, and the control between about 50 mV and 210 mV, from one reference cycle to the next, with the opamp inputs moving by ±140 mV during each pump event. The spur is -22 dBc at typical and -12 dBc at slow. In the last four cycles at typical only one of up and dn rises in each cycle, for about 190 ps starting 0.7 ns after the reference edge, and the other stays low. The pump stretches that lone pulse into about 1.5 ns of one-sided current, so every cycle overcorrects. The detector bench did not show this because it drives ref and fb with its own edges and reads the pulse width with the inputs aligned. Not fixed yet.
+- The loop's check that idle stays low while up or dn is high compared idle with the detector outputs, not with the pump switches. idle falls 65 ps before a switch conducts but about 300 ps after the detector output rises, because the pump's level shifters take that long, so the check failed while the pump behaved as designed. The row was removed, and the pump bench keeps the check against the switches (idle_lead_ps, idle_lag_ps).
 
 ## bias
 
@@ -62,6 +67,12 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - In the 0.5 mA cells the modulus-out arrived 1.5 input cycles after its clock and missed the sampling edge, so p0 and p1 had no effect. The clock followers, latches and the modulus-in gate now have current floors.
 - The weak cross-coupled reset and p level shifters take about 1.3 ns to settle, so a 0.3 ns reset never asserted. The reset must be held for at least 2 ns.
 
+- After a reset, N = 17, 21, 25 and 29 divided by N - 1. This was a setup race rather than a reset state: the modulus output of cell 1 crossed zero only 0.6 input cycles after the clock edge, so cell 0 caught it by luck. Every modulus latch now runs at 0.25 mA and the clock followers have a 0.25 mA floor.
+- The cross-coupled reset and p level shifters took about 1.3 ns to settle and had more than one DC state. They are now resistor-load shifters.
+- With a 50 kΩ rst shifter the release after power-up took 41 cycles against 38.5 after a reset pulse. 20 kΩ makes them equal.
+- A p bit falling from 1 to 0 during reset recovered through 80 kΩ with about a 3 ns time constant, so N = 18 divided as 19 and N = 20 as 23. The p node now hangs from the supply on 20 kΩ alone.
+- Open: the operating point of the divider bench does not converge at the slow corner, with the old and the new cell alike.
+
 ## ring and tune_replica
 
 - The first sizing ran far too fast, because the bare npn13G2 stage has little capacitance. A 10 fF capacitor now sits across each stage and the band units are 9 fF.
@@ -71,8 +82,3 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The divider stand-in in the oscillator bench hung floating because its wire was written as a four-node capacitor, so the first typical figures read about 9 % fast. The wire is now a series resistor with a capacitor to ground.
 - The fine-margin figure first charged the whole gap below the lowest band centre against the smallest half-span of any band, and read -0.8 % at the fast corner. It now takes the reach of each pair of adjacent bands against that pair's residual.
 - Open: at the slow corner the swing is 0.26 to 0.29 V, under the 0.30 V floor, because the stage current falls about 20 % at 125 °C with an ideal bias. With the real div23 in the oscillator bench the starting solution failed at about 2 of 7 control points a band, so the bench still loads the ring with a stand-in of the div23 input.
-- The operating point of the divider chain with the ring and clkout attached failed at most control points, so the ring fit powers the ring, divider and clkout up from zero and sweeps the control slowly in one transient. A 1 mA burst charges the ring's PTAT line, which 20 µA alone took 15 ns to charge.
-- The first settling run spent 50 ps steps on a 2.5 µs power-up. The step limit is now 100 ps, which the PFD and pump edges tighten where they need to.
-- Presetting cmc, the filter nodes or the pump's CM node under uic did not hold. The pump node stopped the run at its first time step, and cmc was pulled to zero while the supplies ramped. After power-up the CMFB takes about 2 µs to bring the filter output from the rail to vrep, because its hold capacitor is charged by 1 µA tails. This is longer than the 1 µs common-mode settle step of the sequencer and is listed as open.
-- Open: the loop settles into a period-2 limit cycle at every corner. At typical the phase error alternates between about -70 ps and +50 ps, and the control between about 50 mV and 210 mV, from one reference cycle to the next, with the opamp inputs moving by ±140 mV during each pump event. The spur is -22 dBc at typical and -12 dBc at slow. The cause is not found yet.
-- The loop's check that idle stays low while up or dn is high compared idle with the detector outputs, not with the pump switches. idle falls 65 ps before a switch conducts but about 300 ps after the detector output rises, because the pump's level shifters take that long, so the check failed while the pump behaved as designed. The row was removed, and the pump bench keeps the check against the switches (idle_lead_ps, idle_lag_ps).
