@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop of the whole PLL at N = 31 after a phase step, on transistors."""
-
 import argparse
 import os
 import re
@@ -19,9 +17,9 @@ from measure import edges, loop as figures, rawfile  # noqa: E402
 BLOCKS = ["bias", "tune_replica", "pfd", "pump", "opamp", "lpf_net", "cmfb", "ring",
           "divider", "cml2cmos", "tspc_div2", "clkout"]
 
-# Band that holds N*fref nearest zero control at each corner (vco bench).
-PRESET_BAND = {"typ": 5, "slow": 2, "fast": 7}
-
+# Band that holds N*fref nearest zero control at each corner, from the ring fits
+# of the loop bench. The fit moves on to a neighbour when it needs 0.2 V or more.
+PRESET_BAND = {"typ": 4, "slow": 1, "fast": 7}
 
 PROBES = ["ref", "fb", "xpll.oscp", "xpll.oscn", "xpll.ctlp", "xpll.ctln", "xpll.vrep",
           "xpll.idle", "xpll.up", "xpll.dn", "xpll.ip", "xpll.in", "xpll.cmc"]
@@ -87,8 +85,8 @@ def static_sources(corner, settings):
     return lines
 
 
-def control_settings(args, band, div_rst):
-    settings = {"en": 1, "frc_up": 0, "frc_dn": 0, "hold": 0, "div_rst": div_rst,
+def control_settings(args, band):
+    settings = {"en": 1, "frc_up": 0, "frc_dn": 0, "hold": 0, "div_rst": 0,
                 "tspc_rst_n": 1, "clk_en": 1}
     for k, b in enumerate(bits(args.code, 5)):
         settings[f"code{k}"] = b
@@ -239,7 +237,7 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
     lines.append("rref refsrc ref 200")
 
     lines += ["", "* CONTROLS THROUGH 1 KOHM"]
-    settings = control_settings(args, band, 0)
+    settings = control_settings(args, band)
     for name in ("hold", "frc_up", "frc_dn"):
         del settings[name]
     lines += static_sources(corner, settings)
@@ -393,7 +391,6 @@ def main():
     parser.add_argument("--fref-mhz", type=float, default=125.0)
     parser.add_argument("--code", type=int, default=16)
     parser.add_argument("--band", type=int)
-    parser.add_argument("--vrep", type=float, default=1.5)
     parser.add_argument("--step-ps", type=float, default=300.0)
     parser.add_argument("--run-ns", type=float, default=500.0)
     parser.add_argument("--power-up-ns", type=float, default=2500.0)

@@ -54,6 +54,8 @@ prints. The loop settles into a period-2 limit cycle at every corner, with the p
 at typical the detector gives only the leading output pulse in each cycle (about 190 ps wide, 0.7 ns after the
 reference edge), and the lagging output never rises. The pump then stretches that lone pulse into about 1.5 ns
 of one-sided current, so each cycle corrects too far. The detector and pump pair is the next design item.
+With every block as its behavioural stand-in (`make loop-behav`, typical corner) the same schedule locks to
+35 ppm and 2.9 ps with a -62 dBc spur, so the loop itself settles as designed.
 
 The loop bench takes the two-run form, because the whole transistor deck would need over 25 minutes a
 corner (the ring alone takes 4.5 ms a time step and the divider bench 24 ms, at about 200 steps a
