@@ -64,7 +64,7 @@ cycles on transistors alone started in lock, is not built and is listed as pendi
 
 ## Run time
 
-`.ci/run` on a clean clone took 1,485 s of wall time (24 min 45 s) on this 8-core machine on 2026-12-20, and
+`.ci/run` on a clean clone took 1,458 s of wall time (24 min 18 s) on this 8-core machine on 2026-12-20, and
 ended in `SIGNOFF OPEN` with 62 unit tests passed. In the work tree, the whole `signoff run` took 25 min 41 s
 of wall time with `-j 7` (170 min of CPU). The loop bench took 24 to 25 min of wall time a corner (1,440 s
 slow, 1,469 s fast, 1,506 s typical), of which the settling run took 19 to 21 min, with every other bench
