@@ -49,12 +49,8 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def stand_ins(option):
-    names = BLOCKS if option == "all" else [b for b in option.split(",") if b]
-    unknown = set(names) - set(BLOCKS)
-    if unknown:
-        sys.exit(f"no stand-in for {', '.join(sorted(unknown))}")
-    return {name: f"{name}_behav" for name in names}
+def stand_ins():
+    return {name: f"{name}_behav" for name in BLOCKS}
 
 
 def top_level(replace):
@@ -310,27 +306,18 @@ def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
 
 # FIGURES
 
-def window(time_s, fref_hz, cycles):
-    return figures.last_cycles(time_s, fref_hz, cycles)
-
-
-def phase_edges(waves, name, fnom_hz):
-    """Rising output edges of the phase-domain oscillator (phase in cycles off the fnom grid)."""
-    return edges.phase_edges(waves["time"], waves[name], fnom_hz)
-
-
 def settle_figures(raw, args, corner):
     waves = rawfile.read_raw(raw)
     fref = args.fref_mhz * 1e6
     fnom = args.n * fref
     t = waves["time"]
-    out = phase_edges(waves, "v(xpll.oscp)", fnom)
-    start, stop = window(t, fref, args.window)
+    out = edges.phase_edges(t, waves["v(xpll.oscp)"], fnom)
+    start, stop = figures.last_cycles(t, fref, args.window)
     fout = edges.average_frequency_hz(out, start, stop, "output")
     result = {"lock_ppm": abs(fout / fnom - 1) * 1e6}
     result["phase_ps"], result["phase_mean_ps"] = figures.phase_error_ps(
         t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref, args.window)
-    start16, stop16 = window(t, fref, args.spur_window)
+    start16, stop16 = figures.last_cycles(t, fref, args.spur_window)
     result["spur_dbc"] = figures.spur_from_edges_dbc(out, fref, start16, stop16)
     result.update(common_figures(waves, args, corner))
     return result
@@ -348,8 +335,7 @@ def common_figures(waves, args, corner):
 
 
 def show(name, value):
-    text = str(value) if isinstance(value, int) else f"{value:.6g}"
-    print(f"{name} = {text}", flush=True)
+    print(figures.format_figures({name: value}), flush=True)
 
 
 # FORMS
@@ -405,7 +391,7 @@ def main():
     wall = time.time()
 
     if args.behav:
-        replace = stand_ins("all")
+        replace = stand_ins()
         raw, ref_at, seconds, points = settle_run(corner, args, args.band or 3, 0.0, None, replace,
                                                   1e12 / fnom / 50)
         show("run_s", seconds)

@@ -14,7 +14,8 @@ a PTAT current (ΔVBE/R) and a temperature-flat one (ΔVBE/R plus VBE/R). The pu
 pairs take the flat current, and the filter resistor and the steering degeneration are the same rppd. Icp·R
 and the fine-tuning gain Krel (Δf/f per volt) are then both set by resistor ratios and a flat voltage. Since
 KVCO is proportional to f, KVCO/N equals Krel·fref when locked, and the crossover ωc = 2·Icp·R·Krel·fref does
-not depend on N.
+not depend on N. The table gives design values from hand calculation, and the measured figures are in the
+README.
 
 .. list-table::
    :header-rows: 1

@@ -171,16 +171,3 @@ bfn fbn vss v = {high}-{swing}/2-{swing}/2*v(sq)
 rin ibias vss 40k
 rout clk_out vss 10k
 .ends clkout_load_behav
-
-* RING HELD STILL FOR THE POWER-UP RUN
-* The bias pins end in diodes and the outputs sit at the ring's mean level, so every
-* other block settles as it would around a running ring.
-.subckt ring_still_behav ctlp ctln band0 band1 band2 band3 iptat iflat oscp oscn vdd vddhv vss
-XQptat iptat iptat vss vss npn13G2 Nx=1
-XQflat iflat iflat vss vss npn13G2 Nx=1
-rctlp ctlp vss 1meg
-rctln ctln vss 1meg
-vmid mid vss {vddhv-0.3}
-rmidp mid oscp 400
-rmidn mid oscn 400
-.ends ring_still_behav
