@@ -4,12 +4,12 @@ CONFIG ?= signoff/hoatileclock.toml
 CORNER ?= typ
 SIM = signoff sim $(CONFIG)
 
-.PHONY: test unit signoff pending lock loop-behav vco pump divider bias pfd tspc cml2cmos clkout filter benches
+.PHONY: test unit signoff pending lock loop-behav loop-ten model logic reset noise phase-noise-plot vco pump divider bias pfd tspc cml2cmos clkout filter benches
 
 test: unit signoff pending
 
 unit:
-	python3 -m pytest -q tests
+	python3 -m pytest -q tests model
 
 signoff:
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
@@ -24,6 +24,23 @@ lock:
 
 loop-behav:
 	$(SIM) loop_behav --corner $(CORNER)
+
+loop-ten:
+	$(SIM) loop_ten --corner $(CORNER)
+
+# MODEL AND LOGIC
+model:
+	$(SIM) model --corner $(CORNER)
+
+logic reset:
+	$(SIM) $@
+
+# NOISE
+noise:
+	$(SIM) noise --corner $(CORNER)
+
+phase-noise-plot:
+	python3 bench/noise/plot_phase_noise.py
 
 # BLOCK BENCHES
 vco pump divider bias pfd tspc cml2cmos clkout filter:

@@ -7,13 +7,15 @@ vhv vddhv 0 pwl(0 0 100n {vddhv} 3u {vddhv} 3.001u 2.375 4u 2.375 4.001u 2.625 5
 vlv vdd 0 pwl(0 0 100n {vdd})
 ven en_drive 0 pwl(0 0 100n {vdd})
 ren en_drive en 1k
+vring_en ring_en_drive 0 pwl(0 0 100n {vdd})
+rring_en ring_en_drive ring_en 1k
 
 * PIN VOLTAGE
 * From 5 us two pins are held at 0.7 V and then at 1.1 V instead of sitting on their diodes.
 vpin_force pin_force 0 pwl(0 0 5u 0 5.01u 1)
 vpin_target pin_target 0 pwl(0 0.7 6u 0.7 6.01u 1.1)
 
-xdut en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3 ib_c2c ib_clk vdd vddhv 0 bias
+xdut en ring_en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3 ib_c2c ib_clk vdd vddhv 0 bias
 
 * BIPOLAR CONSUMERS
 * Each load sits behind a behavioural ammeter, which is a short except on the two pins under test.
@@ -153,6 +155,7 @@ echo "enable_ns = $&enable_ns"
 alter @vhv[pwl] = [ 0 $hv_value 1u $hv_value ]
 alter @vlv[pwl] = [ 0 $lv_value 1u $lv_value ]
 alter @ven[pwl] = [ 0 $lv_value 1u $lv_value ]
+alter @vring_en[pwl] = [ 0 $lv_value 1u $lv_value ]
 tran 1n 3u
 let restart_ns = 0
 let restart_ua = 1e3
@@ -178,10 +181,68 @@ echo "restart_ns = $&restart_ns"
 echo "restart_ok = $&restart_ok"
 echo "restart_ua = $&restart_ua"
 
-* TEMPERATURE SWEEP
+* RING ENABLE
+* ring_en is low through the ramp, rises at 2 us and falls at 3 us. The other outputs are compared
+* between the two states, and their largest excursion is taken over 200 ns after each edge. The
+* switch edges leave a trap ringing that flips sign every time step, so the transient checks read
+* the mean of neighbouring points.
 alter @ven[pwl] = [ 0 0 100n $lv_value ]
 alter @vhv[pwl] = [ 0 0 100n $hv_value ]
 alter @vlv[pwl] = [ 0 0 100n $lv_value ]
+alter @vring_en[pwl] = [ 0 0 2u 0 2.00005u $lv_value 3u $lv_value 3.00005u 0 ]
+tran 1n 4u
+let last = length(time) - 1
+let before = last - 1
+let pair_time = time[1,$&last]
+let low_window = (time gt 1.85u) * (time lt 1.95u)
+let high_window = (time gt 2.85u) * (time lt 2.95u)
+let again_window = (time gt 3.85u) * (time lt 3.95u)
+let edge_window = ((pair_time gt 2u) * (pair_time lt 2.2u) + (pair_time gt 3u) * (pair_time lt 3.2u)) gt 0
+let ring_off_ua = 0
+let ring_on_err_pct = 0
+let ring_on_ns = 0
+let ring_others_pct = 0
+let ring_glitch_pct = 0
+let k = 0
+foreach name $outputs
+  let current = i(bm_$name)
+  let pair = (current[0,$&before] + current[1,$&last]) / 2
+  let level_low = mean(current * low_window) / mean(low_window)
+  let level_high = mean(current * high_window) / mean(high_window)
+  let level_again = mean(current * again_window) / mean(again_window)
+  if k lt 2
+    let leak = max(abs(level_low), abs(level_again)) * 1e6
+    if leak gt ring_off_ua
+      let ring_off_ua = leak
+    end
+    let error = abs(level_high / nominal[k] - 1) * 100
+    if error gt ring_on_err_pct
+      let ring_on_err_pct = error
+    end
+    let late = vecmax(pair_time * (abs(pair / nominal[k] - 1) gt 0.02) * (pair_time lt 3u)) * 1e9 - 2000
+    if late gt ring_on_ns
+      let ring_on_ns = late
+    end
+  else
+    let change = max(abs(level_high / level_low - 1), abs(level_again / level_low - 1)) * 100
+    if change gt ring_others_pct
+      let ring_others_pct = change
+    end
+    let glitch = vecmax(abs(pair / level_low - 1) * edge_window) * 100
+    if glitch gt ring_glitch_pct
+      let ring_glitch_pct = glitch
+    end
+  end
+  let k = k + 1
+end
+echo "ring_off_ua = $&ring_off_ua"
+echo "ring_on_err_pct = $&ring_on_err_pct"
+echo "ring_on_ns = $&ring_on_ns"
+echo "ring_others_pct = $&ring_others_pct"
+echo "ring_glitch_pct = $&ring_glitch_pct"
+alter @vring_en[pwl] = [ 0 0 100n $lv_value ]
+
+* TEMPERATURE SWEEP
 option temp = -40
 tran 1n 2u
 let window = (time gt 1.85u) * (time lt 1.95u)

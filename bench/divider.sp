@@ -1,74 +1,75 @@
 divider chain, every modulus from reset at the top ring frequency
 .include $ROOT/ip/divider.sp
-.param fin=6g tin={1/fin} ib=20u
+.param fin=6g tin={1/fin} ib=20u ramp=1n tpre=2.5n tup=4n wr=2n
+.csparam tup={tup} wr={wr}
 .options method=trap reltol=1e-4 gmin=1e-15 rshunt=1e10 itl1=1000
 
 * SUPPLIES
-Vdiv vhvdiv 0 {vddhv}
-Vdivl vddiv 0 {vdd}
-Vhv vddhv 0 {vddhv}
-Vdd vdd 0 {vdd}
+* The chain has no operating point at the slow corner, because the npn13G2 self-heating gives NaN
+* on the first iteration and no stepping recovers. The run therefore starts from uic with every
+* supply, the ring and the bias currents ramped up together, and reset held until tup.
+Vdiv vhvdiv 0 pwl(0 0 {ramp} {vddhv})
+Vdivl vddiv 0 pwl(0 0 {ramp} {vdd})
+Vhv vddhv 0 pwl(0 0 {ramp} {vddhv})
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
 * RING STAND-IN
 * The ring output is a sine whose high level sits 50 mV under the supply with 0.3 V single-ended swing,
-* the smallest the ring may give, behind a 250 ohm source. Both sides sit at the same level at the
-* operating point, as they do in the closed loop before the ring starts.
-Vinp ringp 0 dc {vddhv-0.2} sin({vddhv-0.2} 0.15 {fin} 0 0 0)
-Vinn ringn 0 dc {vddhv-0.2} sin({vddhv-0.2} 0.15 {fin} 0 0 180)
+* the smallest the ring may give, behind a 250 ohm source. It hangs from vddhv, so it follows the
+* supply ramp.
+Vinp vddhv ringp sin(0.2 0.15 {fin} 0 0 180)
+Vinn vddhv ringn sin(0.2 0.15 {fin} 0 0 0)
 Rinp ringp inp 250
 Rinn ringn inn 250
 
 * RESET AND PROGRAM BITS
-* N = 31 runs first from the operating point with reset asserted, as in the closed loop. Every later
-* segment asserts reset, changes p and releases 1 ns later. Segments are a fraction of a cycle
+* N = 31 runs first from power-up with reset asserted, as in the closed loop. Every later
+* segment asserts reset, changes p and releases wr later. Segments are a fraction of a cycle
 * off the grid, so every release meets the clock at another phase.
 Vrst rsts 0 pwl(
-+ 0 {vdd} {0.00*tin+1000p} {vdd} {0.00*tin+1050p} 0 {71.37*tin+1000p} 0
-+ {71.37*tin+1050p} {vdd} {71.37*tin+2000p} {vdd} {71.37*tin+2050p} 0 {127.74*tin+2000p} 0
-+ {127.74*tin+2050p} {vdd} {127.74*tin+3000p} {vdd} {127.74*tin+3050p} 0
-+ {185.11*tin+3000p} 0 {185.11*tin+3050p} {vdd} {185.11*tin+4000p} {vdd}
-+ {185.11*tin+4050p} 0 {243.48*tin+4000p} 0 {243.48*tin+4050p} {vdd}
-+ {243.48*tin+5000p} {vdd} {243.48*tin+5050p} 0 {302.85*tin+5000p} 0
-+ {302.85*tin+5050p} {vdd} {302.85*tin+6000p} {vdd} {302.85*tin+6050p} 0
-+ {363.22*tin+6000p} 0 {363.22*tin+6050p} {vdd} {363.22*tin+7000p} {vdd}
-+ {363.22*tin+7050p} 0 {424.59*tin+7000p} 0 {424.59*tin+7050p} {vdd}
-+ {424.59*tin+8000p} {vdd} {424.59*tin+8050p} 0 {486.96*tin+8000p} 0
-+ {486.96*tin+8050p} {vdd} {486.96*tin+9000p} {vdd} {486.96*tin+9050p} 0
-+ {550.33*tin+9000p} 0 {550.33*tin+9050p} {vdd} {550.33*tin+10000p} {vdd}
-+ {550.33*tin+10050p} 0 {614.70*tin+10000p} 0 {614.70*tin+10050p} {vdd}
-+ {614.70*tin+11000p} {vdd} {614.70*tin+11050p} 0 {680.07*tin+11000p} 0
-+ {680.07*tin+11050p} {vdd} {680.07*tin+12000p} {vdd} {680.07*tin+12050p} 0
-+ {746.44*tin+12000p} 0 {746.44*tin+12050p} {vdd} {746.44*tin+13000p} {vdd}
-+ {746.44*tin+13050p} 0 {813.81*tin+13000p} 0 {813.81*tin+13050p} {vdd}
-+ {813.81*tin+14000p} {vdd} {813.81*tin+14050p} 0 {882.18*tin+14000p} 0
-+ {882.18*tin+14050p} {vdd} {882.18*tin+15000p} {vdd} {882.18*tin+15050p} 0
-+ {951.55*tin+15000p} 0 {951.55*tin+15050p} {vdd} {951.55*tin+16000p} {vdd}
-+ {951.55*tin+16050p} 0)
++ 0 {vdd} {0.00*tin+1*wr} {vdd} {0.00*tin+1*wr+50p} 0 {71.37*tin+1*wr} 0
++ {71.37*tin+1*wr+50p} {vdd} {71.37*tin+2*wr} {vdd} {71.37*tin+2*wr+50p} 0 {127.74*tin+2*wr} 0
++ {127.74*tin+2*wr+50p} {vdd} {127.74*tin+3*wr} {vdd} {127.74*tin+3*wr+50p} 0 {185.11*tin+3*wr} 0
++ {185.11*tin+3*wr+50p} {vdd} {185.11*tin+4*wr} {vdd} {185.11*tin+4*wr+50p} 0 {243.48*tin+4*wr} 0
++ {243.48*tin+4*wr+50p} {vdd} {243.48*tin+5*wr} {vdd} {243.48*tin+5*wr+50p} 0 {302.85*tin+5*wr} 0
++ {302.85*tin+5*wr+50p} {vdd} {302.85*tin+6*wr} {vdd} {302.85*tin+6*wr+50p} 0 {363.22*tin+6*wr} 0
++ {363.22*tin+6*wr+50p} {vdd} {363.22*tin+7*wr} {vdd} {363.22*tin+7*wr+50p} 0 {424.59*tin+7*wr} 0
++ {424.59*tin+7*wr+50p} {vdd} {424.59*tin+8*wr} {vdd} {424.59*tin+8*wr+50p} 0 {486.96*tin+8*wr} 0
++ {486.96*tin+8*wr+50p} {vdd} {486.96*tin+9*wr} {vdd} {486.96*tin+9*wr+50p} 0 {550.33*tin+9*wr} 0
++ {550.33*tin+9*wr+50p} {vdd} {550.33*tin+10*wr} {vdd} {550.33*tin+10*wr+50p} 0
++ {614.70*tin+10*wr} 0 {614.70*tin+10*wr+50p} {vdd} {614.70*tin+11*wr} {vdd}
++ {614.70*tin+11*wr+50p} 0 {680.07*tin+11*wr} 0 {680.07*tin+11*wr+50p} {vdd}
++ {680.07*tin+12*wr} {vdd} {680.07*tin+12*wr+50p} 0 {746.44*tin+12*wr} 0
++ {746.44*tin+12*wr+50p} {vdd} {746.44*tin+13*wr} {vdd} {746.44*tin+13*wr+50p} 0
++ {813.81*tin+13*wr} 0 {813.81*tin+13*wr+50p} {vdd} {813.81*tin+14*wr} {vdd}
++ {813.81*tin+14*wr+50p} 0 {882.18*tin+14*wr} 0 {882.18*tin+14*wr+50p} {vdd}
++ {882.18*tin+15*wr} {vdd} {882.18*tin+15*wr+50p} 0 {951.55*tin+15*wr} 0
++ {951.55*tin+15*wr+50p} {vdd} {951.55*tin+16*wr} {vdd} {951.55*tin+16*wr+50p} 0) td={tup}
 Vp0 p0s 0 pwl(
-+ 0 {vdd} {71.37*tin+1100p} {vdd} {71.37*tin+1150p} 0 {127.74*tin+2100p} 0
-+ {127.74*tin+2150p} {vdd} {185.11*tin+3100p} {vdd} {185.11*tin+3150p} 0
-+ {243.48*tin+4100p} 0 {243.48*tin+4150p} {vdd} {302.85*tin+5100p} {vdd}
-+ {302.85*tin+5150p} 0 {363.22*tin+6100p} 0 {363.22*tin+6150p} {vdd}
-+ {424.59*tin+7100p} {vdd} {424.59*tin+7150p} 0 {486.96*tin+8100p} 0
-+ {486.96*tin+8150p} {vdd} {550.33*tin+9100p} {vdd} {550.33*tin+9150p} 0
-+ {614.70*tin+10100p} 0 {614.70*tin+10150p} {vdd} {680.07*tin+11100p} {vdd}
-+ {680.07*tin+11150p} 0 {746.44*tin+12100p} 0 {746.44*tin+12150p} {vdd}
-+ {813.81*tin+13100p} {vdd} {813.81*tin+13150p} 0 {882.18*tin+14100p} 0
-+ {882.18*tin+14150p} {vdd} {951.55*tin+15100p} {vdd} {951.55*tin+15150p} 0)
++ 0 {vdd} {71.37*tin+1*wr+100p} {vdd} {71.37*tin+1*wr+150p} 0 {127.74*tin+2*wr+100p} 0
++ {127.74*tin+2*wr+150p} {vdd} {185.11*tin+3*wr+100p} {vdd} {185.11*tin+3*wr+150p} 0
++ {243.48*tin+4*wr+100p} 0 {243.48*tin+4*wr+150p} {vdd} {302.85*tin+5*wr+100p} {vdd}
++ {302.85*tin+5*wr+150p} 0 {363.22*tin+6*wr+100p} 0 {363.22*tin+6*wr+150p} {vdd}
++ {424.59*tin+7*wr+100p} {vdd} {424.59*tin+7*wr+150p} 0 {486.96*tin+8*wr+100p} 0
++ {486.96*tin+8*wr+150p} {vdd} {550.33*tin+9*wr+100p} {vdd} {550.33*tin+9*wr+150p} 0
++ {614.70*tin+10*wr+100p} 0 {614.70*tin+10*wr+150p} {vdd} {680.07*tin+11*wr+100p} {vdd}
++ {680.07*tin+11*wr+150p} 0 {746.44*tin+12*wr+100p} 0 {746.44*tin+12*wr+150p} {vdd}
++ {813.81*tin+13*wr+100p} {vdd} {813.81*tin+13*wr+150p} 0 {882.18*tin+14*wr+100p} 0
++ {882.18*tin+14*wr+150p} {vdd} {951.55*tin+15*wr+100p} {vdd} {951.55*tin+15*wr+150p} 0) td={tup}
 Vp1 p1s 0 pwl(
-+ 0 {vdd} {71.37*tin+1100p} {vdd} {71.37*tin+1150p} 0 {185.11*tin+3100p} 0
-+ {185.11*tin+3150p} {vdd} {302.85*tin+5100p} {vdd} {302.85*tin+5150p} 0
-+ {424.59*tin+7100p} 0 {424.59*tin+7150p} {vdd} {550.33*tin+9100p} {vdd}
-+ {550.33*tin+9150p} 0 {680.07*tin+11100p} 0 {680.07*tin+11150p} {vdd}
-+ {813.81*tin+13100p} {vdd} {813.81*tin+13150p} 0 {951.55*tin+15100p} 0
-+ {951.55*tin+15150p} {vdd})
++ 0 {vdd} {71.37*tin+1*wr+100p} {vdd} {71.37*tin+1*wr+150p} 0 {185.11*tin+3*wr+100p} 0
++ {185.11*tin+3*wr+150p} {vdd} {302.85*tin+5*wr+100p} {vdd} {302.85*tin+5*wr+150p} 0
++ {424.59*tin+7*wr+100p} 0 {424.59*tin+7*wr+150p} {vdd} {550.33*tin+9*wr+100p} {vdd}
++ {550.33*tin+9*wr+150p} 0 {680.07*tin+11*wr+100p} 0 {680.07*tin+11*wr+150p} {vdd}
++ {813.81*tin+13*wr+100p} {vdd} {813.81*tin+13*wr+150p} 0 {951.55*tin+15*wr+100p} 0
++ {951.55*tin+15*wr+150p} {vdd}) td={tup}
 Vp2 p2s 0 pwl(
-+ 0 {vdd} {71.37*tin+1100p} {vdd} {71.37*tin+1150p} 0 {302.85*tin+5100p} 0
-+ {302.85*tin+5150p} {vdd} {550.33*tin+9100p} {vdd} {550.33*tin+9150p} 0
-+ {813.81*tin+13100p} 0 {813.81*tin+13150p} {vdd})
++ 0 {vdd} {71.37*tin+1*wr+100p} {vdd} {71.37*tin+1*wr+150p} 0 {302.85*tin+5*wr+100p} 0
++ {302.85*tin+5*wr+150p} {vdd} {550.33*tin+9*wr+100p} {vdd} {550.33*tin+9*wr+150p} 0
++ {813.81*tin+13*wr+100p} 0 {813.81*tin+13*wr+150p} {vdd}) td={tup}
 Vp3 p3s 0 pwl(
-+ 0 {vdd} {71.37*tin+1100p} {vdd} {71.37*tin+1150p} 0 {550.33*tin+9100p} 0
-+ {550.33*tin+9150p} {vdd})
++ 0 {vdd} {71.37*tin+1*wr+100p} {vdd} {71.37*tin+1*wr+150p} 0 {550.33*tin+9*wr+100p} 0
++ {550.33*tin+9*wr+150p} {vdd}) td={tup}
 Rrst rsts rst 1k
 Rp0 p0s p0 1k
 Rp1 p1s p1 1k
@@ -76,11 +77,25 @@ Rp2 p2s p2 1k
 Rp3 p3s p3 1k
 
 * BIAS
-Iib0 vddhv ib0 {ib}
-Iib1 vddhv ib1 {ib}
-Iib2 vddhv ib2 {ib}
-Iib3 vddhv ib3 {ib}
-Iibc vddhv ibc {ib}
+Iib0 vddhv ib0 pwl(0 0 {ramp} {ib})
+Iib1 vddhv ib1 pwl(0 0 {ramp} {ib})
+Iib2 vddhv ib2 pwl(0 0 {ramp} {ib})
+Iib3 vddhv ib3 pwl(0 0 {ramp} {ib})
+Iibc vddhv ibc pwl(0 0 {ramp} {ib})
+
+* BIAS PRECHARGE
+* Each 20 uA line drives the gates of every tail in its cell and alone takes 40 ns to settle at the
+* slow corner. In the closed loop the bias has been up for microseconds, so during the power-up the
+* four lines are joined to a 50-unit copy of the cells' bias diode at the same current density, which
+* holds them at their final level, and are let go at tpre.
+Ipre vddhv ibpre pwl(0 0 {ramp} {50*ib})
+XMpre ibpre ibpre 0 0 sg13_hv_nmos w=2u l=0.5u ng=1 m=50
+Vpre pre 0 pwl(0 1 {tpre} 1 {tpre+0.1n} 0)
+Spre0 ib0 ibpre pre 0 precharge
+Spre1 ib1 ibpre pre 0 precharge
+Spre2 ib2 ibpre pre 0 precharge
+Spre3 ib3 ibpre pre 0 precharge
+.model precharge sw vt=0.5 ron=10 roff=1e12
 
 Xdut inp inn p0 p1 p2 p3 rst ib0 ib1 ib2 ib3 fbp fbn vddiv vhvdiv 0 divider
 
@@ -92,9 +107,9 @@ Cfb fb 0 15f
 set num_threads=1
 let fin = 6e9
 let tin = 1/fin
-let tstop = 1021.92*tin + 16e-9
+let tstop = tup + 1021.92*tin + 16*wr
 let tmax = tin/24
-tran $&tmax $&tstop 0 $&tmax
+tran $&tmax $&tstop 0 $&tmax uic
 
 let errmax = 0
 let dutymin = 1
@@ -105,10 +120,11 @@ let isum = 0
 let runs = 0
 let cyc = 0
 let j = 0
-let vhalf = 0.5*v(vdd)[0]
+meas tran vdd_v find v(vdd) at=$&tup
+let vhalf = 0.5*vdd_v
 foreach n 31 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  let trel = cyc*tin + (j*1 + 1 + 0.025)*1e-9
-  let tnext = (cyc + $n + 40 + 0.37)*tin + (j + 1)*1e-9
+  let trel = tup + cyc*tin + (j + 1)*wr + 25e-12
+  let tnext = tup + (cyc + $n + 40 + 0.37)*tin + (j + 1)*wr
   let t1 = -1
   let t2 = -1
   let tf = -1

@@ -2,22 +2,23 @@ loop filter: opamp, lpf_net and sampled cmfb with an ideal pump
 
 .param vrepv=1.5 ibv=20u holdv=0 acinj=0 acpump=0
 .param tforce=1u tfree=2u tstep=2.2u istep=0 iup=0 ialt=0
+.param powerup=0 tramp=10n ttrain=19.91n pfdv={vdd} tpfd=1
 .options method=trap
 
 * SUPPLIES AND REFERENCES
-Vhv vddhv 0 {vddhv}
-Vlv vdd 0 {vdd}
-Vload vload 0 {vddhv}
-Vlvref vddref 0 {vdd}
-Vrep vrep 0 pwl(0 {vrepv} {tstep} {vrepv} {tstep+1n} {vrepv+0.1})
-Vrepin vrepin 0 {vrepv}
-Iop vddhv ibop {ibv}
-Icm vddhv ibcm {ibv}
+* With powerup=1 the supplies, the bias currents and vrep ramp from zero over tramp.
+Vhv vddhv 0 pwl(0 {vddhv*(1-powerup)} {tramp} {vddhv})
+Vlv vdd 0 pwl(0 {vdd*(1-powerup)} {tramp} {vdd})
+Vload vload 0 pwl(0 {vddhv*(1-powerup)} {tramp} {vddhv})
+Vrep vrep 0 pwl(0 {vrepv*(1-powerup)} {tramp} {vrepv} {tstep} {vrepv} {tstep+1n} {vrepv+0.1})
+Vrepin vrepin 0 pwl(0 {vrepv*(1-powerup)} {tramp} {vrepv})
+Iop vddhv ibop pwl(0 {ibv*(1-powerup)} {tramp} {ibv})
+Icm vddhv ibcm pwl(0 {ibv*(1-powerup)} {tramp} {ibv})
 
 * FILTER UNDER TEST
 xop ip in oap oan cmc ibop vddhv 0 opamp
 xlpf ip in ctlp ctln hold vdd vddhv 0 lpf_net
-xcm ctlp ctln vrep idle cmchold ibcm vdd vddhv 0 cmfb
+xcm ctlp ctln vrep idle pfd_en cmchold ibcm vdd vddhv 0 cmfb
 
 * LOOP-GAIN INJECTION
 * The differential sources sit at the opamp outputs, where the opamp's closed-loop output
@@ -31,8 +32,8 @@ Vinjcm cmc cmchold dc 0 ac {acinj}
 * RING CONTROL INPUTS
 * A resistive tail (about 400 uA at vrep = 1.5 V) rather than a current source keeps the
 * operating point search away from a reverse-biased base-emitter junction.
-XQ1 vload ctlp ringe1 0 npn13G2 Nx=1
-XQ2 vload ctln ringe2 0 npn13G2 Nx=1
+XQ1 vload ctlp ringe1 0 npn13G2 Nx=1 selft=0   $ 0.4 mW, self-heating off so the operating point converges
+XQ2 vload ctln ringe2 0 npn13G2 Nx=1 selft=0   $ same
 Rring1 ringe1 ringtail 1k
 Rring2 ringe2 ringtail 1k
 Rringtail ringtail 0 1.5k
@@ -60,50 +61,69 @@ Bcmn in 0 I = 5u*((v(ip)+v(in))/2 - v(vrepin))
 Rdcp ip ctlp 1g
 Rdcn in ctln 1g
 
-* IDLE AND HOLD
+* IDLE, HOLD AND PFD ENABLE
 * idle falls 50 ps before each pump pulse and rises 100 ps after it, and is forced low
-* from tforce to tfree as in a gain trim.
-Vtrain train 0 pulse({vddhv} 0 19.91n 40p 40p 650p 8n)
+* from tforce to tfree as in a gain trim. It follows vddhv, as the pump's output does with
+* the PFD off. pfd_en rises at tpfd.
+Vtrain train 0 pulse({vddhv} 0 {ttrain} 40p 40p 650p 8n)
 Vforce force 0 pwl(0 0 {tforce} 0 {tforce+40p} 1 {tfree} 1 {tfree+40p} 0)
-Bidle idlesrc 0 V = v(train)*(1-v(force))
+Bidle idlesrc 0 V = v(train)*(1-v(force))*v(vddhv)/{vddhv}
 Ridle idlesrc idle 300
-Vholdsrc holdsrc 0 {holdv}
+Vholdsrc holdsrc 0 pwl(0 {holdv*(1-powerup)} {tramp} {holdv})
 Rhold holdsrc hold 500
+Vpfdsrc pfdsrc 0 pwl(0 {pfdv} {tpfd} {pfdv} {tpfd+100p} {vdd})
+Rpfd pfdsrc pfd_en 500
 
 * REFERENCE FILTER
-* The same lpf_net around a near-ideal amplifier (8 GHz unity gain, 114 dB at DC) gives
-* 2 i Zf with this corner's R and C.
-Fref refp refn Vmeasp 1
+* The R, C1 and C2 devices of lpf_net around a near-ideal amplifier (8 GHz unity gain,
+* 114 dB at DC) give 2 i Zf with this corner's R and C. Copies of the pump sources drive
+* it, and 1 Gohm closes its DC loop as Rdcp does for the filter. With a whole lpf_net and a
+* current-controlled copy of the pump current here the operating point search failed (NaN)
+* after small changes elsewhere in the deck.
+Ipumpref refp refn dc 0 ac {acpump}
+Iupburstref refp refn pulse(0 {iup} 20n 40p 40p 460p 8n 16)
+Ialtupref refp refn pulse(0 {ialt} 300n 40p 40p 460p 16n)
+Ialtdnref refn refp pulse(0 {ialt} 308n 40p 40p 460p 16n)
+Istepref refp refn pwl(0 0 20n 0 20.04n {istep})
 Cpumprp refp 0 100f
 Cpumprn refn 0 100f
 Rcmrefp refp vrepin 1g
 Rcmrefn refn vrepin 1g
+Rdcrefp refp refoutp 1g
+Rdcrefn refn refoutn 1g
 Grefp refoutp vrepin refp refn 0.05
 Grefn refoutn vrepin refn refp 0.05
 Crefp refoutp vrepin 1p
 Crefn refoutn vrepin 1p
 Rrefp refoutp vrepin 10meg
 Rrefn refoutn vrepin 10meg
-xlpfref refp refn refoutp refoutn hold vddref vload 0 lpf_net
+XRrefp refp refmidp 0 rppd w=2u l=46.12u b=0 m=1
+XC1refp refmidp refoutp cap_cmim w=67.8u l=67.8u m=4
+XC2refp refp refoutp cap_cmim w=27.03u l=27.03u m=1
+XRrefn refn refmidn 0 rppd w=2u l=46.12u b=0 m=1
+XC1refn refmidn refoutn cap_cmim w=67.8u l=67.8u m=4
+XC2refn refn refoutn cap_cmim w=27.03u l=27.03u m=1
 
 * HOLD LEAKAGE
 * Two spare cmfb cells with idle low hold their cmc at a fixed voltage, one with its error
 * amplifier driven to the top and one to the bottom, so the sources read the switch leakage.
-xleakhi leakhi leakhi vrepin 0 leakcmchi ibleakhi vdd vload 0 cmfb
-xleaklo leaklo leaklo vrepin 0 leakcmclo ibleaklo vdd vload 0 cmfb
-Vleakhi leakhi 0 {vrepv+0.3}
-Vleaklo leaklo 0 {vrepv-0.3}
-Vleakcmchi leakcmchi 0 1.3
-Vleakcmclo leakcmclo 0 1.3
-Ileakhi vload ibleakhi {ibv}
-Ileaklo vload ibleaklo {ibv}
+xleakhi leakhi leakhi vrepin 0 vdd leakcmchi ibleakhi vdd vload 0 cmfb
+xleaklo leaklo leaklo vrepin 0 vdd leakcmclo ibleaklo vdd vload 0 cmfb
+Vleakhi leakhi 0 pwl(0 {(vrepv+0.3)*(1-powerup)} {tramp} {vrepv+0.3})
+Vleaklo leaklo 0 pwl(0 {(vrepv-0.3)*(1-powerup)} {tramp} {vrepv-0.3})
+Vleakcmchi leakcmchi 0 pwl(0 {1.3*(1-powerup)} {tramp} 1.3)
+Vleakcmclo leakcmclo 0 pwl(0 {1.3*(1-powerup)} {tramp} 1.3)
+Ileakhi vload ibleakhi pwl(0 {ibv*(1-powerup)} {tramp} {ibv})
+Ileaklo vload ibleaklo pwl(0 {ibv*(1-powerup)} {tramp} {ibv})
 
 * RESISTOR OF THIS CORNER
 XRcal rcal 0 0 rppd w=2u l=46.12u b=0 m=1
 Vrcal rcal 0 1
 
-* Without these the operating point search at slow fails for vrep = 1.7 V.
-.nodeset v(ctlp)={vrepv} v(ctln)={vrepv} v(ip)={vrepv} v(in)={vrepv} v(ringtail)={vrepv-0.9}
+* Without these the operating point search at slow fails for vrep = 1.7 V. The power-up
+* starts from zero, where they would stop the first time point.
+.nodeset v(ctlp)={vrepv*(1-powerup)} v(ctln)={vrepv*(1-powerup)} v(ip)={vrepv*(1-powerup)}
++ v(in)={vrepv*(1-powerup)} v(ringtail)={(vrepv-0.9)*(1-powerup)}
 
 .control
 set num_threads=1
@@ -281,5 +301,69 @@ let settle_dev = abs(cmdev - cm_final)
 meas tran t_settled when settle_dev=1m fall=last from=2.201u to=3.6u
 let cm_settle_ns = (t_settled - 2.2u)*1e9
 echo "cm_settle_ns = $&cm_settle_ns"
+
+* START-MODE COMMON-MODE LOOP
+alterparam istep=0
+alterparam iup=0
+alterparam ialt=0
+alterparam pfdv=0
+alterparam acinj=0.5
+alterparam acpump=0
+reset
+op
+ac dec 40 1k 2g
+let cmloop = -v(cmchold)/v(cmc)
+let cm_xover_hz = 0
+let cm_phase = -pi
+meas ac cm_xover_hz when vdb(cmloop)=0
+meas ac cm_phase find vp(cmloop) at=cm_xover_hz
+let cm_xover_mhz_start = cm_xover_hz/1e6
+let cm_pm_deg_start = 180 + cm_phase*180/pi
+echo "cm_xover_mhz_start = $&cm_xover_mhz_start"
+echo "cm_pm_deg_start = $&cm_pm_deg_start"
+
+* POWER-UP
+* Supplies, bias and vrep ramp from zero over 10 ns with hold high, idle high and pfd_en low,
+* as in the common-mode settle step, and pfd_en rises at 0.7 us. The measures below are
+* written for these two times.
+alterparam powerup=1
+alterparam ttrain=1
+alterparam acinj=0
+alterparam tforce=1
+alterparam tfree=2
+alterparam tstep=1
+alterparam holdv=1.2
+alterparam pfdv=0
+alterparam tpfd=0.7u
+reset
+tran 0.1n 1.2u 0 0.5n uic
+let cmdev = (v(ctlp)+v(ctln))/2 - v(vrep)
+let cmabs = abs(cmdev)
+let t_inside = 1
+meas tran t_inside when cmabs=5m fall=last from=10n to=0.7u
+meas tran cm_at_enable find cmabs at=0.699u
+let cm_settle_us = (t_inside - 10n)*1e6
+if cm_at_enable > 5m
+  let cm_settle_us = 99
+end
+if t_inside > 0.7u
+  let cm_settle_us = 99
+end
+echo "cm_settle_us = $&cm_settle_us"
+
+* Mode change: the step in cmc 20 ns after pfd_en rises, and the largest common-mode
+* excursion over the next 0.5 us.
+meas tran cmc_before find v(cmc) at=0.699u
+meas tran cmc_after find v(cmc) at=0.72u
+meas tran cm_before find cmdev at=0.699u
+meas tran cm_high max cmdev from=0.7u to=1.2u
+meas tran cm_low min cmdev from=0.7u to=1.2u
+let cmc_kick_mv = (cmc_after - cmc_before)*1e3
+let cm_mode_step_mv = (cm_high - cm_before)*1e3
+if cm_before - cm_low > cm_high - cm_before
+  let cm_mode_step_mv = (cm_low - cm_before)*1e3
+end
+echo "cmc_kick_mv = $&cmc_kick_mv"
+echo "cm_mode_step_mv = $&cm_mode_step_mv"
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import importlib.util
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import edges, loop as figures, rawfile  # noqa: E402
+from measure.edges import MeasureError  # noqa: E402
 
 BLOCKS = ["bias", "tune_replica", "pfd", "pump", "opamp", "lpf_net", "cmfb", "ring",
           "divider", "cml2cmos", "tspc_div2", "clkout"]
@@ -28,6 +30,15 @@ NAMES = {k: f"v(xpll.{k})" for k in ("oscp", "oscn", "ctlp", "ctln", "vrep", "id
 
 OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=1000"
 C1_NOMINAL = 27.6e-12
+
+PRESET_PASSES = 3
+PRESET_TOLERANCE_PCT = 0.05   # frequency error left by the C1 preset, against 0.1 % allowed
+TEN_TSTEP_PS = 5.0
+# The whole deck started from a 10 ns supply ramp stops with a NaN in a VBIC thermal node
+# when the bias core turns on, with or without self-heating; a 100 ns ramp starts cleanly.
+TEN_RAMP_NS = 100.0
+TEN_OPTIONS = "trtol=1"
+TEN_KICK_NS = 5.0             # after ring_en, once the ring currents have settled   # LTE-bounded steps: the ring stays within 0.02 % of a 5 ps-step run
 
 FIT_RANGE = (-0.4, 0.4)       # differential control swept by the ring fit, V
 FIT_SETTLE_NS = 11.0
@@ -82,7 +93,7 @@ def static_sources(corner, settings):
 
 
 def control_settings(args, band):
-    settings = {"en": 1, "frc_up": 0, "frc_dn": 0, "hold": 0, "div_rst": 0,
+    settings = {"en": 1, "ring_en": 1, "frc_up": 0, "frc_dn": 0, "hold": 0, "div_rst": 0,
                 "tspc_rst_n": 1, "clk_en": 1}
     for k, b in enumerate(bits(args.code, 5)):
         settings[f"code{k}"] = b
@@ -98,7 +109,8 @@ def run_ngspice(deck, log, strict=True):
         status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=Path(deck).parent)
     text = Path(log).read_text(errors="replace")
-    failed = strict and re.search(r"^\s*error\b", text, flags=re.M | re.I)
+    failed = strict and re.search(r"^\s*error\b|simulation\(s\) aborted|timestep too small", text,
+                                  flags=re.M | re.I)
     if status.returncode != 0 or failed:
         sys.exit(f"ngspice failed on {deck}; see {log}")
     return text
@@ -190,8 +202,11 @@ def control_for(f0, k1, k2, target):
 class Schedule:
     """Bench events of one closed-loop run, in ns."""
 
-    def __init__(self, stop, hold_off=None, force=None, pfd_on=None, ref_at=None, ramp=10.0):
+    def __init__(self, stop, hold_off=None, force=None, pfd_on=None, ref_at=None, ramp=10.0,
+                 ring_on=None, marks=()):
         self.stop = stop
+        self.ring_on = ring_on        # ring_en rises; None keeps the ring running from power-up
+        self.marks = marks            # (name, ns) pairs at which CPU time and steps are logged
         self.hold_off = hold_off      # hold asserted until then (C1 shorted, control at zero)
         self.force = force            # (start, width, "up" or "dn") on the PFD force pins
         self.pfd_on = pfd_on          # PFD enable rises
@@ -211,7 +226,9 @@ def step_source(name, corner, low_until=None, high_until=None, start_high=False)
     return [f"v{name}src {name}src 0 pwl({text})", f"r{name} {name}src {name} 1k"]
 
 
-def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, fit=None):
+def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, fit=None,
+                    tstep_ps=None, extra=(), options=OPTIONS):
+    tstep_ps = tmax_ps if tstep_ps is None else tstep_ps
     lines = [f"hoatileclock closed loop, N = {args.n}"]
     instances = dict(replace)
     if fit is not None:
@@ -234,9 +251,17 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
 
     lines += ["", "* CONTROLS THROUGH 1 KOHM"]
     settings = control_settings(args, band)
-    for name in ("hold", "frc_up", "frc_dn"):
+    for name in ("hold", "frc_up", "frc_dn", "ring_en", "div_rst", "tspc_rst_n"):
         del settings[name]
     lines += static_sources(corner, settings)
+
+    # As the sequencer does, the divider and tspc_div2 stay in reset while the ring is still.
+    if schedule.ring_on is None:
+        lines += static_sources(corner, {"ring_en": 1, "div_rst": 0, "tspc_rst_n": 1})
+    else:
+        lines += step_source("ring_en", corner, low_until=schedule.ring_on)
+        lines += step_source("div_rst", corner, high_until=schedule.ring_on, start_high=True)
+        lines += step_source("tspc_rst_n", corner, low_until=schedule.ring_on)
     lines += step_source("hold", corner, high_until=schedule.hold_off, start_high=True)
     for name in ("up", "dn"):
         if schedule.force is not None and schedule.force[2] == name:
@@ -249,19 +274,27 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
     lines += step_source("pfd_en", corner, low_until=schedule.pfd_on)
 
     lines += ["", "* PLL"]
-    lines.append("xpll ref en pfd_en frc_up frc_dn code0 code1 code2 code3 code4 hold "
+    lines.append("xpll ref en ring_en pfd_en frc_up frc_dn code0 code1 code2 code3 code4 hold "
                  "band0 band1 band2 band3 p0 p1 p2 p3 div_rst tspc_rst_n clk_en clk_out fb q qb "
                  "vdd vddhv 0 hoatileclock")
     lines.append("cload clk_out 0 150f")
+    lines += list(extra)
     if fit is not None:
         f0, k1, k2 = fit
         fnom = args.n * args.fref_mhz * 1e6
         lines.append(f".param fit_f0={f0:.9e} fit_k1={k1:.9e} fit_k2={k2:.9e} fit_fnom={fnom:.9e}")
 
-    lines += ["", f".options {OPTIONS}", ".control", "set num_threads=1", "set filetype=binary"]
+    lines += ["", f".options {options}", ".control", "set num_threads=1", "set filetype=binary"]
     lines.append("save " + " ".join(f"v({n})" for n in PROBES) + " i(vdd) i(vddhv)")
-    lines.append(f"tran {tmax_ps:.3f}p {schedule.stop:.3f}n 0 {tmax_ps:.3f}p uic")
-    lines.append("rusage totiter traniter tranpoints trantime")
+    if schedule.marks:
+        lines.append(f"stop when time > {schedule.marks[0][1]:.3f}n")
+    lines.append(f"tran {tstep_ps:.3f}p {schedule.stop:.3f}n 0 {tmax_ps:.3f}p uic")
+    for index, (name, moment) in enumerate(schedule.marks):
+        lines += [f"echo mark {name}", "rusage trantime tranpoints", "delete all"]
+        if index + 1 < len(schedule.marks):
+            lines.append(f"stop when time > {schedule.marks[index + 1][1]:.3f}n")
+        lines.append("resume")
+    lines += ["echo mark end", "rusage trantime tranpoints"]
     lines += [f"write {raw}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
 
@@ -275,51 +308,199 @@ def first_edge_after(raw, vector, threshold, after_s):
     return float(later[0])
 
 
-def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
-    """Power-up with C1 shorted, control preset by a forced pump pulse, then a
-    first pass to find the feedback edge and a second with the reference placed
-    step_ps ahead of it."""
-    icp = 6.25e-6 * args.code
-    width = abs(vc) * C1_NOMINAL / (2 * icp) * 1e9
-    hold_off = args.power_up_ns
-    force = (hold_off + 20.0, width, "up" if vc > 0 else "dn") if width > 0.05 else None
-    pfd_window = hold_off + 20.0 + width + 60.0
+def cpu_log(log):
+    """(mark, CPU seconds, timepoints) for each phase of a run, from its rusage lines."""
+    marks = re.findall(r"^mark (\S+)$", log, flags=re.M)
+    seconds = [float(x) for x in re.findall(r"Transient analysis time\s*=\s*(\S+)", log)]
+    points = [int(x) for x in re.findall(r"Transient timepoints\s*=\s*(\d+)", log)]
+    if not marks or len(seconds) != len(marks) or len(points) != len(marks):
+        sys.exit("the run's log has no complete CPU time and step record")
+    phases, last_s, last_n = [], 0.0, 0
+    for mark, cpu, count in zip(marks, seconds, points):
+        phases.append((mark, cpu - last_s, count - last_n))
+        last_s, last_n = cpu, count
+    return phases
 
-    free = corner.work / "settle_free.raw"
-    deck = corner.work / "settle_free.sp"
-    write_loop_deck(deck, corner, args, replace, band,
-                    Schedule(pfd_window + 20.0, hold_off, force), tmax_ps, free, fit)
+
+def show_phases(prefix, phases):
+    names = [mark for mark, _, _ in phases[1:]] + ["end"]
+    for (_, cpu, count), name in zip(phases, names):
+        print(f"# {prefix} phase up to {name}: {cpu:.1f} s CPU, {count} steps", flush=True)
+    show(f"{prefix}_cpu_s", sum(cpu for _, cpu, _ in phases))
+    show(f"{prefix}_steps", sum(count for _, _, count in phases))
+
+
+def preset(icp, vc):
+    """Forced pulse width in ns that moves the differential control by vc through C1."""
+    return abs(vc) * C1_NOMINAL / (2 * icp) * 1e9
+
+
+def frequency_before(raw, args, start_ns, stop_ns, phase_domain):
+    """Output frequency error in percent over a window with the PFD off."""
+    waves = rawfile.read_raw(raw)
+    fnom = args.n * args.fref_mhz * 1e6
+    out = output_edges(waves, fnom, phase_domain)
+    return (edges.average_frequency_hz(out, start_ns * 1e-9, stop_ns * 1e-9, "output")
+            / fnom - 1) * 100
+
+
+def output_edges(waves, fnom, phase_domain):
+    """Output edges of the transistor ring, or of the phase-domain stand-in, whose oscp
+    carries the excess phase in cycles."""
+    if phase_domain:
+        return edges.phase_edges(waves["time"], waves["v(xpll.oscp)"], fnom)
+    return figures.output_edges_s(waves["time"], waves["v(xpll.oscp)"] - waves["v(xpll.oscn)"])
+
+
+def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
+    """Power-up with C1 shorted, control preset by a forced pump pulse and trimmed until the
+    frequency error is under PRESET_TOLERANCE_PCT, then the run with the reference placed
+    step_ps ahead of the feedback edge."""
+    icp = 6.25e-6 * args.code
+    hold_off = args.power_up_ns
+    window = (hold_off + 20.0 + preset(icp, 0.5) + 60.0, hold_off + 20.0 + preset(icp, 0.5) + 100.0)
+    target_vc = vc
     started = time.time()
-    run_ngspice(deck, corner.work / "settle_free.log")
-    t_fb = first_edge_after(free, "v(fb)", corner.vdd / 2, pfd_window * 1e-9) * 1e9
+    for attempt in range(PRESET_PASSES):
+        width = preset(icp, vc)
+        force = (hold_off + 20.0, width, "up" if vc > 0 else "dn") if width > 0.05 else None
+        free = corner.work / "settle_free.raw"
+        deck = corner.work / "settle_free.sp"
+        write_loop_deck(deck, corner, args, replace, band,
+                        Schedule(window[1] + 20.0, hold_off, force), tmax_ps, free, fit)
+        run_ngspice(deck, corner.work / "settle_free.log")
+        error = frequency_before(free, args, *window, fit is not None)
+        print(f"# preset pass {attempt + 1}: forced {width:.3f} ns, frequency error {error:+.4f} %",
+              flush=True)
+        if abs(error) < PRESET_TOLERANCE_PCT or fit is None:
+            break
+        f0, k1, k2 = fit
+        reached = control_for(f0, k1, k2, args.n * args.fref_mhz * 1e6 * (1 + error / 100))
+        if reached is None or reached * target_vc <= 0:
+            break
+        vc *= target_vc / reached
+    t_fb = first_edge_after(free, "v(fb)", corner.vdd / 2, window[1] * 1e-9) * 1e9
 
     ref_at = t_fb - args.step_ps * 1e-3
     raw = corner.work / "settle.raw"
     deck = corner.work / "settle.sp"
+    marks = (("pfd_on", t_fb - 2.0),)
     write_loop_deck(deck, corner, args, replace, band,
-                    Schedule(ref_at + args.run_ns, hold_off, force, t_fb - 2.0, ref_at), tmax_ps,
-                    raw, fit)
+                    Schedule(ref_at + args.run_ns, hold_off, force, t_fb - 2.0, ref_at, marks=marks),
+                    tmax_ps, raw, fit)
     log = run_ngspice(deck, corner.work / "settle.log")
-    points = re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-    return raw, ref_at, time.time() - started, int(points.group(1)) if points else -1
+    show_phases("settle", cpu_log(log))
+    return raw, ref_at, window, time.time() - started
+
+
+def ten_run(corner, args, band, vc, tmax_ps):
+    """The whole transistor deck from zero: ring still through the common-mode settle, C1
+    preset, ring started, then ten reference cycles from step_ps off the feedback edge."""
+    icp = 6.25e-6 * args.code
+    hold_off = args.power_up_ns
+    width = preset(icp, vc)
+    force = (hold_off + 20.0, width, "up" if vc > 0 else "dn") if width > 0.05 else None
+    ring_on = hold_off + 20.0 + width + 30.0
+
+    # A short current pulse into one ring node stands in for the noise that starts a real
+    # ring; the simulated ring is symmetric and could sit at its balance point.
+    kick = [f"ikick xpll.oscp 0 pulse(0 1m {ring_on + TEN_KICK_NS:.3f}n 10p 10p 40p 1)"]
+    tstep = TEN_TSTEP_PS
+    free = corner.work / "ten_free.raw"
+    deck = corner.work / "ten_free.sp"
+    write_loop_deck(deck, corner, args, {}, band,
+                    Schedule(ring_on + 30.0, hold_off, force, ring_on=ring_on, ramp=TEN_RAMP_NS,
+                             marks=(("ring_on", ring_on),)),
+                    tmax_ps, free, tstep_ps=tstep, extra=kick, options=f"{OPTIONS} {TEN_OPTIONS}")
+    log = run_ngspice(deck, corner.work / "ten_free.log")
+    show_phases("ten_free", cpu_log(log))
+    waves = rawfile.read_raw(free)
+    fb = edges.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rising", 0.1 * corner.vdd)
+    fb = fb[fb > ring_on * 1e-9]
+    if fb.size < 2:
+        sys.exit("ten-cycle run: the divider gave fewer than two edges after the ring started")
+    t_fb = float(fb[1]) * 1e9
+
+    ref_at = t_fb - args.step_ps * 1e-3
+    period = 1e3 / args.fref_mhz
+    raw = corner.work / "ten.raw"
+    deck = corner.work / "ten.sp"
+    marks = (("ring_on", ring_on), ("pfd_on", t_fb - 2.0))
+    write_loop_deck(deck, corner, args, {}, band,
+                    Schedule(ref_at + args.ten_cycles * period + 1.0, hold_off, force, t_fb - 2.0,
+                             ref_at, ramp=TEN_RAMP_NS, ring_on=ring_on, marks=marks),
+                    tmax_ps, raw, tstep_ps=tstep, extra=kick, options=f"{OPTIONS} {TEN_OPTIONS}")
+    log = run_ngspice(deck, corner.work / "ten.log")
+    show_phases("ten", cpu_log(log))
+    return raw, ref_at, ring_on
 
 
 # FIGURES
 
-def settle_figures(raw, args, corner):
+def settle_figures(raw, args, corner, ref_at, window, phase_domain=True):
     waves = rawfile.read_raw(raw)
     fref = args.fref_mhz * 1e6
     fnom = args.n * fref
     t = waves["time"]
-    out = edges.phase_edges(t, waves["v(xpll.oscp)"], fnom)
+    out = output_edges(waves, fnom, phase_domain)
+    result = {"step_freq_err_pct": (edges.average_frequency_hz(out, window[0] * 1e-9,
+                                                                window[1] * 1e-9, "output")
+                                    / fnom - 1) * 100}
     start, stop = figures.last_cycles(t, fref, args.window)
     fout = edges.average_frequency_hz(out, start, stop, "output")
-    result = {"lock_ppm": abs(fout / fnom - 1) * 1e6}
-    result["phase_ps"], result["phase_mean_ps"] = figures.phase_error_ps(
-        t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref, args.window)
+    result["lock_ppm"] = abs(fout / fnom - 1) * 1e6
+    errors = figures.window_phase_errors_s(t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref,
+                                           args.window)
+    result["phase_ps"] = float(np.max(np.abs(errors)) * 1e12)
+    result["phase_mean_ps"] = float(np.mean(errors) * 1e12)
+    result["phase_jump_ps"] = figures.largest_phase_step_ps(errors)
+    result["ripple_mv"] = figures.ripple_mv(t, waves["v(xpll.ctlp)"], waves["v(xpll.ctln)"], fref,
+                                            args.window)
+    ref = figures.reference_edges_s(t, waves["v(ref)"], corner.vdd, fref)
+    ends, ppm = figures.cycle_frequency_ppm(out, ref, args.n, fref)
+    at, error_s = figures.phase_errors_s(t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref)
+    print("# phase error at each reference edge, ps: "
+          + " ".join(f"{e * 1e12:.1f}" for e in error_s), flush=True)
+    for name, times, values, limit in (("time_100ppm_ns", ends, ppm, 100.0),
+                                       ("time_10ps_ns", at, error_s, 10e-12)):
+        try:
+            result[name] = figures.settle_time_s(times, values, limit, ref_at * 1e-9) * 1e9
+        except MeasureError:
+            print(f"# {name}: not reached by the end of the run, so no figure", flush=True)
     start16, stop16 = figures.last_cycles(t, fref, args.spur_window)
     result["spur_dbc"] = figures.spur_from_edges_dbc(out, fref, start16, stop16)
     result.update(common_figures(waves, args, corner))
+    return result
+
+
+def ten_figures(raw, args, corner, ref_at):
+    waves = rawfile.read_raw(raw)
+    fref = args.fref_mhz * 1e6
+    t = waves["time"]
+    out = output_edges(waves, args.n * fref, False)
+    fb = edges.crossings(t, waves["v(fb)"], corner.vdd / 2, "rising", 0.1 * corner.vdd)
+    fb = fb[fb > (ref_at - 1.0) * 1e-9]
+    counts = figures.cycles_between(out, fb)
+    if counts.size < args.ten_cycles - 1:
+        sys.exit(f"ten-cycle run: {counts.size} feedback periods counted, "
+                 f"{args.ten_cycles - 1} needed")
+    print("# output cycles a feedback period: " + " ".join(str(c) for c in counts), flush=True)
+    at, error_s = figures.phase_errors_s(t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref)
+    print("# phase error at each reference edge, ps: "
+          + " ".join(f"{e * 1e12:.1f}" for e in error_s), flush=True)
+    vdiff = waves["v(xpll.ctlp)"] - waves["v(xpll.ctln)"]
+    before = float(np.interp((ref_at - 0.5) * 1e-9, t, vdiff))
+    after = float(np.interp(t[-1], t, vdiff))
+
+    # The reference leads, so fb is late and the ring must speed up: the pump must raise
+    # the differential control, and the phase error must shrink.
+    expected = 1.0 if args.step_ps > 0 else -1.0
+    result = {"count_err": int(np.max(np.abs(counts - args.n)))}
+    result["control_step_mv"] = (after - before) * 1e3
+    result["phase_first_ps"] = float(error_s[0] * 1e12)
+    result["phase_last_ps"] = float(error_s[-1] * 1e12)
+    result["correction_ok"] = int((after - before) * expected > 0
+                                  and abs(error_s[-1]) < abs(error_s[0]))
     return result
 
 
@@ -336,6 +517,48 @@ def common_figures(waves, args, corner):
 
 def show(name, value):
     print(figures.format_figures({name: value}), flush=True)
+
+
+# MODEL AGAINST THE SETTLING RUN
+
+def model_bench():
+    """bench/model.py, loaded by path because the model package has the same name."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def step_match(corner, args, band, waves, ref_at):
+    """Largest gap between the model's and the settling run's phase error at each reference
+    edge after the step, in percent of the step. The model is fitted to this corner's blocks
+    and started from the same band and pump code."""
+    bench = model_bench()
+    started = time.time()
+    params = bench.measure_blocks(corner)
+    path = corner.work / "model_params.txt"
+    bench.model_run.write_params(path, params)
+    at, transistor = figures.phase_errors_s(waves["time"], waves["v(ref)"], waves["v(fb)"],
+                                            corner.vdd, args.fref_mhz * 1e6)
+    transistor = transistor[at >= (ref_at - 0.1) * 1e-9] * 1e12
+    cycles = transistor.size
+    log = corner.work / "model_step.log"
+    with open(log, "w") as out:
+        status = subprocess.run([sys.executable, "-m", "model.step", "--params", str(path),
+                                 "--step-ps", f"{args.step_ps}", "--cycles", str(cycles),
+                                 "--n", str(args.n), "--band", str(band), "--code", str(args.code),
+                                 "--work", str(corner.work / "model_step")],
+                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+    if status.returncode != 0:
+        sys.exit(f"the model's step run failed; see {log}")
+    rows = re.findall(r"^\d+ (\S+) (\S+)$", log.read_text(), flags=re.M)
+    if len(rows) != cycles:
+        sys.exit(f"the model gave {len(rows)} phase errors after the step, {cycles} expected")
+    model = np.array([float(error) for _, error in rows])
+    print("# model phase error at each reference edge, ps: "
+          + " ".join(f"{e:.1f}" for e in model), flush=True)
+    print(f"# model fit and step run: {time.time() - started:.0f} s", flush=True)
+    return float(np.max(np.abs(model - transistor)) / abs(args.step_ps) * 100)
 
 
 # FORMS
@@ -379,9 +602,13 @@ def main():
     parser.add_argument("--band", type=int)
     parser.add_argument("--step-ps", type=float, default=300.0)
     parser.add_argument("--run-ns", type=float, default=500.0)
-    parser.add_argument("--power-up-ns", type=float, default=2500.0)
+    parser.add_argument("--power-up-ns", type=float, default=600.0)
     parser.add_argument("--window", type=int, default=10)
     parser.add_argument("--spur-window", type=int, default=16)
+    parser.add_argument("--ten", action="store_true",
+                        help="ten reference cycles of the whole transistor deck")
+    parser.add_argument("--ten-cycles", type=int, default=10)
+    parser.add_argument("--ten-tmax-ps", type=float, default=1000.0)
     parser.add_argument("--behav", action="store_true",
                         help="every block as its behavioural stand-in")
     args = parser.parse_args()
@@ -391,9 +618,8 @@ def main():
     wall = time.time()
 
     if args.behav:
-        replace = stand_ins()
-        raw, ref_at, seconds, points = settle_run(corner, args, args.band or 3, 0.0, None, replace,
-                                                  1e12 / fnom / 50)
+        raw, ref_at, window, seconds = settle_run(corner, args, args.band or 3, 0.0, None,
+                                                  stand_ins(), 1e12 / fnom / 50)
         show("run_s", seconds)
         for name, value in figures.measure_loop(rawfile.read_raw(raw), args.n, fref, args.window,
                                                 args.spur_window, corner.vdd, corner.vddhv,
@@ -407,19 +633,29 @@ def main():
     show("band", band)
     show("preset_vc_mv", vc * 1e3)
     show("krel_per_v", (fit[1] + 2 * fit[2] * vc) / fnom)
-    show("ring_divider_clkout_mw", ring_power * 1e3)
+
+    if args.ten:
+        raw, ref_at, ring_on = ten_run(corner, args, band, vc, args.ten_tmax_ps)
+        for name, value in ten_figures(raw, args, corner, ref_at).items():
+            show(name, value)
+        show("wall_s", time.time() - wall)
+        return
 
     # SETTLING RUN, PHASE-DOMAIN OSCILLATOR AND DIVIDER
-    raw, ref_at, seconds, points = settle_run(corner, args, band, vc, fit, settle_replacement(), 100.0)
+    show("ring_divider_clkout_mw", ring_power * 1e3)
+    raw, ref_at, window, seconds = settle_run(corner, args, band, vc, fit, settle_replacement(),
+                                              100.0)
     show("settle_run_s", seconds)
-    show("settle_timepoints", points)
-    for name, value in settle_figures(raw, args, corner).items():
+    for name, value in settle_figures(raw, args, corner, ref_at, window).items():
         show(name, value)
     waves = rawfile.read_raw(raw)
     core = figures.supply_power_mw(waves["time"], waves["i(vdd)"], waves["i(vddhv)"], corner.vdd,
                                    corner.vddhv, fref, args.window)
     show("core_mw", core)
     show("power_mw", core + ring_power * 1e3)
+
+    # THE MODEL ON THE SAME STEP
+    show("step_match_pct", step_match(corner, args, band, waves, ref_at))
     show("loop_wall_s", time.time() - wall)
 
 

@@ -1,15 +1,23 @@
-pfd reset pulse, matching, linearity, enable and force bench
-.param dphi=0 en_on=1n frc_on=1u tstop=30n edge=40p
-.options method=trap
+pfd reset overlap, small phase errors, large phase errors, enable and force, into the pump inputs
 
-* SUPPLIES
+.param dphi=0 en_on=1n frc_on=1u edge=40p vrep_v=1.5
+* Nodes between off pump devices float in some static states; the shunt lets the operating
+* point converge and moves no figure read here.
+.options method=trap rshunt=1e10
+
+* SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
+vhv vddhv 0 {vddhv}
 vss vss 0 0
+iref 0 iref dc 20u
+vrep vrep 0 {vrep_v}
 
 * REF AND FB THROUGH TWO INVERTERS EACH
-* fb is high 0.3 ns less than ref. Falling edges a few ps apart stop ngspice with a too-small time step, and the PFD uses rising edges only.
-vref rsrc 0 pulse(0 {vdd} 9n {edge} {edge} {4n-edge} 8n)
-vfb fsrc 0 pulse(0 {vdd} {9n+dphi} {edge} {edge} {3.7n-edge} 8n)
+* The earlier input has its first edge at 3 ns, so the flops leave their power-up state before the measured cycles.
+* fb is high 0.3 ns less than ref, because falling edges a few ps apart stop ngspice with a
+* too-small time step, and the PFD uses rising edges only.
+vref rsrc 0 pulse(0 {vdd} {3n-min(dphi,0)} {edge} {edge} {4n-edge} 8n)
+vfb fsrc 0 pulse(0 {vdd} {3n+max(dphi,0)} {edge} {edge} {3.7n-edge} 8n)
 XRP1 r1 rsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XRN1 r1 rsrc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XRP2 r2 r1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
@@ -31,114 +39,152 @@ rfd dsrc frc_dn 1k
 
 XDUT ref fb en frc_up frc_dn up upb dn dnb vdd vss pfd
 
-* LEVEL SHIFTER INPUT LOADS
-XL1P l1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2
-XL1N l1 up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-XL2P l2 upb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2
-XL2N l2 upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-XL3P l3 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2
-XL3N l3 dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-XL4P l4 dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2
-XL4N l4 dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=2
-cup up 0 10f
-cupb upb 0 10f
-cdn dn 0 10f
-cdnb dnb 0 10f
+* PUMP AS THE LOAD
+* The real pump at code 16, its outputs held at vrep, with the wires of the top level.
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+vc4 code4 0 {vdd}
+XPUMP up upb dn dnb code0 code1 code2 code3 code4 iref vrep idle outp outn vdd vddhv vss pump
+vop outp 0 {vrep_v}
+von outn 0 {vrep_v}
+cidle idle 0 20f
+cwup up 0 8f
+cwupb upb 0 8f
+cwdn dn 0 8f
+cwdnb dnb 0 8f
 
 .control
 set num_threads=1
 
 * ALIGNED INPUTS
-tran 2p 30n 0 2p
-meas tran up_width trig v(up) val=0.6 rise=3 targ v(up) val=0.6 fall=3
-meas tran dn_width trig v(dn) val=0.6 rise=3 targ v(dn) val=0.6 fall=3
-meas tran upb_width trig v(upb) val=0.6 fall=3 targ v(upb) val=0.6 rise=3
-meas tran up_rise when v(up)=0.6 rise=3
-meas tran dn_rise when v(dn)=0.6 rise=3
-meas tran ref_rise when v(ref)=0.6 rise=3
-meas tran qref integ i(vrefi) from=24.9n to=25.4n
-meas tran qfb integ i(vfbi) from=24.9n to=25.4n
-meas tran up_edge trig v(up) val=0.24 rise=3 targ v(up) val=0.96 rise=3
-let pulse_ps = 1e12*up_width
-let dn_pulse_ps = 1e12*dn_width
-let mismatch_ps = 1e12*(up_width - dn_width)
-let skew_ps = 1e12*(up_rise - dn_rise)
-let delay_ps = 1e12*(up_rise - ref_rise)
-let upb_ps = 1e12*(upb_width - up_width)
+* The second reference cycle is read. pulse_ps is the time both outputs stay high together.
+tran 5p 13n
+let h = 0.5*v(vdd)[0]
+set half = "$&h"
+meas tran t_ref when v(ref)=$half rise=2
+meas tran t_upr when v(up)=$half rise=1 td=$&t_ref
+meas tran t_dnr when v(dn)=$half rise=1 td=$&t_ref
+meas tran t_upf when v(up)=$half fall=1 td=$&t_upr
+meas tran t_dnf when v(dn)=$half fall=1 td=$&t_dnr
+meas tran t_upbf when v(upb)=$half fall=1 td=$&t_ref
+meas tran t_upbr when v(upb)=$half rise=1 td=$&t_upbf
+meas tran t_dnbf when v(dnb)=$half fall=1 td=$&t_ref
+meas tran t_dnbr when v(dnb)=$half rise=1 td=$&t_dnbf
+meas tran qref integ i(vrefi) from=10.9n to=11.4n
+meas tran qfb integ i(vfbi) from=10.9n to=11.4n
+let pulse_ps = 1e12*(min(t_upf, t_dnf) - max(t_upr, t_dnr))
+let up_pulse_ps = 1e12*(t_upf - t_upr)
+let dn_pulse_ps = 1e12*(t_dnf - t_dnr)
+let mismatch_ps = up_pulse_ps - dn_pulse_ps
+let up_dn_skew_ps = 1e12*(t_upr - t_dnr)
+let ref_to_up_ps = 1e12*(t_upr - t_ref)
+let s1 = abs(t_upbf - t_upr)
+let s2 = abs(t_upbr - t_upf)
+let s3 = abs(t_dnbf - t_dnr)
+let s4 = abs(t_dnbr - t_dnf)
+let complement_skew_ps = 1e12*max(max(s1, s2), max(s3, s4))
 let cin_ref_ff = 1e15*abs(qref)/v(vdd)[0]
 let cin_fb_ff = 1e15*abs(qfb)/v(vdd)[0]
-let edge_ps = 1e12*up_edge
 echo "pulse_ps = $&pulse_ps"
+echo "up_pulse_ps = $&up_pulse_ps"
 echo "dn_pulse_ps = $&dn_pulse_ps"
 echo "mismatch_ps = $&mismatch_ps"
-echo "up_dn_skew_ps = $&skew_ps"
-echo "ref_to_up_ps = $&delay_ps"
-echo "upb_minus_up_ps = $&upb_ps"
-echo "up_edge_ps = $&edge_ps"
+echo "up_dn_skew_ps = $&up_dn_skew_ps"
+echo "ref_to_up_ps = $&ref_to_up_ps"
+echo "complement_skew_ps = $&complement_skew_ps"
 echo "cin_ref_ff = $&cin_ref_ff"
 echo "cin_fb_ff = $&cin_fb_ff"
 
-* PHASE TO PULSE AT SMALL OFFSETS
-foreach off -20 -10 -2 2 10 20
+* SMALL PHASE ERRORS
+* Both outputs must rise in every case, and the time both stay high together is read as well,
+* because it moves a little with the phase error. The peak of each output in the second cycle is read
+* first, so a pulse that never rises reads as a failing figure rather than a failed measure.
+set both_rise = 1
+set lag_min = 1
+set overlap_min = $&pulse_ps
+set overlap_max = $&pulse_ps
+foreach off -50 -10 10 50
   alterparam dphi = {$off*1e-12}
   reset
-  tran 5p 30n 0 5p
-  meas tran wu trig v(up) val=0.6 rise=3 targ v(up) val=0.6 fall=3
-  meas tran wd trig v(dn) val=0.6 rise=3 targ v(dn) val=0.6 fall=3
-  let net = 1e12*(wu - wd)
-  set net_$off = $&net
+  tran 5p 13n
+  meas tran pk_up max v(up) from=10.9n to=12.5n
+  meas tran pk_dn max v(dn) from=10.9n to=12.5n
+  if (pk_up lt $half) | (pk_dn lt $half)
+    set both_rise = 0
+    set lag_min = 0
+    set overlap_min = 0
+    set net_$off = 0
+  else
+    meas tran tu_r when v(up)=$half rise=1 td=10.9n
+    meas tran tu_f when v(up)=$half fall=1 td=10.9n
+    meas tran td_r when v(dn)=$half rise=1 td=10.9n
+    meas tran td_f when v(dn)=$half fall=1 td=10.9n
+    let wu = tu_f - tu_r
+    let wd = td_f - td_r
+    let lag = min(min(wu, wd), $lag_min)
+    set lag_min = "$&lag"
+    let net = 1e12*(wu - wd)
+    set net_$off = "$&net"
+    let ov = 1e12*(min(tu_f, td_f) - max(tu_r, td_r))
+    let ovmin = min(ov, $overlap_min)
+    let ovmax = max(ov, $overlap_max)
+    set overlap_min = "$&ovmin"
+    set overlap_max = "$&ovmax"
+  end
 end
-let gain_20 = ($net_20 - $net_-20)/40
-let gain_10 = ($net_10 - $net_-10)/20
-let gain_2 = ($net_2 - $net_-2)/4
-echo "net_p20_ps = $net_20"
-echo "net_m20_ps = $net_-20"
+let lag_pulse_min_ps = 1e12*$lag_min
+let gain_10ps = ($net_10 - $net_-10)/20
+let gain_50ps = ($net_50 - $net_-50)/100
+echo "small_both_rise = $both_rise"
+echo "lag_pulse_min_ps = $&lag_pulse_min_ps"
+echo "overlap_min_ps = $overlap_min"
+echo "overlap_max_ps = $overlap_max"
+echo "net_p50_ps = $net_50"
 echo "net_p10_ps = $net_10"
 echo "net_m10_ps = $net_-10"
-echo "net_p2_ps = $net_2"
-echo "net_m2_ps = $net_-2"
-echo "gain_20ps = $&gain_20"
-echo "gain_10ps = $&gain_10"
-echo "gain_2ps = $&gain_2"
+echo "net_m50_ps = $net_-50"
+echo "gain_10ps = $&gain_10ps"
+echo "gain_50ps = $&gain_50ps"
 
-* LARGE OFFSETS, EVERY EDGE COUNTED
+* LARGE PHASE ERRORS
+* Three cycles after the first are read. Each output over vdd is integrated, so a missed edge
+* changes the mean lead by a whole period and cannot pass.
 foreach off 7 -7
   alterparam dphi = {$off*1e-9}
   reset
-  tran 10p 50n 0 10p
-  meas tran wu3 trig v(up) val=0.6 rise=3 targ v(up) val=0.6 fall=3
-  meas tran wd3 trig v(dn) val=0.6 rise=3 targ v(dn) val=0.6 fall=3
-  meas tran wu5 trig v(up) val=0.6 rise=5 targ v(up) val=0.6 fall=5
-  meas tran wd5 trig v(dn) val=0.6 rise=5 targ v(dn) val=0.6 fall=5
-  let lead = 1e9*max(wu5 - wd5, wd5 - wu5)
-  let drift = 1e12*max(abs(wu5 - wu3), abs(wd5 - wd3))
-  set lead_$off = $&lead
-  set drift_$off = $&drift
+  tran 20p 36n
+  let hu = v(up)/v(vdd)
+  let hd = v(dn)/v(vdd)
+  meas tran tu integ hu from=10.5n to=34.5n
+  meas tran td integ hd from=10.5n to=34.5n
+  let lead = 1e9*abs(tu - td)/3
+  set lead_$off = "$&lead"
 end
 echo "lead_p7_ns = $lead_7"
 echo "lead_m7_ns = $lead_-7"
-echo "drift_p7_ps = $drift_7"
-echo "drift_m7_ps = $drift_-7"
 
 * ENABLE AND FORCE
 alterparam dphi = 0
-alterparam en_on = 40n
-alterparam frc_on = 12n
+alterparam en_on = 30n
+alterparam frc_on = 4n
 reset
-tran 10p 60n 0 10p
-meas tran up_off max v(up) from=2n to=11n
-meas tran dn_off max v(dn) from=2n to=21n
-meas tran up_frc min v(up) from=13n to=18n
-meas tran dn_frc_min min v(dn) from=23n to=28n
-meas tran up_frc_off max v(up) from=23n to=28n
-meas tran dn_frc_off max v(dn) from=13n to=18n
-meas tran both_off max v(up) from=30n to=40n
-meas tran w_on trig v(up) val=0.6 rise=2 targ v(up) val=0.6 fall=2
-let idle_mv = 1000*max(max(up_off, dn_off), max(both_off, max(up_frc_off, dn_frc_off)))
-let force_mv = 1000*min(up_frc, dn_frc_min)
-let enabled_ps = 1e12*w_on
-echo "disabled_max_mv = $&idle_mv"
-echo "forced_min_mv = $&force_mv"
-echo "pulse_after_enable_ps = $&enabled_ps"
+tran 20p 40n
+meas tran up_off max v(up) from=2n to=3.9n
+meas tran dn_off max v(dn) from=2n to=13.9n
+meas tran up_frc min v(up) from=6n to=9.5n
+meas tran dn_frc min v(dn) from=16n to=19.5n
+meas tran up_frc_off max v(up) from=15n to=19.5n
+meas tran dn_frc_off max v(dn) from=5n to=9.5n
+meas tran up_idle max v(up) from=21n to=30n
+meas tran dn_idle max v(dn) from=21n to=30n
+meas tran w_on trig v(up) val=$half rise=2 targ v(up) val=$half fall=2
+let disabled_max_mv = 1000*max(max(up_off, dn_off), max(max(up_idle, dn_idle), max(up_frc_off, dn_frc_off)))
+let forced_min_mv = 1000*min(up_frc, dn_frc)
+let pulse_after_enable_ps = 1e12*w_on
+echo "disabled_max_mv = $&disabled_max_mv"
+echo "forced_min_mv = $&forced_min_mv"
+echo "pulse_after_enable_ps = $&pulse_after_enable_ps"
 .endc
 .end

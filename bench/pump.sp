@@ -1,4 +1,4 @@
-pump bench: DAC, up/dn match, compliance, drive timing, common-mode loop
+pump bench: DAC, up/dn match, compliance, window fidelity, charge per pulse, idle margins with the cmfb, common-mode loop
 
 .param vrep_v = 1.5
 * Nodes between off devices float in some static states. The shunt lets the operating point
@@ -9,13 +9,19 @@ pump bench: DAC, up/dn match, compliance, drive timing, common-mode loop
 vdd vdd 0 {vdd}
 vhv vddhv 0 {vddhv}
 vss vss 0 0
-vdrive vdd_drive 0 {vdd}
 iref 0 iref dc 20u
 vrep vrep 0 {vrep_v}
+icm vddhv ibcm 20u
 
 * PUMP
 xdut up upb dn dnb code0 code1 code2 code3 code4 iref vrep idle outp_pin outn_pin vdd vddhv vss pump
-cidle idle 0 20f
+cwidle idle 0 8f
+
+* CMFB
+* The real cmfb hangs on idle in sampled mode. Its sense inputs sit at vrep, where the filter
+* output would settle.
+xcmfb cmsense cmsense vrep idle vdd cmc ibcm vdd vddhv vss cmfb
+vsense cmsense 0 {vrep_v}
 
 * OUTPUTS
 * Ammeters sit between the pins and the bench nodes, so the holder and the load capacitors
@@ -35,41 +41,53 @@ gdiff outp outn outp outn 1m
 
 * CODES
 vcode code_value 0 16
-bc0 code0_src 0 v = 1.2*(floor(v(code_value)+0.5) - 2*floor(floor(v(code_value)+0.5)/2))
-bc1 code1_src 0 v = 1.2*(floor(v(code_value)/2+0.25) - 2*floor(v(code_value)/4+0.125))
-bc2 code2_src 0 v = 1.2*(floor(v(code_value)/4+0.125) - 2*floor(v(code_value)/8+0.0625))
-bc3 code3_src 0 v = 1.2*(floor(v(code_value)/8+0.0625) - 2*floor(v(code_value)/16+0.03125))
-bc4 code4_src 0 v = 1.2*(floor(v(code_value)/16+0.03125) - 2*floor(v(code_value)/32+0.015625))
+bc0 code0_src 0 v = {vdd}*(floor(v(code_value)+0.5) - 2*floor(floor(v(code_value)+0.5)/2))
+bc1 code1_src 0 v = {vdd}*(floor(v(code_value)/2+0.25) - 2*floor(v(code_value)/4+0.125))
+bc2 code2_src 0 v = {vdd}*(floor(v(code_value)/4+0.125) - 2*floor(v(code_value)/8+0.0625))
+bc3 code3_src 0 v = {vdd}*(floor(v(code_value)/8+0.0625) - 2*floor(v(code_value)/16+0.03125))
+bc4 code4_src 0 v = {vdd}*(floor(v(code_value)/16+0.03125) - 2*floor(v(code_value)/32+0.015625))
 rc0 code0_src code0 1k
 rc1 code1_src code1 1k
 rc2 code2_src code2 1k
 rc3 code3_src code3 1k
 rc4 code4_src code4 1k
 
-* PFD STAND-IN
-* Each pump input is a 30 ps ramp through two 1.2 V inverters.
-vupe up_src 0 pwl(0 0)
-vupbe upb_src 0 pwl(0 1.2)
-vdne dn_src 0 pwl(0 0)
-vdnbe dnb_src 0 pwl(0 1.2)
-
-xd1n up_mid up_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xd1p up_mid up_src vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xd2n up up_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xd2p up up_mid vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xd3n upb_mid upb_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xd3p upb_mid upb_src vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xd4n upb upb_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xd4p upb upb_mid vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xd5n dn_mid dn_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xd5p dn_mid dn_src vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xd6n dn dn_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xd6p dn dn_mid vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xd7n dnb_mid dnb_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xd7p dnb_mid dnb_src vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xd8n dnb dnb_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xd8p dnb dnb_mid vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-
+* PFD OUTPUTS
+* Each input is a 50 ps ramp through 1 kohm, about the PFD's output inverter, with the
+* top-level wire at the pin. A static source sets the state for the sweeps, and an event
+* source in series with it makes the pulses. Events, 6 ns apart from 2 ns: up and dn alone
+* for 150 ps and 2 ns, then alone for 300 ps, 600 ps and 1 ns, then both for 200 ps and
+* 150 ps, and last a forced up pulse of 10 ns.
+vupst up_st 0 0
+vupbst upb_st 0 {vdd}
+vdnst dn_st 0 0
+vdnbst dnb_st 0 {vdd}
+vupev up_src up_st pwl(0 0 2n 0 2.05n {vdd} 2.15n {vdd} 2.2n 0
++ 14n 0 14.05n {vdd} 16n {vdd} 16.05n 0 26n 0 26.05n {vdd} 26.3n {vdd} 26.35n 0
++ 38n 0 38.05n {vdd} 38.6n {vdd} 38.65n 0 50n 0 50.05n {vdd} 51n {vdd} 51.05n 0
++ 62n 0 62.05n {vdd} 62.2n {vdd} 62.25n 0 68n 0 68.05n {vdd} 68.15n {vdd} 68.2n 0
++ 74n 0 74.05n {vdd} 84n {vdd} 84.05n 0)
+vupbev upb_src upb_st pwl(0 0 2n 0 2.05n {-vdd} 2.15n {-vdd} 2.2n 0
++ 14n 0 14.05n {-vdd} 16n {-vdd} 16.05n 0 26n 0 26.05n {-vdd} 26.3n {-vdd} 26.35n 0
++ 38n 0 38.05n {-vdd} 38.6n {-vdd} 38.65n 0 50n 0 50.05n {-vdd} 51n {-vdd} 51.05n 0
++ 62n 0 62.05n {-vdd} 62.2n {-vdd} 62.25n 0 68n 0 68.05n {-vdd} 68.15n {-vdd} 68.2n 0
++ 74n 0 74.05n {-vdd} 84n {-vdd} 84.05n 0)
+vdnev dn_src dn_st pwl(0 0 8n 0 8.05n {vdd} 8.15n {vdd} 8.2n 0
++ 20n 0 20.05n {vdd} 22n {vdd} 22.05n 0 32n 0 32.05n {vdd} 32.3n {vdd} 32.35n 0
++ 44n 0 44.05n {vdd} 44.6n {vdd} 44.65n 0 56n 0 56.05n {vdd} 57n {vdd} 57.05n 0
++ 62n 0 62.05n {vdd} 62.2n {vdd} 62.25n 0 68n 0 68.05n {vdd} 68.15n {vdd} 68.2n 0)
+vdnbev dnb_src dnb_st pwl(0 0 8n 0 8.05n {-vdd} 8.15n {-vdd} 8.2n 0
++ 20n 0 20.05n {-vdd} 22n {-vdd} 22.05n 0 32n 0 32.05n {-vdd} 32.3n {-vdd} 32.35n 0
++ 44n 0 44.05n {-vdd} 44.6n {-vdd} 44.65n 0 56n 0 56.05n {-vdd} 57n {-vdd} 57.05n 0
++ 62n 0 62.05n {-vdd} 62.2n {-vdd} 62.25n 0 68n 0 68.05n {-vdd} 68.15n {-vdd} 68.2n 0)
+rup up_src up 1k
+rupb upb_src upb 1k
+rdn dn_src dn 1k
+rdnb dnb_src dnb 1k
+cwup up 0 8f
+cwupb upb 0 8f
+cwdn dn 0 8f
+cwdnb dnb 0 8f
 
 .control
 set num_threads=1
@@ -78,18 +96,29 @@ op
 set base = $curplot
 setplot const
 let hv = {$base}.v(vddhv)
-let half = hv/2
+let lv = {$base}.v(vdd)
 let vr = {$base}.v(vrep)
 let vrep_lo = 1.2
 let vrep_hi = 1.75
 setplot $base
 
+* DRIVE CURRENT
+* With iref off, the DAC, the dump buffer and the common-mode loop carry nothing, and what
+* the pump draws from vddhv is the switch drive with its bias and the idle logic.
+alter iref = 0
+op
+let drive_ma = -i(vhv)*1e3
+let drive_mw = drive_ma*hv
+echo "drive_ma = $&drive_ma"
+echo "drive_mw = $&drive_mw"
+alter iref = 20u
+
 * STATES
 * The event sources set idle, up or dn at t = 0, and each state is one sweep.
-alter @vupe[pwl] = [ 0 0 ]
-alter @vupbe[pwl] = [ 0 1.2 ]
-alter @vdne[pwl] = [ 0 0 ]
-alter @vdnbe[pwl] = [ 0 1.2 ]
+alter vupst = 0
+alter vupbst = $&lv
+alter vdnst = 0
+alter vdnbst = $&lv
 dc voutp -0.2 0.2 0.2 voutn -0.2 0.2 0.2
 let d = (i(vip) - i(vin))/2
 set idle_grid = $curplot
@@ -106,8 +135,8 @@ set idle_vhi = $curplot
 alter vcm = $&vr
 alter vrep = $&vr
 
-alter @vupe[pwl] = [ 0 1.2 ]
-alter @vupbe[pwl] = [ 0 0 ]
+alter vupst = $&lv
+alter vupbst = 0
 dc vcode 1 31 1
 let d = (i(vip) - i(vin))/2
 set up_dac = $curplot
@@ -139,10 +168,10 @@ let d = (i(vip) - i(vin))/2
 set up_ihi = $curplot
 alter iref = 20u
 
-alter @vupe[pwl] = [ 0 0 ]
-alter @vupbe[pwl] = [ 0 1.2 ]
-alter @vdne[pwl] = [ 0 1.2 ]
-alter @vdnbe[pwl] = [ 0 0 ]
+alter vupst = 0
+alter vupbst = $&lv
+alter vdnst = $&lv
+alter vdnbst = 0
 dc vcode 1 31 1
 let d = (i(vip) - i(vin))/2
 set dn_dac = $curplot
@@ -164,8 +193,8 @@ let d = (i(vip) - i(vin))/2
 set dn_vhi = $curplot
 alter vcm = $&vr
 alter vrep = $&vr
-alter @vdne[pwl] = [ 0 0 ]
-alter @vdnbe[pwl] = [ 0 1.2 ]
+alter vdnst = 0
+alter vdnbst = $&lv
 
 * DAC
 setplot const
@@ -209,8 +238,8 @@ echo "match_vrep_lo_pct = $&match_vrep_lo_pct"
 echo "match_vrep_hi_pct = $&match_vrep_hi_pct"
 echo "i_vrep_lo_ua = $&i_vrep_lo_ua"
 echo "i_vrep_hi_ua = $&i_vrep_hi_ua"
-let i_iref_lo_ua = 1e6*({$up_ilo}.d - {$idle_vlo}.d*0)
-let i_iref_hi_ua = 1e6*({$up_ihi}.d - {$idle_vlo}.d*0)
+let i_iref_lo_ua = 1e6*{$up_ilo}.d
+let i_iref_hi_ua = 1e6*{$up_ihi}.d
 echo "i_code16_iref18_ua = $&i_iref_lo_ua"
 echo "i_code16_iref22_ua = $&i_iref_hi_ua"
 
@@ -244,98 +273,243 @@ end
 echo "compliance_lo_v = $&compliance_lo_v"
 echo "compliance_hi_v = $&compliance_hi_v"
 
-* DRIVE TIMING
-* Four events at code 16, 6 ns apart: both 200 ps, both 150 ps, up leading by 2 ns and
-* dn leading by 2 ns. Skew is read on the first two, whose history is the same for up and dn.
-alter vcode = 16
-alter @vupe[pwl] = [ 0 0 1n 0 1.03n 1.2 1.2n 1.2 1.23n 0 7n 0 7.03n 1.2 7.15n 1.2 7.18n 0 13n 0 13.03n 1.2 15.2n 1.2 15.23n 0 23n 0 23.03n 1.2 23.2n 1.2 23.23n 0 ]
-alter @vupbe[pwl] = [ 0 1.2 1n 1.2 1.03n 0 1.2n 0 1.23n 1.2 7n 1.2 7.03n 0 7.15n 0 7.18n 1.2 13n 1.2 13.03n 0 15.2n 0 15.23n 1.2 23n 1.2 23.03n 0 23.2n 0 23.23n 1.2 ]
-alter @vdne[pwl] = [ 0 0 1n 0 1.03n 1.2 1.2n 1.2 1.23n 0 7n 0 7.03n 1.2 7.15n 1.2 7.18n 0 15n 0 15.03n 1.2 15.2n 1.2 15.23n 0 21n 0 21.03n 1.2 23.2n 1.2 23.23n 0 ]
-alter @vdnbe[pwl] = [ 0 1.2 1n 1.2 1.03n 0 1.2n 0 1.23n 1.2 7n 1.2 7.03n 0 7.15n 0 7.18n 1.2 15n 1.2 15.03n 0 15.2n 0 15.23n 1.2 21n 1.2 21.03n 0 23.2n 0 23.23n 1.2 ]
-tran 1p 27n 0 2p
 
-* skew from pin to switch gate, up against dn
+* EVENT TABLE
+* Event k starts at 2 ns + 6 ns k. kind 1 is up alone, 2 dn alone, 3 both.
+setplot const
+compose kind values 1 2 1 2 1 2 1 2 1 2 3 3 1
+let unit_a = 6.25e-6
+let charge_worst = 0
+
+* CHARGE
+* Each code runs the first four events and reads the 2 ns ones (events 2 and 3). The top charge
+* of an up pulse leaves outn and its bottom charge enters outp, and the reverse for dn. Each
+* charge is compared with code x 6.25 uA over the input pulse, after the baseline is taken off.
+compose code_list values 5 31 16
+let c = 0
+while c < 3
+  setplot const
+  let code_now = code_list[c]
+  alter vcode = $&code_now
+  if c < 2
+    tran 1p 25.5n 0 10p
+  else
+    tran 1p 90n 0 10p
+  end
+  set tp = $curplot
+  let din_u = v(up) - v(upb)
+  let din_d = v(dn) - v(dnb)
+  let ipin_p = i(vip)
+  let ipin_n = i(vin)
+  let e = 2
+  while e < 4
+    let t0 = 2e-9 + 6e-9*e
+    let tb0 = t0 - 1.5e-9
+    let tb1 = t0 - 0.5e-9
+    let tq1 = t0 + 5e-9
+    if e = 2
+      meas tran tin_r when din_u=0 rise=1 td=$&tb1 > /dev/null
+      meas tran tin_f when din_u=0 fall=1 td=$&tb1 > /dev/null
+    else
+      meas tran tin_r when din_d=0 rise=1 td=$&tb1 > /dev/null
+      meas tran tin_f when din_d=0 fall=1 td=$&tb1 > /dev/null
+    end
+    meas tran bp avg ipin_p from=$&tb0 to=$&tb1 > /dev/null
+    meas tran bn avg ipin_n from=$&tb0 to=$&tb1 > /dev/null
+    meas tran qp integ ipin_p from=$&tb1 to=$&tq1 > /dev/null
+    meas tran qn integ ipin_n from=$&tb1 to=$&tq1 > /dev/null
+    let qp_net = qp - bp*(tq1 - tb1)
+    let qn_net = qn - bn*(tq1 - tb1)
+    let qnom = code_now*unit_a*(tin_f - tin_r)
+    if e = 2
+      let err_top = 100*(-qn_net/qnom - 1)
+      let err_bot = 100*(qp_net/qnom - 1)
+      let up_top = err_top
+      let up_bot = err_bot
+    else
+      let err_top = 100*(-qp_net/qnom - 1)
+      let err_bot = 100*(qn_net/qnom - 1)
+      let dn_top = err_top
+      let dn_bot = err_bot
+    end
+    let e = e + 1
+  end
+  let worst_now = abs(up_top)
+  if abs(up_bot) > worst_now
+    let worst_now = abs(up_bot)
+  end
+  if abs(dn_top) > worst_now
+    let worst_now = abs(dn_top)
+  end
+  if abs(dn_bot) > worst_now
+    let worst_now = abs(dn_bot)
+  end
+  setplot const
+  let ut = {$tp}.up_top
+  let ub = {$tp}.up_bot
+  let dt = {$tp}.dn_top
+  let db = {$tp}.dn_bot
+  echo "charge{$&code_now}_up_top_pct = $&ut"
+  echo "charge{$&code_now}_up_bot_pct = $&ub"
+  echo "charge{$&code_now}_dn_top_pct = $&dt"
+  echo "charge{$&code_now}_dn_bot_pct = $&db"
+  let charge_worst = charge_worst + ({$tp}.worst_now - charge_worst)*({$tp}.worst_now gt charge_worst)
+  let c = c + 1
+end
+let charge_err_pct = charge_worst
+echo "charge_err_pct = $&charge_err_pct"
+setplot $tp
+
+* WINDOWS AND SKEW
+* A switch pair's window is the time its two gates have crossed, which is where the current
+* steers. The input pulse is the time up is above upb, or dn above dnb, at the pins.
+let dg_u = v(xdut.up_gn) - v(xdut.up_gp)
+let dg_d = v(xdut.dn_gn) - v(xdut.dn_gp)
+let werr = 0
 let skew = 0
-let e = 1
-while e < 3
-  meas tran tu_in when v(up)=0.6 rise=$&e > /dev/null
-  meas tran td_in when v(dn)=0.6 rise=$&e > /dev/null
-  meas tran tu_n when v(xdut.up_no)=$&half rise=$&e > /dev/null
-  meas tran td_n when v(xdut.dn_no)=$&half rise=$&e > /dev/null
-  meas tran tu_p when v(xdut.up_po)=$&half fall=$&e > /dev/null
-  meas tran td_p when v(xdut.dn_po)=$&half fall=$&e > /dev/null
-  meas tran tu_in_off when v(up)=0.6 fall=$&e > /dev/null
-  meas tran td_in_off when v(dn)=0.6 fall=$&e > /dev/null
-  meas tran tu_n_off when v(xdut.up_no)=$&half fall=$&e > /dev/null
-  meas tran td_n_off when v(xdut.dn_no)=$&half fall=$&e > /dev/null
-  meas tran tu_p_off when v(xdut.up_po)=$&half rise=$&e > /dev/null
-  meas tran td_p_off when v(xdut.dn_po)=$&half rise=$&e > /dev/null
-  let s1 = abs((tu_n - tu_in) - (td_n - td_in))
-  let s2 = abs((tu_p - tu_in) - (td_p - td_in))
-  let s3 = abs((tu_n_off - tu_in_off) - (td_n_off - td_in_off))
-  let s4 = abs((tu_p_off - tu_in_off) - (td_p_off - td_in_off))
+let dly_u = vector(12)
+let dly_uf = vector(12)
+let dly_d = vector(12)
+let dly_df = vector(12)
+let e = 0
+while e < 12
+  let t0 = 2e-9 + 6e-9*e
+  let td = t0 - 1e-9
+  if kind[e] ne 2
+    meas tran a1 when din_u=0 rise=1 td=$&td > /dev/null
+    meas tran a2 when din_u=0 fall=1 td=$&td > /dev/null
+    meas tran a3 when dg_u=0 rise=1 td=$&td > /dev/null
+    meas tran a4 when dg_u=0 fall=1 td=$&td > /dev/null
+    let err_now = abs((a4 - a3) - (a2 - a1))
+    if err_now > werr
+      let werr = err_now
+    end
+    let dly_u[e] = a3 - a1
+    let dly_uf[e] = a4 - a2
+  end
+  if kind[e] ne 1
+    meas tran a1 when din_d=0 rise=1 td=$&td > /dev/null
+    meas tran a2 when din_d=0 fall=1 td=$&td > /dev/null
+    meas tran a3 when dg_d=0 rise=1 td=$&td > /dev/null
+    meas tran a4 when dg_d=0 fall=1 td=$&td > /dev/null
+    let err_now = abs((a4 - a3) - (a2 - a1))
+    if err_now > werr
+      let werr = err_now
+    end
+    let dly_d[e] = a3 - a1
+    let dly_df[e] = a4 - a2
+  end
+  let e = e + 1
+end
+* Up against dn: the lone events in pairs of equal width, and both edges of the joint ones.
+let e = 0
+while e < 12
+  if e < 10
+    let s1 = abs(dly_u[e] - dly_d[e + 1])
+    let s2 = abs(dly_uf[e] - dly_df[e + 1])
+    let e = e + 2
+  else
+    let s1 = abs(dly_u[e] - dly_d[e])
+    let s2 = abs(dly_uf[e] - dly_df[e])
+    let e = e + 1
+  end
   if s1 > skew
     let skew = s1
   end
   if s2 > skew
     let skew = s2
   end
-  if s3 > skew
-    let skew = s3
-  end
-  if s4 > skew
-    let skew = s4
-  end
-  if e = 1
-    let delay_ps = (tu_n - tu_in)*1e12
-    let stretch_ps = ((tu_n_off - tu_n) - (tu_in_off - tu_in))*1e12
-  end
-  let e = e + 1
 end
-let skew_ps = skew*1e12
-echo "skew_ps = $&skew_ps"
+let window_err_ps = werr*1e12
+let edge_skew_ps = skew*1e12
+let delay_ps = dly_u[0]*1e12
+echo "window_err_ps = $&window_err_ps"
+echo "edge_skew_ps = $&edge_skew_ps"
 echo "delay_ps = $&delay_ps"
-echo "stretch_ps = $&stretch_ps"
+
+* DRIVE TIME CONSTANT
+* From the 2 ns up event, 20 to 80 % of up_gp on both edges.
+meas tran g_hi avg v(xdut.up_gp) from=13n to=13.9n > /dev/null
+meas tran g_lo avg v(xdut.up_gp) from=15.5n to=15.9n > /dev/null
+let g20 = g_hi - 0.2*(g_hi - g_lo)
+let g80 = g_hi - 0.8*(g_hi - g_lo)
+meas tran f20 when v(xdut.up_gp)=$&g20 fall=1 td=13.9n > /dev/null
+meas tran f80 when v(xdut.up_gp)=$&g80 fall=1 td=13.9n > /dev/null
+meas tran r80 when v(xdut.up_gp)=$&g80 rise=1 td=15.9n > /dev/null
+meas tran r20 when v(xdut.up_gp)=$&g20 rise=1 td=15.9n > /dev/null
+let tau_f = (f80 - f20)/log(4)
+let tau_r = (r20 - r80)/log(4)
+let drive_tau_ps = 1e12*tau_f
+if tau_r > tau_f
+  let drive_tau_ps = 1e12*tau_r
+end
+let drive_high_v = g_hi
+let drive_low_v = g_lo
+echo "drive_tau_ps = $&drive_tau_ps"
+echo "drive_high_v = $&drive_high_v"
+echo "drive_low_v = $&drive_low_v"
 
 * IDLE MARGINS
-* A switch counts as conducting once its gate is within 0.3 V of its own source, well
-* below threshold at every corner. Each idle edge is looked for after the previous window.
+* An output switch counts as conducting once its gate is within 0.3 V of its own source,
+* well below threshold at every corner. A cmfb switch counts as closed by the same rule,
+* against the lower (NMOS) or higher (PMOS) of its two terminals.
 let von = 0.3
-let on_up = ((v(xdut.up_no) - v(xdut.bot_up)) gt von) or ((v(xdut.top_up) - v(xdut.up_po)) gt von)
-let on_dn = ((v(xdut.dn_no) - v(xdut.bot_dn)) gt von) or ((v(xdut.top_dn) - v(xdut.dn_po)) gt von)
-let conducting = on_up or on_dn
+let c_up = ((v(xdut.top_up) - v(xdut.up_gp)) gt von) or ((v(xdut.up_gn) - v(xdut.bot_up)) gt von)
+let c_dn = ((v(xdut.top_dn) - v(xdut.dn_gp)) gt von) or ((v(xdut.dn_gn) - v(xdut.bot_dn)) gt von)
+let conducting = c_up or c_dn
+let cm_lo = (v(cmc) lt v(xcmfb.error))*v(cmc) + (v(cmc) ge v(xcmfb.error))*v(xcmfb.error)
+let cm_hi = (v(cmc) gt v(xcmfb.error))*v(cmc) + (v(cmc) le v(xcmfb.error))*v(xcmfb.error)
+let closed = ((v(xcmfb.idlebuf) - cm_lo) gt von) or ((cm_hi - v(xcmfb.idleb)) gt von)
 let lead = 1
 let lag = 1
-let t_prev = 0
-let e = 1
-while e < 5
-  meas tran t_on when conducting=0.5 rise=$&e > /dev/null
-  meas tran t_off when conducting=0.5 fall=$&e > /dev/null
-  meas tran t_idle_fall when v(idle)=$&half fall=1 td=$&t_prev > /dev/null
-  meas tran t_idle_rise when v(idle)=$&half rise=1 td=$&t_off > /dev/null
-  if t_on - t_idle_fall < lead
-    let lead = t_on - t_idle_fall
+let e = 0
+while e < 13
+  let t0 = 2e-9 + 6e-9*e
+  let td = t0 - 1e-9
+  meas tran t_on when conducting=0.5 rise=1 td=$&td > /dev/null
+  meas tran t_off when conducting=0.5 fall=1 td=$&td > /dev/null
+  meas tran t_open when closed=0.5 fall=1 td=$&td > /dev/null
+  meas tran t_close when closed=0.5 rise=1 td=$&t_off > /dev/null
+  let lead_now = t_on - t_open
+  let lag_now = t_close - t_off
+  if lead_now < lead
+    let lead = lead_now
   end
-  if t_idle_rise - t_off < lag
-    let lag = t_idle_rise - t_off
+  if lag_now < lag
+    let lag = lag_now
   end
-  let t_prev = t_off
+  if e = 0
+    let lead_short = lead_now
+    let lag_short = lag_now
+  end
+  if e = 12
+    let lead_forced = lead_now
+    let lag_forced = lag_now
+  end
   let e = e + 1
 end
-let overlap = conducting and (v(idle) gt half)
-meas tran overlap_time integ overlap from=0 to=27n > /dev/null
+let overlap = conducting and closed
+meas tran overlap_time integ overlap from=1n to=90n > /dev/null
 let idle_lead_ps = lead*1e12
 let idle_lag_ps = lag*1e12
+let idle_lead_150_ps = lead_short*1e12
+let idle_lag_150_ps = lag_short*1e12
+let idle_lead_forced_ps = lead_forced*1e12
+let idle_lag_forced_ps = lag_forced*1e12
 let idle_overlap_ps = overlap_time*1e12
 echo "idle_lead_ps = $&idle_lead_ps"
 echo "idle_lag_ps = $&idle_lag_ps"
+echo "idle_lead_150_ps = $&idle_lead_150_ps"
+echo "idle_lag_150_ps = $&idle_lag_150_ps"
+echo "idle_lead_forced_ps = $&idle_lead_forced_ps"
+echo "idle_lag_forced_ps = $&idle_lag_forced_ps"
 echo "idle_overlap_ps = $&idle_overlap_ps"
 
 * RESET CHARGE
-* Net differential charge of the 200 ps event, which a locked loop sees every cycle.
+* Net differential charge of the joint 200 ps event, which a locked loop sees every cycle.
 let idiff = (i(vip) - i(vin))/2
-meas tran q_reset integ idiff from=0.9n to=4.9n > /dev/null
-meas tran q_base integ idiff from=0.1n to=0.9n > /dev/null
+meas tran q_reset integ idiff from=61.5n to=66.5n > /dev/null
+meas tran q_base integ idiff from=60.5n to=61.5n > /dev/null
 let q_reset_fc = (q_reset - q_base*5)*1e15
 echo "q_reset_fc = $&q_reset_fc"
 
@@ -344,10 +518,6 @@ echo "q_reset_fc = $&q_reset_fc"
 * differential held by gdiff and the PFD quiet.
 setplot const
 let vstart = vr - 0.2
-alter @vupe[pwl] = [ 0 0 ]
-alter @vupbe[pwl] = [ 0 1.2 ]
-alter @vdne[pwl] = [ 0 0 ]
-alter @vdnbe[pwl] = [ 0 1.2 ]
 alter vcm = $&vstart
 alter @vrelease[pulse] = [ 1 0 20n 1n 1n 1 2 ]
 tran 2n 6u 0 20n
@@ -361,7 +531,7 @@ echo "cm_err_mv = $&cm_err_mv"
 echo "cm_settle_us = $&cm_settle_us"
 meas tran i_hv avg i(vhv) from=5.5u to=6u > /dev/null
 meas tran i_lv avg i(vdd) from=5.5u to=6u > /dev/null
-let power_idle_uw = -(i_hv*hv + i_lv*1.2)*1e6
+let power_idle_uw = -(i_hv*hv + i_lv*lv)*1e6
 echo "power_idle_uw = $&power_idle_uw"
 .endc
 .end

@@ -1,33 +1,57 @@
-ring oscillator range, band overlap and fine tuning
-
+ring oscillator range, band overlap, fine tuning and swing with its real loads
+.param tcon=0.6n
 .options method=trap
 
 * SUPPLIES
-Vhv vddhv 0 {vddhv}
-Vlv vdd 0 {vdd}
-Vring vddring 0 {vddhv}
+* Three supply groups: the ring with clkout, the div23 cell, and the bias with the replica. The
+* control section writes every source below. The first run powers the bias alone, and every later
+* run starts from the operating point of the ring with the bias parked and the div23 cell unpowered.
+Vhv vddhv 0 pwl(0 0 1n 0)
+Vlv vdd 0 pwl(0 0 1n 0)
+Vring vddring 0 pwl(0 0 1n 0)
+Vdhv vdhv 0 pwl(0 0 1n 0)
+Vdlv vdlv 0 pwl(0 0 1n 0)
+Vbhv vbhv 0 pwl(0 0 100n {vddhv})
+Vblv vblv 0 pwl(0 0 100n {vdd})
 
-* BIAS, 20 UA INTO EACH PIN
-Iptat vddhv iptat 20u
-Iflat vddhv iflat 20u
-Irep vddhv irep 20u
-Iclk vddhv iclk 20u
+* BIAS AND REPLICA
+* The first run measures the bias outputs and vrep, and the ring-side sources then copy them.
+xbias vblv vblv ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3
++ ib_c2c ib_clk vblv vbhv 0 bias
+Vm_ring ib_ring d_ring 0
+xq_ring d_ring d_ring 0 0 npn13G2 Nx=1
+Vm_flat if_ring d_flat 0
+xq_flat d_flat d_flat 0 0 npn13G2 Nx=1
+xreplica if_rep vrep vbhv 0 tune_replica
+xq_div0 ib_div0 ib_div0 0 0 npn13G2 Nx=1
+xq_div1 ib_div1 ib_div1 0 0 npn13G2 Nx=1
+xq_div2 ib_div2 ib_div2 0 0 npn13G2 Nx=1
+xq_div3 ib_div3 ib_div3 0 0 npn13G2 Nx=1
+xq_c2c ib_c2c ib_c2c 0 0 npn13G2 Nx=1
+xq_clk ib_clk ib_clk 0 0 npn13G2 Nx=1
+xm_pump if_pump if_pump 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+xm_opamp ib_opamp ib_opamp 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
+xm_cmfb ib_cmfb ib_cmfb 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 
-* REPLICA AND CONTROL
-* The control rides on the replica output, each side through 2 kohm to stand for the opamp output.
-xreplica irep vrep vddhv 0 tune_replica
-Ecp cpa 0 vrep 0 1
-Ecn cna 0 vrep 0 1
-Vcp cpb cpa dc 0
-Vcn cna cnb dc 0
+* RING-SIDE BIAS
+* The div23 cell powers up at the start of each run. A 1 mA burst charges its tail gate line.
+Iptat vddhv iptat dc 0
+Iflat vddhv iflat dc 0
+Iclk vddhv iclk dc 0
+Idiv vdhv idiv pwl(0 0 0.2n 0 0.25n 0 0.55n 0 0.6n 0)
+
+* CONTROL
+* Each side sits on vrep through 2 kohm, which stands for the opamp output.
+Vcp cpb 0 dc 0
+Vcn cnb 0 dc 0
 Rcp cpb ctlp 2k
 Rcn cnb ctln 2k
 
 * BAND BITS, 1 KOHM SOURCE
-Vb0 b0s 0 dc 0
-Vb1 b1s 0 dc 0
-Vb2 b2s 0 dc 0
-Vb3 b3s 0 dc 0
+Vb0 b0s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
+Vb1 b1s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
+Vb2 b2s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
+Vb3 b3s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
 Rb0 b0s band0 1k
 Rb1 b1s band1 1k
 Rb2 b2s band2 1k
@@ -37,125 +61,329 @@ Rb3 b3s band3 1k
 xring ctlp ctln band0 band1 band2 band3 iptat iflat oscp oscn vdd vddring 0 ring
 
 * LOADS
-* The first div23 clock input is modelled by a pair with a 3 mA resistor tail, and clkout is the real cell.
-* Each is reached through 100 um of wire. The real div23 cell made the operating point fail at some
-* control points, so it is not used here yet.
+* The first div23 cell of the divider and clkout, each through 100 um of wire. The cell divides by
+* two (p low), and its outputs carry the wire and the input of the next cell.
+* The ring's operating point does not converge with the cell attached, so the cell starts unpowered
+* behind an open connection, powers up within 0.6 ns and is connected at tcon. Until then its
+* inputs are held 0.2 V under its supply. The connection is a conductance that rises to 1 S within
+* about 100 ps, because an ideal switch stalled the time step.
 Rwdp oscp dvinp 10
 Rwdn oscn dvinn 10
 cwdivp dvinp 0 15f
 cwdivn dvinn 0 15f
-XQdp dvcn dvinp dvt 0 npn13G2 Nx=2
-XQdn dvcp dvinn dvt 0 npn13G2 Nx=2
-Rdlp vddhv dvcp 130
-Rdln vddhv dvcn 130
-Cdlp dvcp 0 20f
-Cdln dvcn 0 20f
-Rdt dvt 0 470
+Bconp dvinp divinp i = (v(dvinp) - v(divinp)) / (1 + exp(-(time - tcon)/20p))
+Bconn dvinn divinn i = (v(dvinn) - v(divinn)) / (1 + exp(-(time - tcon)/20p))
+Bholdp divinp 0 i = (v(divinp) - v(vdhv) + 0.2) / (1 + exp((time - tcon)/20p)) / 1k
+Bholdn divinn 0 i = (v(divinn) - v(vdhv) + 0.2) / (1 + exp((time - tcon)/20p)) / 1k
+xdiv divinp divinn vdhv vdlv 0 0 div_p div_n mod_p mod_n idiv vdlv vdhv 0 div23 share=1
+cwdiv_p div_p 0 10f
+cwdiv_n div_n 0 10f
+cwmod_p mod_p 0 5f
+cwmod_n mod_n 0 5f
 cwclk oscp 0 15f
 cwclkn oscn 0 15f
 xclk oscp oscn vdd iclk clk_out vdd vddhv 0 clkout
 Cout clk_out 0 150f
 
 * START-UP KICK
-* A 40 ps pull on oscp starts the ring. An .ic on the ring's inner nodes made the operating point fail
-* once clkout was attached, so it is not used.
-Ikick oscp 0 pulse(0 1m 0 10p 10p 40p 1)
+* A 40 ps pull on oscp starts the ring, which otherwise stays at its balanced point.
+Ikick oscp 0 pulse(0 0 10p 10p 10p 40p 1)
 
 .control
 set num_threads=1
 let nb = 16
 let nv = 7
-let mid = (nv-1)/2
+let mid = 3
 let fr = vector(nb*nv)*0
+let sw = vector(nb*nv)*0
 let vcs = vector(nv)
 let k = 0
 while k < nv
   let vcs[k] = -0.5 + k/(nv-1)
   let k = k + 1
 end
+let dc_hv = vector(4)*0
+let dc_lv = vector(4)*0
+let ramp_hv = vector(4)*0
+let ramp_lv = vector(4)*0
+let off_ramp = vector(4)*0
+let div_pwl = vector(10)*0
+let kick = vector(7)*0
+let ipt_ua = 0
+let ifl_ua = 0
+let vrep_v = 0
+let tfrom = 1.2n
+let fhigh = 0
+let group = 8
+let grp = 0
+let first = 0
+let j = 0
+let n = 0
+let t = 0
+let flow = vector(group)
+let seg_start = vector(group)
+let seg_from = vector(group)
+let bit_pwl = vector(32)
+let twin = 0
+let tmax = 0
+let tstop = 0
+let iring_ma = 0
+let swing_v = 0
+let vhigh_drop_v = 0
+let swing_slow_v = 0
+let div_ratio = 0
+let b = 0
+let band = 0
+let i = 0
+let idx = 0
+let weight = 1
+let value = 0
+
+* BIAS RUN
+* The bias side alone powers up. Currents and vrep are 100 ns means late in the ramp, as in the
+* bias bench.
+tran 1n 1.5u
+let window = (time gt 1.35u) * (time lt 1.45u)
+let ipt_ua = mean(i(vm_ring) * window) / mean(window) * 1e6
+let ifl_ua = mean(i(vm_flat) * window) / mean(window) * 1e6
+let vrep_v = mean(v(vrep) * window) / mean(window)
+let dc_hv[1] = v(vbhv)[length(time)-1]
+let dc_hv[2] = 1n
+let dc_hv[3] = dc_hv[1]
+let dc_lv[1] = v(vblv)[length(time)-1]
+let dc_lv[2] = 1n
+let dc_lv[3] = dc_lv[1]
+
+* RING SIDE ON, BIAS SIDE PARKED
+* The bias side rests at 0.5 V, where every device is off. At zero its nodes float and the ring's
+* operating point failed at the fast corner.
+let off_ramp[1] = 0.5
+let off_ramp[2] = 100n
+let off_ramp[3] = 0.5
+let ramp_hv[2] = 0.2n
+let ramp_hv[3] = dc_hv[1]
+let ramp_lv[2] = 0.2n
+let ramp_lv[3] = dc_lv[1]
+alter @vbhv[pwl] = off_ramp
+alter @vblv[pwl] = off_ramp
+alter @vhv[pwl] = dc_hv
+alter @vring[pwl] = dc_hv
+alter @vlv[pwl] = dc_lv
+alter @vdhv[pwl] = ramp_hv
+alter @vdlv[pwl] = ramp_lv
+let value = ipt_ua*1e-6
+alter Iptat dc = $&value
+alter Iclk dc = $&value
+let value = ifl_ua*1e-6
+alter Iflat dc = $&value
+let div_pwl[2] = 0.2n
+let div_pwl[3] = ipt_ua*1e-6
+let div_pwl[4] = 0.25n
+let div_pwl[5] = 1m
+let div_pwl[6] = 0.55n
+let div_pwl[7] = 1m
+let div_pwl[8] = 0.6n
+let div_pwl[9] = ipt_ua*1e-6
+alter @idiv[pwl] = div_pwl
+let kick[1] = 1m
+let kick[2] = 10p
+let kick[3] = 10p
+let kick[4] = 10p
+let kick[5] = 40p
+let kick[6] = 1
+alter @ikick[pulse] = kick
 
 * SWEEP
-let fest = 4e9
-let iring_ma = 0
-let vrep_v = 0
-let vhi_v = 0
-let vlo_v = 0
-let swing_slow_v = 0
-let b = 0
-while b < nb
-  let bits = b
-  let d0 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let d1 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let d2 = bits - 2*floor(bits/2)
-  let d3 = floor(bits/2)
-  let vbit = @vlv[dc]
-  let v0 = d0*vbit
-  let v1 = d1*vbit
-  let v2 = d2*vbit
-  let v3 = d3*vbit
-  alter Vb0 dc = $&v0
-  alter Vb1 dc = $&v1
-  alter Vb2 dc = $&v2
-  alter Vb3 dc = $&v3
-  let k = 0
-  while k < nv
-    let half = vcs[k]/2
-    alter Vcp dc = $&half
-    alter Vcn dc = $&half
-    if k = 0
-      let fest = fest*0.75
+* The operating point is solved once for each control point and half of the bands, and the bands
+* then follow one another in the same run, 8 to a run. A band change alters capacitance only, so the
+* currents and the device temperatures stay where they are. The ring runs at once from the kick,
+* the div23 cell joins at tcon, and each band is read over one period, from tfrom in the first band
+* and 1.2 periods after the change in the others, by when the frequency has settled within 0.05 %. The devices are still warming in the first
+* nanoseconds, which leaves the frequency up to 0.3 % and the swing 1 to 2 % above the values 10 ns
+* later. The windows of a run follow the frequencies of the control point before (lower), and the
+* time step 50 steps a cycle at its fastest band with 15 % to spare. The first control point
+* starts from low guesses, and its faster half from the slower half.
+let k = 0
+while k < nv
+  let value = vrep_v + vcs[k]/2
+  alter Vcp dc = $&value
+  let value = vrep_v - vcs[k]/2
+  alter Vcn dc = $&value
+  let grp = 0
+  while grp < 2
+    let first = nb - 1 - group*grp
+
+    * frequency estimates
+    let j = 0
+    while j < group
+      let idx = (first - j)*nv + k
+      let flow[j] = 1.1e9*1.03^j
+      if k > 0
+        if fr[idx - 1] > 0
+          let flow[j] = fr[idx - 1]
+        end
+      else
+        if grp = 1
+          if fr[(first + 1)*nv] > 0
+            let flow[j] = fr[(first + 1)*nv]*1.05^j
+          end
+        end
+      end
+      let j = j + 1
     end
-    let tstop = 7/fest
-    let tmax = 1/(50*fest)
+    let fhigh = 7.5e9
+    if k > 0
+      if fr[(first - group + 1)*nv + k - 1] > 0
+        let fhigh = 1.15*fr[(first - group + 1)*nv + k - 1]
+      end
+    else
+      if grp = 0
+        let fhigh = 3.5e9
+      else
+        if fr[(first + 1)*nv] > 0
+          let fhigh = 2.3*fr[(first + 1)*nv]
+        end
+      end
+    end
+
+    * schedule
+    let seg_start[0] = 0
+    let seg_from[0] = tfrom
+    let j = 1
+    while j < group
+      let seg_start[j] = seg_from[j-1] + 1.6/flow[j-1]
+      let seg_from[j] = seg_start[j] + 1.2/flow[j]
+      let j = j + 1
+    end
+    let tstop = seg_from[group-1] + 1.6/flow[group-1]
+    if k = nv - 1
+      if grp = 1
+        let tstop = tstop + 2.4/flow[group-1]
+      end
+    end
+
+    * band bits
+    let i = 0
+    let weight = 1
+    while i < 4
+      let band = floor(first/weight)
+      let bit_pwl[0] = 0
+      let bit_pwl[1] = (band - 2*floor(band/2))*dc_lv[1]
+      let n = 1
+      let j = 1
+      while j < group
+        let idx = 2*n
+        let bit_pwl[idx] = seg_start[j]
+        let bit_pwl[idx+1] = bit_pwl[idx-1]
+        let band = floor((first - j)/weight)
+        let bit_pwl[idx+2] = seg_start[j] + 10p
+        let bit_pwl[idx+3] = (band - 2*floor(band/2))*dc_lv[1]
+        let n = n + 2
+        let j = j + 1
+      end
+      let bit_pwl[30] = tstop + 1n
+      let bit_pwl[31] = bit_pwl[29]
+      if i = 0
+        alter @vb0[pwl] = bit_pwl
+      end
+      if i = 1
+        alter @vb1[pwl] = bit_pwl
+      end
+      if i = 2
+        alter @vb2[pwl] = bit_pwl
+      end
+      if i = 3
+        alter @vb3[pwl] = bit_pwl
+      end
+      let weight = 2*weight
+      let i = i + 1
+    end
+
+    let tmax = 1/(50*fhigh)
     tran $&tmax $&tstop 0 $&tmax
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(oscp)=v(oscn) rise=3
-    meas tran t2 when v(oscp)=v(oscn) rise=5
-    let idx = b*nv + k
-    if t2 > t1
+    let dv = v(oscp) - v(oscn)
+
+    * readings
+    let j = 0
+    while j < group
+      let b = first - j
+      let idx = b*nv + k
+      let from = seg_from[j]
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(oscp)=v(oscn) cross=1 from=$&from
+      meas tran t2 when v(oscp)=v(oscn) cross=3 from=$&from
+      let upto = tstop
+      if j < group - 1
+        let upto = seg_start[j+1]
+      end
       if t1 > 0
-        let fr[idx] = 2/(t2-t1)
+        if t2 > t1
+          if t2 < upto
+            let fr[idx] = 1/(t2-t1)
+            meas tran dmax max dv from=$&t1 to=$&t2
+            meas tran dmin min dv from=$&t1 to=$&t2
+            let sw[idx] = (dmax - dmin)/2
+            if k = mid
+              if b = 0
+                meas tran iavg avg i(Vring) from=$&t1 to=$&t2
+                meas tran vhi max v(oscp) from=$&t1 to=$&t2
+                meas tran vlo min v(oscp) from=$&t1 to=$&t2
+                let iring_ma = -1e3*iavg
+                let swing_v = vhi - vlo
+                let vhigh_drop_v = dc_hv[1] - vhi
+              end
+              if b = nb - 1
+                meas tran vhi max v(oscp) from=$&t1 to=$&t2
+                meas tran vlo min v(oscp) from=$&t1 to=$&t2
+                let swing_slow_v = vhi - vlo
+              end
+            end
+            if k = nv - 1
+              if b = 0
+                let s1 = -1
+                let s2 = -1
+                meas tran s1 when v(div_p)=v(div_n) cross=1 from=$&t1
+                meas tran s2 when v(div_p)=v(div_n) cross=3 from=$&t1
+                if s1 > 0
+                  if s2 > s1
+                    let div_ratio = (s2 - s1)*fr[idx]
+                  end
+                end
+              end
+            end
+          end
+        end
       end
+      let j = j + 1
     end
-    if b = 0
-      if k = mid
-        let iring_ma = -1e3*mean(i(Vring))
-        meas tran vhi max v(oscp) from=$&t1 to=$&t2
-        meas tran vlo min v(oscp) from=$&t1 to=$&t2
-        let vhi_v = vhi
-        let vlo_v = vlo
-        let vrep_v = v(vrep)[length(v(vrep))-1]
-      end
-    end
-    if b = nb - 1
-      if k = mid
-        meas tran vhi max v(oscp) from=$&t1 to=$&t2
-        meas tran vlo min v(oscp) from=$&t1 to=$&t2
-        let swing_slow_v = vhi - vlo
-      end
-    end
-    if fr[idx] > 0
-      let fest = fr[idx]*0.95
-    end
-    let k = k + 1
+    let grp = grp + 1
   end
-  let b = b + 1
+  let k = k + 1
 end
 
 * RANGE
 let fmin_ghz = 1e-9*fr[(nb-1)*nv]
 let fmax_ghz = 1e-9*fr[nv-1]
 let nfail = 0
+let swing_min_v = 10
+let swing_min_band = -1
+let swing_min_vc = 0
 let i = 0
 while i < nb*nv
   if fr[i] <= 0
     let nfail = nfail + 1
   end
+  if sw[i] < swing_min_v
+    let swing_min_v = sw[i]
+    let swing_min_band = floor(i/nv)
+    let swing_min_vc = vcs[i - nv*floor(i/nv)]
+  end
   let i = i + 1
 end
+* A point that could not be read is set to 1 Hz, so the figures below stay computable; the report
+* then voids them.
+let fr = fr + (fr le 0)
 
 * FINE TUNING PER BAND
 let krel_min = 10
@@ -190,9 +418,11 @@ while b < nb - 1
   if spanslow < narrow
     let narrow = spanslow
   end
-  let shared = 100*(fr[(b+1)*nv + nv - 1] - fr[b*nv])/narrow
-  if shared < overlap_pct
-    let overlap_pct = shared
+  if narrow > 0
+    let shared = 100*(fr[(b+1)*nv + nv - 1] - fr[b*nv])/narrow
+    if shared < overlap_pct
+      let overlap_pct = shared
+    end
   end
   let b = b + 1
 end
@@ -268,8 +498,14 @@ while b < nb
 end
 
 * REPORT
-let swing_v = vhi_v - vlo_v
-let vhigh_drop_v = @vhv[dc] - vhi_v
+* A point that could not be read voids the range, overlap, fine-range and swing figures.
+if nfail > 0
+  let fmin_ghz = 100
+  let fmax_ghz = 0
+  let overlap_pct = -100
+  let fine_margin_pct = -100
+  let swing_min_v = 0
+end
 let fine_half_pct = half_min
 let residual_pct = resid_max
 echo "fmin_ghz = $&fmin_ghz"
@@ -279,11 +515,17 @@ echo "krel_min = $&krel_min"
 echo "fine_half_pct = $&fine_half_pct"
 echo "residual_pct = $&residual_pct"
 echo "fine_margin_pct = $&fine_margin_pct"
+echo "swing_min_v = $&swing_min_v"
+echo "swing_min_band = $&swing_min_band"
+echo "swing_min_vc = $&swing_min_vc"
+echo "ipt_ua = $&ipt_ua"
+echo "ifl_ua = $&ifl_ua"
 echo "vrep = $&vrep_v"
 echo "iring_ma = $&iring_ma"
 echo "swing_v = $&swing_v"
 echo "vhigh_drop_v = $&vhigh_drop_v"
 echo "swing_slow_v = $&swing_slow_v"
+echo "div_ratio = $&div_ratio"
 echo "band_3g875 = $&band_3g875"
 echo "vc_3g875 = $&vc_3g875"
 echo "failed_points = $&nfail"
@@ -292,7 +534,9 @@ while b < nb
   let fl = 1e-9*fr[b*nv]
   let fc = 1e-9*fr[b*nv + mid]
   let fh = 1e-9*fr[b*nv + nv - 1]
-  echo "band $&b: $&fl $&fc $&fh GHz"
+  let sl = sw[b*nv]
+  let sh = sw[b*nv + nv - 1]
+  echo "band $&b: $&fl $&fc $&fh GHz, swing $&sl $&sh V"
   let b = b + 1
 end
 .endc

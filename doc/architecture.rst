@@ -64,14 +64,15 @@ The sequencer runs on the reference clock and counts the divider output through 
 Every flop in the counted domains resets asynchronously and is released through a two-flop synchroniser.
 
 1. Bias. en raises the bias, then 1 µs wait.
-2. Common-mode settle. hold = 1 and the PFD is disabled while cmfb and the pump's CM loop settle for 1 µs.
+2. Common-mode settle. hold = 1, the PFD is disabled and ring_en is low while cmfb, in its start mode, and
+   the pump's CM loop settle for 1 µs. ring_en then rises and the divider and tspc_div2 leave reset.
 3. Band search at N = 31 with hold = 1, so the control is at zero differential. A binary search, MSB first,
    with windows of 32, 64, 128 and 256 reference cycles, is followed by a count of both neighbours of its
    result for 256 cycles each, and the band nearest the target is kept.
 4. Gain trim. The pump is forced up, then down, at code 5 with hold = 1, so ±2·Icp·R sits on the control.
-   The force must cover only part of each reference cycle, so that idle recurs and the CMFB refreshes, and
-   the trim scales its count for that duty. D = C(up) - C(down) over W cycles gives
-   code = round(A·N·512/(W·D)), clamped to 1..31, with W = 1,024 below N = 24 and 512 from N = 24.
+   The force covers 7 of every 8 reference cycles, so that idle recurs and the CMFB refreshes. With the
+   divider at 31, D = C(up) - C(down) over W cycles grows as W·N·Krel·R, so
+   code = round(A·N·W/(512·D)), clamped to 1..31, with W = 1,024 below N = 24 and 512 from N = 24.
 5. Lock. hold = 0, p set for the target, the divider restarted on a reference edge through its reset input,
    PFD enabled. A running sum of counted minus expected edges is kept. Lock is declared when the sum stays
    within ±1 for 1 µs, and cal_fail is raised if lock does not come within 4 µs of a fresh calibration.
@@ -83,7 +84,8 @@ Registers hold N and, for each of the 16 settings, a band, a pump code and a val
 setting loads the codes, pulses hold for one reference cycle, restarts the divider on a reference edge and
 enables the PFD, with no search.
 
-The logic and the model are not built yet. Their rules are kept here so that they are built as stated.
+The logic (``rtl/``) and its registers are described in ``doc/registers.md``, and the real-number model
+around it in ``doc/model.md``.
 
 Loop bench
 ----------
@@ -96,13 +98,19 @@ The loop bench (``bench/loop.py``) runs at N = 31 at each corner in three steps.
    band search would. The same run gives the power of the ring, the divider and clkout.
 2. The settling run powers the rest of the loop up from zero on transistors, with the ring, the divider and
    clkout replaced by a phase-domain oscillator with the fitted f(Vc), an exact divide by N and a load. C1
-   stays shorted and the PFD disabled for 2.5 µs, as in the common-mode settle step, then a forced pump pulse
-   puts the fitted control on C1, and the PFD is enabled with the reference 300 ps ahead of the feedback edge.
-   A first pass finds that edge and a second pass runs 0.5 µs after the step.
-3. The run of ten reference cycles on transistors alone, started in lock, is not built yet, because the
-   operating point of the whole deck does not converge and the running ring makes a power-up from zero too
-   slow.
+   stays shorted and the PFD disabled for 0.6 µs, as in the common-mode settle step, then a forced pump pulse
+   puts the fitted control on C1. Short passes measure the frequency with the PFD still off and trim the
+   pulse until the error is under 0.05 %. The PFD is then enabled with the reference 300 ps ahead of the
+   feedback edge, and the run continues 0.5 µs after the step. The model, fitted to the corner's blocks, runs
+   the same step from the same band and code, and the largest gap between the two phase errors at each
+   reference edge is step_match_pct.
+3. The ten-cycle run (bench loop_ten, the same script with ``--ten``) powers the whole transistor deck up
+   from zero in one transient with a 100 ns supply ramp, ring_en low and the divider in reset, presets C1,
+   raises ring_en, places the reference 300 ps ahead of the second feedback edge and runs ten reference
+   cycles. Its rows are the output cycles counted in each feedback period against N and the sign of the
+   pump's correction. Each run logs its CPU time and steps for each phase.
 
-Lock, phase error, spur, the filter's output common mode against vrep and the CMFB switch's share of each
-reference period come from the last 10 (spur 16) reference cycles of the settling run. Power is the settling
+Lock, phase error, its largest cycle-to-cycle change, the control ripple, spur, the filter's output common
+mode against vrep and the CMFB switch's share of each reference period come from the last 10 (spur 16)
+reference cycles of the settling run. Power is the settling
 run's supply power plus the fit run's power of the ring, divider and clkout.

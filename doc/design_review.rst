@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. They worked concrete cases
 through it by hand and with small loop calculations, and no circuit was simulated for the review. A second
-reading of the plan added cases 9 to 12. The table keeps each failing case, its severity, the fix and the test
+reading of the plan added cases 9 to 12. After the first transistor loop its netlists and settling runs
+were read against the plan, which added cases 13 to 21. The table keeps each failing case, its severity, the fix and the test
 or run that covers it now. Where the part is not built yet, the run is named as pending.
 
 .. list-table::
@@ -29,22 +30,26 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Breaks lock and hop settling, and the sequencer has no exit
      - Count both neighbours of the search result for 256 cycles and keep the nearest. Raise cal_fail when
        the first lock after a fresh calibration fails, with a 4 µs lock time-out.
-     - Logic bench cases at N = 29 and on a band boundary (pending, the logic is not built)
+     - Logic bench cases cold_n29 and band_boundary, and cal_fail for a calibration that cannot succeed
    * - 3
      - Windows of 16 cycles read 16 or 17 with the ring railed 3 % fast, so lock never drops while cycles slip.
      - Breaks loss-of-lock detection
      - A running sum of counted minus expected edges from PFD enable. Slip at ±2, lock within ±1 for 1 µs.
-     - Logic bench with the ring 0.5 % and 3 % off and a forced slip (pending)
+     - Logic bench cases railed_0p5, railed_3, slip and slip_single. A forced slip must swallow at least two
+       feedback edges, because one swallowed output cycle is a 1/N phase step that no edge count sees.
    * - 4
      - The trim formula had no window length, so N = 16 with W = 1,024 halves the loop gain.
      - Breaks bandwidth and peaking at N = 16
-     - code = round(A·N·512/(W·D))
-     - Logic bench cases at N = 23 and 24, model bandwidth rows (pending)
+     - code = round(A·N·W/(512·D)). The divider stays at 31 during the trim, so D grows as W·N·Krel·R, and
+       the plan's form A·N·512/(W·D) had the window inverted, which gives a code four times too small at
+       W = 1,024.
+     - Logic bench cases cold_n23 and cold_n24 (codes within one LSB), model bandwidth and peaking rows
    * - 5
      - At power-up the counters on the TSPC outputs see no clock, so a synchronous reset never acts.
      - Breaks the reset test and the logic bench
      - Every flop in the counted domains resets asynchronously, released through a two-flop synchroniser.
-     - Icarus reset test with no counted clock (pending)
+     - Icarus reset test with no counted clock (bench reset, row logic_reset), and the planted fault
+       counter_sync_reset, which the reset test catches
    * - 6
      - A 0.8 µs transistor loop run takes 21 to 41 minutes a corner.
      - Breaks the CI time budget
@@ -60,7 +65,7 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Bias, settle, search and lock leave about 140 reference cycles for the trim inside 8 µs.
      - Stretch row only
      - None within counting at f/31. The row is measured and printed.
-     - Model cold_start row (pending)
+     - Model cold_start row (stretch). The model measures 19.8 µs from N = 24 and 28.0 µs below.
    * - 9
      - At 2.375 V and -40 °C a ±1 V control puts the steering pair's upper input 0.2 V under the supply,
        so the pair saturates against its PMOS mirror and the fine range is lost.
@@ -77,19 +82,84 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Breaks the gain trim and so the bandwidth rows
      - Force the pump for only part of each reference cycle so that idle recurs, and scale the trim for
        that duty. cmfb keeps its droop small.
-     - filter bench cmfb_droop project row (droop of cmc with idle held low). The trim logic and a transistor
-       trim window are pending.
+     - filter bench cmfb_droop project row (droop of cmc with idle held low). The logic forces the pump for
+       7 of every 8 reference cycles. A transistor trim window with the cmfb attached is not run yet.
    * - 11
      - A slow drift past the fine range trips loss of lock, the retry succeeds within the 1 µs window, and
        the retry count restarts, so the tile never recalibrates.
      - Keeps an off-frequency clock with lock mostly asserted
      - Clear the retry count only after a calibration or a hop, never on lock.
-     - Logic bench case with the ring 0.5 % beyond the fine range (pending)
+     - Logic bench case drift (the ring drifts past the fine range and the logic recalibrates)
    * - 12
      - A hop restarts the divider on a reference edge, but div23 had no reset and ctrl no restart output,
        so the first feedback edge lands anywhere in the 8 ns cycle and the filter clips.
      - Breaks hop settling on silicon while the model still passes
      - div23 has a reset input, level-shifted and released in step with the ring clock. ctrl gets a restart
        output.
-     - divider bench restart figures (restart_cycles, restart_spread_cycles). The restart output in the logic
-       and the model's fitted restart are pending.
+     - divider bench restart figures (restart_cycles, restart_spread_cycles), the logic's div_rst released on
+       the reference edge that enables the PFD, and the model's divider restart (24 input cycles to the first
+       edge, delay measured at each corner)
+   * - 13
+     - Near lock the PFD's rise-only reset chain removed about 400 ps from every output pulse, so the lagging
+       pulse of about 200 ps never rose.
+     - Dead zone, and with case 14 a bang-bang loop
+     - After the later edge both outputs stay high together for 150 to 250 ps, and no delay acts on one edge
+       of an output only.
+     - pfd_pump bench: every 10 ps step within ±100 ps moves the charge by 50 to 150 % of Icp·10 ps, at every
+       corner
+   * - 14
+     - The pump's latch shifters stretched each switch window by 0.7 to 1.6 ns, so a lone 190 ps pulse gave
+       about 1.5 ns of one-sided current. The loop limit-cycled with 0.58 to 0.88 V of control ripple and a
+       -22 dBc spur at typical.
+     - Breaks lock, lock_phase, ref_spur and every figure read from the loop
+     - A linear switch drive with all four switches behind a matched delay, each window within ±20 ps of its
+       PFD pulse from 150 ps to 2 ns
+     - pump bench window-fidelity rows, pfd_pump gain and on-time rows, and the loop rows of case 15
+   * - 15
+     - The typical settling run read 93 ppm over its last 10 cycles while the excess phase over the same window
+       gave 245 ppm, because the phase swung ±60 ps from cycle to cycle.
+     - lock_typ reads met while the loop is not settled
+     - Rows that make locked mean settled
+     - loop project rows loop_settled_phase (largest cycle-to-cycle change of the phase error over the last 10
+       cycles, at most 10 ps) and loop_ripple (control ripple, at most 20 mV peak to peak) at every corner
+   * - 16
+     - No loop run held the transistor ring, divider or clkout, because the whole deck's operating point did not
+       converge and a ring running through a 2.5 µs power-up cost hours.
+     - The lock on transistors is not shown
+     - ring_en keeps the ring still through the common-mode settle, and the ten-cycle run is its own bench,
+       started 200 to 300 ps off lock
+     - loop_ten bench rows loop_ten_count and loop_ten_sign at every corner, with CPU and steps logged for each
+       phase
+   * - 17
+     - After power-up the cmfb's 1 µA tails took 2.2 to 2.8 µs to bring the filter output CM to vrep, against
+       a 1 µs sequencer step.
+     - Breaks start-up timing and the CI time
+     - cmfb start mode with larger tails while the PFD is disabled
+     - filter bench row cm_settle, within 5 mV of vrep in at most 0.5 µs at every corner
+   * - 18
+     - With the NMOS switches driven straight from up and dn, idle reached the cmfb switch 125 to 225 ps after
+       the switches conducted at slow, and a forced pulse would have left idle high.
+     - The feedback is connected during pump events
+     - A matched delay ahead of all four switches, longer than idle's path to the cmfb switch gates by at
+       least 30 ps, and idle follows frc_up and frc_dn
+     - pump bench with the cmfb attached: lead and lag at the cmfb switch gates for 150 ps and 2 ns pulses
+       and for a forced pulse
+   * - 19
+     - An AC-coupled PMOS drive left about 0.3 V of overdrive at slow, so above code 7 to 10 the top source left
+       saturation.
+     - Breaks bandwidth at slow and top/bottom match
+     - A current-steering shifter sized for slow and cold, time constant at most 90 ps
+     - pump bench at codes 5, 16 and 31, top and bottom charge within 2 %, with the drive's current reported
+   * - 20
+     - A band 1 to 2 % off at zero control left a frequency error when the step was applied, and 0.5 µs was
+       too short to settle at loop gain 0.8.
+     - Loop rows judged on a loop still settling
+     - C1 preset to the fitted control before the step, trimmed until the error is under 0.05 %
+     - loop project row loop_preset (frequency error at the step within ±0.1 %), and the printed times to
+       100 ppm and to 10 ps
+   * - 21
+     - The top of the range at slow is 4.07 GHz on the schematic, 5 % above 3.875 GHz, and a drawn ring loses
+       more than its wire estimate.
+     - Risks range_high at slow once the ring is drawn
+     - Measure the extracted ring and resize bands or loads from the measured figures
+     - ring_range_high in the ring's own configuration (not built yet, the ring is not drawn)

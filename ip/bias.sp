@@ -1,4 +1,4 @@
-.subckt bias en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3 ib_c2c ib_clk vdd vddhv vss
+.subckt bias en ring_en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3 ib_c2c ib_clk vdd vddhv vss
 
 * ENABLE LEVEL SHIFTER
 XMENP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small inverter, drives one gate
@@ -7,6 +7,24 @@ XMLSN1 halt en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ wide so 1.14 V on t
 XMLSN2 run en_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ wide so 1.14 V on the gate beats the load when cold
 XMLSP1 halt run vddhv vddhv sg13_hv_pmos w=0.5u l=4u ng=1 m=1  $ weak cross-coupled load
 XMLSP2 run halt vddhv vddhv sg13_hv_pmos w=0.5u l=4u ng=1 m=1  $ weak cross-coupled load
+
+* RING ENABLE LEVEL SHIFTER
+XMRENP ring_en_b ring_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small inverter, drives one gate
+XMRENN ring_en_b ring_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small inverter, drives one gate
+XMRLSN1 ring_stop ring_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ as in the enable shifter
+XMRLSN2 ring_go ring_en_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ as in the enable shifter
+XMRLSP1 ring_stop ring_go vddhv vddhv sg13_hv_pmos w=0.5u l=4u ng=1 m=1  $ weak cross-coupled load
+XMRLSP2 ring_go ring_stop vddhv vddhv sg13_hv_pmos w=0.5u l=4u ng=1 m=1  $ weak cross-coupled load
+cwring_go ring_go vss 10f  $ 70 um
+
+* The shifter rises slowly through its weak load. Two inverters give both switch drives sharp edges,
+* so the ring currents are never left with neither path for more than one gate delay.
+XMRI1P ring_off ring_go vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1  $ minimum hv inverter
+XMRI1N ring_off ring_go vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1  $ minimum hv inverter
+XMRI2P ring_on ring_off vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1  $ minimum hv inverter
+XMRI2N ring_on ring_off vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1  $ minimum hv inverter
+cwring_on ring_on vss 10f  $ 70 um
+cwring_off ring_off vss 10f  $ 70 um
 
 * DELTA-VBE CORE
 * XQ2C takes its base from the VBE leg at two VBE, so XQ2 works at the VCE of XQ1 and
@@ -63,7 +81,7 @@ XMOFFV vbe2 halt vss vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1  $ grounds the follow
 
 * PTAT OUTPUTS
 XMO1 o1 gate_p vddhv vddhv sg13_hv_pmos w=16u l=2u ng=1 m=2  $ two units, 20 uA
-XMOC1 ib_ring core_cas o1 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
+XMOC1 ring_p core_cas o1 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
 XMO2 o2 gate_p vddhv vddhv sg13_hv_pmos w=16u l=2u ng=1 m=2  $ two units, 20 uA
 XMOC2 ib_opamp core_cas o2 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
 XMO3 o3 gate_p vddhv vddhv sg13_hv_pmos w=16u l=2u ng=1 m=2  $ two units, 20 uA
@@ -83,10 +101,22 @@ XMOC9 ib_clk core_cas o9 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-
 
 * FLAT OUTPUTS
 XMF1 f1 flat_g vddhv vddhv sg13_hv_pmos w=16u l=2u ng=1 m=2  $ two units, 20 uA
-XMFC1 if_ring core_cas f1 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
+XMFC1 ring_f core_cas f1 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
 XMF2 f2 flat_g vddhv vddhv sg13_hv_pmos w=16u l=2u ng=1 m=2  $ two units, 20 uA
 XMFC2 if_rep core_cas f2 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
 XMF3 f3 flat_g vddhv vddhv sg13_hv_pmos w=16u l=2u ng=1 m=2  $ two units, 20 uA
 XMFC3 if_pump core_cas f3 vddhv sg13_hv_pmos w=16u l=1u ng=1 m=2  $ cascode, pin-insensitive
+
+* RING SWITCHES
+* While ring_en is low the two ring currents are steered into a resistor instead of being cut,
+* so the cascodes and the shared gate lines keep their state and the other outputs see no step.
+* The pins are grounded while off to keep the ring still.
+XMSR ib_ring ring_on ring_p vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ series switch, tens of mV at 20 uA with the pin near 1.1 V
+XMSF if_ring ring_on ring_f vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ series switch, as XMSR
+XMDR dump ring_off ring_p vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ dump switch, as XMSR
+XMDF dump ring_off ring_f vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ dump switch, as XMSR
+XRD dump vss vss rppd w=0.5u l=34u b=0 m=1  $ 18 kohm, 0.7 V at 40 uA like the ring inputs, and a defined node once both are off
+XMGR ib_ring ring_off vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1  $ grounds the PTAT pin while off
+XMGF if_ring ring_off vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 m=1  $ grounds the flat pin while off
 
 .ends bias

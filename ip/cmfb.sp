@@ -1,4 +1,4 @@
-.subckt cmfb outp outn vrep idle cmc ibias vdd vddhv vss
+.subckt cmfb outp outn vrep idle pfd_en cmc ibias vdd vddhv vss
 
 * SENSE DIVIDER
 XR1 outp sense vss rppd w=0.5u l=460u b=0 m=1                  $ 240 kohm, loads each output by about 1 %
@@ -31,11 +31,61 @@ XM14 cmc idleb cmc vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1         $ dummy for 
 XM15 cmc idlebuf cmc vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1     $ dummy for XM13
 
 * HOLD CAPACITOR
-XC1 cmc vss cap_cmim w=46.9u l=46.9u m=1                       $ 3.3 pF, sized with XR3 for the loop bandwidth and the charge step
+* In start mode the bottom plate sits on XR4, which puts a zero under the fast loop. Once the
+* loop has settled no current flows in XR4, so grounding the plate at the mode change moves
+* cmc by almost nothing.
+XC1 cmc holdbot cap_cmim w=46.9u l=46.9u m=1                   $ 3.3 pF, sized with XR3 for the loop bandwidth and the charge step
+XR4 holdbot vss vss rppd w=0.5u l=20u b=0 m=1                  $ 10 kohm, zero near 5 MHz with XC1 for the start loop
+XM16 holdbot startb vss vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1   $ about 40 ohm, so sampling kicks still land on XC1 at once
+
+* START AMPLIFIER
+* A second error amplifier drives cmc continuously while the PFD is disabled, idle or not.
+* It has its own divider, because the channel charge its pair gives up at turn-off would
+* otherwise hold the sampled amplifier's input off by 0.1 V for tens of ns.
+XR5 outp startsense vss rppd w=0.5u l=460u b=0 m=1             $ matches XR1
+XR6 outn startsense vss rppd w=0.5u l=460u b=0 m=1             $ matches XR1
+XM17 starttails ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=20 $ 20 uA tail, slews XC1 at about 5 V/us
+XM18 starttailr ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=20 $ matches XM17
+XM19 startsrcs startbuf starttails vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   $ its source near 0.3 V makes it open after XM25 on the same edge
+XM20 startsrcr startbuf starttailr vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   $ matches XM19
+XM21 startmirror startsense startsrcs vss sg13_hv_nmos w=4u l=4u ng=1 m=1   $ same pair as XM4 for matching
+XM22 starterror vrep startsrcr vss sg13_hv_nmos w=4u l=4u ng=1 m=1          $ matches XM21
+XR7 startsrcs startsrcr vss rppd w=0.5u l=20u b=0 m=1          $ 10 kohm, with the pair's own 1/gm sets about 20 uS
+XM23 startmirror startmirror vddhv vddhv sg13_hv_pmos w=2u l=2u ng=1 m=4    $ four units keep XM21 out of triode at 40 uA
+XM24 starterror startmirror vddhv vddhv sg13_hv_pmos w=2u l=2u ng=1 m=4     $ matches XM23
+XM25 starterror startbuf cmc vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1         $ drops under 0.2 V at full slew
+XM26 starterror startb cmc vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1         $ same
+XM27 startmirror startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1  $ parks the start amplifier at vddhv in sampled mode
+XM28 starterror startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1   $ same
+XM29 startsrcs startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1    $ same, so the pair is off with no node left floating
+XM30 startsrcr startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1    $ same
+
+* MODE LEVEL SHIFTER
+XM31 pfd_enb pfd_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1     $ local inverse for the shifter
+XM32 pfd_enb pfd_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1       $ same
+XM33 start pfd_en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1         $ overpowers XM35 with only 1.14 V of drive
+XM34 pfd_enhv pfd_enb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1     $ matches XM33
+XM35 start pfd_enhv vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 m=1   $ weak keeper
+XM36 pfd_enhv start vddhv vddhv sg13_hv_pmos w=1u l=0.45u ng=1 m=1   $ matches XM35
+
+* MODE DRIVE
+XM37 startb start vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1         $ drives XM16's 0.1 pF gate in about 1 ns
+XM38 startb start vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 m=1     $ same
+XM39 startbuf startb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      $ drives about 8 fF of switch gates
+XM40 startbuf startb vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1  $ same
 
 * WIRING
 cwsense sense vss 4f
 cwerror error vss 3f
 cwidleb idleb vss 3f
 cwidlebuf idlebuf vss 3f
+cwholdbot holdbot vss 3f
+cwstartsense startsense vss 4f
+cwstarterror starterror vss 3f
+cwstartmirror startmirror vss 2f
+cwstart start vss 2f
+cwstartb startb vss 3f
+cwstartbuf startbuf vss 4f
+cwpfd_enb pfd_enb vss 1f
+cwpfd_enhv pfd_enhv vss 1f
 .ends cmfb

@@ -13,8 +13,10 @@ XC3 inn gn cap_cmim w=5u l=5u m=1  $ same as the inp side
 XC4 gn vss cap_cmim w=5.6u l=5.6u m=1  $ same as the inp side
 
 * BIAS
-XQ1 ibias ibias vss vss npn13G2 Nx=1  $ terminates the 20 uA PTAT input
-XQ2 tail ibias vss vss npn13G2 Nx=4  $ 80 uA tail, four times the input
+* Self-heating is off in both devices. They dissipate under 0.1 mW, and at slow and cold the tail sits
+* in soft saturation, where the thermal node stopped a transient with a time step too small.
+XQ1 ibias ibias vss vss npn13G2 Nx=1 selft=0  $ terminates the 20 uA PTAT input
+XQ2 tail ibias vss vss npn13G2 Nx=4 selft=0  $ 80 uA tail, four times the input
 
 * INPUT PAIR
 XM1 dp gp tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1  $ steers the whole tail with 0.13 V of input

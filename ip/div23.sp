@@ -2,12 +2,13 @@
 
 * Branch currents are share times those of the first cell (3 mA in all). The clock followers and the
 * output latch keep a floor, and the modulus latch runs at 0.25 mA in every cell, because the modulus
-* out of the second cell has one input cycle to reach the modulus master of the first.
+* out of the second cell has one input cycle to reach the modulus master of the first. The reset and
+* p registers keep a floor too, so that a 1 ns reset loads them at the slow corner.
 * Tails are parallel copies of the bias unit, which keeps the ratio free of the width effect.
 * Each CML load is 0.3 V over its branch current: rppd of w=1u is 60 ohm plus 257 ohm/um.
 .param ick={max(350u*share,250u)} ilat={400u*share} iout={max(400u*share,120u)} ieoc={250u*share}
 + imod=250u ig1={300u*share} ig2={max(200u*share,60u)} ig3={150u*share}
-+ isync={100u*share} ipff={50u*share} imef={40u*share}
++ isync={max(100u*share,50u)} ipff={max(50u*share,25u)} imef={40u*share}
 .param llat={(0.3/ilat-60)/257*1u} lout={(0.3/iout-60)/257*1u} leoc={(0.3/ieoc-60)/257*1u}
 + lmod={(0.3/imod-60)/257*1u} lg1={(0.3/ig1-60)/257*1u} lg2={(0.3/ig2-60)/257*1u} lg3={(0.3/ig3-60)/257*1u}
 + lsync={(0.3/isync-60)/257*1u} lpff={(0.3/ipff-60)/257*1u}
@@ -107,7 +108,7 @@ XQR6 rmp rmn hr vss npn13G2 Nx=1  $ hold pair
 XRR1 vddhv rmp vss rppd w=1u l={lsync} b=0 m=1  $ 0.3 V swing
 XRR2 vddhv rmn vss rppd w=1u l={lsync} b=0 m=1  $ 0.3 V swing
 XMR er ibias vss vss sg13_hv_nmos w={2u*isync/20u/max(1,floor(isync/20u))} l=0.5u ng=1 m={max(1,floor(isync/20u))}  $ 0.1 mA resolves within one cycle
-XMRF rmn fa er vss sg13_hv_nmos w={max(8u*isync/400u,0.5u)} l=0.45u ng=1 m=1  $ sets the master in reset
+XMRF rmn fa er vss sg13_hv_nmos w={max(32u*isync/400u,0.5u)} l=0.45u ng=1 m=1  $ sets the master within a 1 ns reset at slow, against its body effect
 
 * RESET RETIMING SLAVE
 XQT1 tt ckp et vss npn13G2 Nx=1  $ clock pair
@@ -119,7 +120,7 @@ XQT6 rsp rsn ht vss npn13G2 Nx=1  $ hold pair
 XRT1 vddhv rsp vss rppd w=1u l={lsync} b=0 m=1  $ 0.3 V swing
 XRT2 vddhv rsn vss rppd w=1u l={lsync} b=0 m=1  $ 0.3 V swing
 XMT et ibias vss vss sg13_hv_nmos w={2u*isync/20u/max(1,floor(isync/20u))} l=0.5u ng=1 m={max(1,floor(isync/20u))}  $ 0.1 mA
-XMTF rsn fa et vss sg13_hv_nmos w={max(8u*isync/400u,0.5u)} l=0.45u ng=1 m=1  $ sets the slave in reset
+XMTF rsn fa et vss sg13_hv_nmos w={max(32u*isync/400u,0.5u)} l=0.45u ng=1 m=1  $ sets the slave within a 1 ns reset at slow
 
 * MODULUS OUT FOLLOWERS, CLOCK OF THE P REGISTER
 XQF1 vddhv mop mpl vss npn13G2 Nx=1  $ small follower, the p register is slow
@@ -137,7 +138,7 @@ XQP6 pmp pmn hp vss npn13G2 Nx=1  $ hold pair
 XRP1 vddhv pmp vss rppd w=1u l={lpff} b=0 m=1  $ 0.3 V swing
 XRP2 vddhv pmn vss rppd w=1u l={lpff} b=0 m=1  $ 0.3 V swing
 XMP ep ibias vss vss sg13_hv_nmos w={2u*ipff/20u/max(1,floor(ipff/20u))} l=0.5u ng=1 m={max(1,floor(ipff/20u))}  $ 50 uA, flips within one input cycle
-XMPF tp fa ep vss sg13_hv_nmos w={max(8u*ipff/400u,0.5u)} l=0.45u ng=1 m=1  $ forces the track side in reset so a new p passes
+XMPF tp fa ep vss sg13_hv_nmos w={max(32u*ipff/400u,0.5u)} l=0.45u ng=1 m=1  $ forces the track side in reset so a new p passes, wide because its source sits near 1 V
 
 * P SLAVE (transparent while modulus out is low)
 XQQ1 tq mnl eq vss npn13G2 Nx=1  $ clock pair
@@ -157,10 +158,10 @@ XMQ eq ibias vss vss sg13_hv_nmos w={2u*ipff/20u/max(1,floor(ipff/20u))} l=0.5u 
 XMPS ph p ps vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1  $ degenerated switch, about 30 uA while p is high
 XRPS ps vss vss rppd w=1u l=38.7u b=0 m=1  $ 10 kohm sets the current from the 1.2 V level
 XRPH vddhv ph vss rppd w=1u l=77.6u b=0 m=1  $ 20 kohm, p high sits about 0.6 V under the supply
-XMRS rx rst vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ pulls rx under 0.3 V against 20 kohm
-XRRX vddhv rx vss rppd w=1u l=77.6u b=0 m=1  $ 20 kohm, 0.12 mA only during reset, fa falls about 0.5 ns after rst
-XMRB3 fa rx vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1  $ drives the force gates
-XMRB4 fa rx vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 m=1  $ drives the force gates
+XMRS rx rst vss vss sg13_hv_nmos w=10u l=0.45u ng=1 m=1  $ pulls rx under 0.3 V against 10 kohm at the slow corner
+XRRX vddhv rx vss rppd w=1u l=38.7u b=0 m=1  $ 10 kohm, 0.24 mA only during reset, fa falls about 0.3 ns after rst
+XMRB3 fa rx vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ drives the force gates
+XMRB4 fa rx vddhv vddhv sg13_hv_pmos w=12u l=0.45u ng=1 m=1  $ about 80 fF of force gates to the full supply within 0.3 ns at slow
 
 * WIRE LOADS
 cwckp ckp vss 6f

@@ -1,10 +1,10 @@
 * hoatileclock top level
 
-.subckt hoatileclock ref en pfd_en frc_up frc_dn code0 code1 code2 code3 code4 hold
+.subckt hoatileclock ref en ring_en pfd_en frc_up frc_dn code0 code1 code2 code3 code4 hold
 + band0 band1 band2 band3 p0 p1 p2 p3 div_rst tspc_rst_n clk_en clk_out fb q qb vdd vddhv vss
 
 * BIAS AND REPLICA
-xbias en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3
+xbias en ring_en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3
 + ib_c2c ib_clk vdd vddhv vss bias
 xreplica if_rep vrep vddhv vss tune_replica
 
@@ -15,7 +15,7 @@ xpump up upb dn dnb code0 code1 code2 code3 code4 if_pump vrep idle ip in vdd vd
 * ACTIVE FILTER
 xopamp ip in ctlp ctln cmc ib_opamp vddhv vss opamp
 xlpf ip in ctlp ctln hold vdd vddhv vss lpf_net
-xcmfb ctlp ctln vrep idle cmc ib_cmfb vdd vddhv vss cmfb
+xcmfb ctlp ctln vrep idle pfd_en cmc ib_cmfb vdd vddhv vss cmfb
 
 * OSCILLATOR
 xring ctlp ctln band0 band1 band2 band3 ib_ring if_ring oscp oscn vdd vddhv vss ring

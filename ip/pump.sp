@@ -1,23 +1,30 @@
 .subckt pump up upb dn dnb code0 code1 code2 code3 code4 iref vrep idle outp outn vdd vddhv vss
 
 * REFERENCE AND DAC
-* One unit is 2u/4u and carries iref/16 = 1.25 uA. The DAC sums code x 1.25 uA into a PMOS
+* One unit is 2u/8u and carries iref/16 = 1.25 uA. The DAC sums code x 1.25 uA into a PMOS
 * diode, and the output sources copy it five times, so one code step is 6.25 uA a side.
-XMref iref iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=16              $ 16 units take the 20 uA reference
-XMdac0 dac0 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=1               $ LSB, one unit, long for matching
-XMdac1 dac1 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=2               $ binary weight 2
-XMdac2 dac2 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=4               $ binary weight 4
-XMdac3 dac3 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=8               $ binary weight 8
-XMdac4 dac4 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=16              $ binary weight 16
-XMsel0 psum code_hv0 dac0 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ at most 1.25 uA, small drop
-XMsel1 psum code_hv1 dac1 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ at most 2.5 uA
-XMsel2 psum code_hv2 dac2 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ at most 5 uA
-XMsel3 psum code_hv3 dac3 vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1       $ at most 10 uA
-XMsel4 psum code_hv4 dac4 vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1       $ at most 20 uA
-XMpref psum psum vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 m=4           $ a fifth of the top source
-XMpcopy nbias psum vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 m=4         $ equal to the diode, feeds the bottom mirror
-XMnref nbias nbias vss vss sg13_hv_nmos w=4u l=4u ng=1 m=2             $ a fifth of the bottom sink
+XMref iref iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=16                      $ 16 units take the 20 uA reference
+XMdac0 dac0 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=1                      $ LSB, one unit, long against channel-length modulation
+XMdac1 dac1 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=2                      $ binary weight 2
+XMdac2 dac2 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=4                      $ binary weight 4
+XMdac3 dac3 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=8                      $ binary weight 8
+XMdac4 dac4 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=16                     $ binary weight 16
+* The select gates go high only to vcas, so each unit's drain sits near the reference diode's.
+XMsel0 psum code_hv0 dac0 vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1            $ 0.5u a unit, same current density in every bit
+XMsel1 psum code_hv1 dac1 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ same current density in every bit
+XMsel2 psum code_hv2 dac2 vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1              $ same current density in every bit
+XMsel3 psum code_hv3 dac3 vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1              $ same current density in every bit
+XMsel4 psum code_hv4 dac4 vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1              $ same current density in every bit
+* XMprep stands in for an on switch, so XMpref works at the drain voltage of a top source. Without
+* it the top current read 1.4 % low at code 31 at the slow corner.
+XMpref pref psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6                 $ a fifth of the top source
+XMprep psum tailg pref vddhv sg13_hv_pmos w=2u l=0.4u ng=1 m=1                $ a fifth of a switch, gate near the drive's low level
+XMpcopy ncopy psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6               $ equal to the diode, feeds the bottom mirror
+XMlvl ncopy nbias nbias vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6                $ drops one Vsg, so XMpcopy works at the drain voltage of XMpref
+XMnref nbias nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=6                    $ a fifth of the bottom sink
 cwpsum psum 0 8f
+cwpref pref 0 4f
+cwncopy ncopy 0 4f
 cwnbias nbias 0 8f
 cwiref iref 0 6f
 cwdac0 dac0 0 2f
@@ -28,36 +35,36 @@ cwdac4 dac4 0 2f
 
 * CODE LEVEL SHIFTERS
 * Static bits, so the latches are small and slow.
-XIc0n code_b0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ minimum logic, static
-XIc0p code_b0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1           $ twice the NMOS width for even edges
-XLc0a code_hvb0 code0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ beats the latch PMOS at 1.14 V gate drive
-XLc0b code_hv0 code_b0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ same as XLc0a
-XLc0c code_hvb0 code_hv0 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1  $ weak keeper side of the latch
-XLc0d code_hv0 code_hvb0 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1   $ same as XLc0c
-XIc1n code_b1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ minimum logic, static
-XIc1p code_b1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1           $ twice the NMOS width for even edges
-XLc1a code_hvb1 code1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ beats the latch PMOS at 1.14 V gate drive
-XLc1b code_hv1 code_b1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ same as XLc1a
-XLc1c code_hvb1 code_hv1 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1  $ weak keeper side of the latch
-XLc1d code_hv1 code_hvb1 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1   $ same as XLc1c
-XIc2n code_b2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ minimum logic, static
-XIc2p code_b2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1           $ twice the NMOS width for even edges
-XLc2a code_hvb2 code2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ beats the latch PMOS at 1.14 V gate drive
-XLc2b code_hv2 code_b2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ same as XLc2a
-XLc2c code_hvb2 code_hv2 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1  $ weak keeper side of the latch
-XLc2d code_hv2 code_hvb2 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1   $ same as XLc2c
-XIc3n code_b3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ minimum logic, static
-XIc3p code_b3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1           $ twice the NMOS width for even edges
-XLc3a code_hvb3 code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ beats the latch PMOS at 1.14 V gate drive
-XLc3b code_hv3 code_b3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ same as XLc3a
-XLc3c code_hvb3 code_hv3 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1  $ weak keeper side of the latch
-XLc3d code_hv3 code_hvb3 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1   $ same as XLc3c
-XIc4n code_b4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ minimum logic, static
-XIc4p code_b4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1           $ twice the NMOS width for even edges
-XLc4a code_hvb4 code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1       $ beats the latch PMOS at 1.14 V gate drive
-XLc4b code_hv4 code_b4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ same as XLc4a
-XLc4c code_hvb4 code_hv4 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1  $ weak keeper side of the latch
-XLc4d code_hv4 code_hvb4 vddhv vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1   $ same as XLc4c
+XIc0n code_b0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1              $ minimum logic, static
+XIc0p code_b0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1                $ twice the NMOS width for even edges
+XLc0a code_hvb0 code0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ beats the latch PMOS at 1.14 V gate drive
+XLc0b code_hv0 code_b0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1             $ same as XLc0a
+XLc0c code_hvb0 code_hv0 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ weak keeper side of the latch
+XLc0d code_hv0 code_hvb0 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ same as XLc0c
+XIc1n code_b1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1              $ minimum logic, static
+XIc1p code_b1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1                $ twice the NMOS width for even edges
+XLc1a code_hvb1 code1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ beats the latch PMOS at 1.14 V gate drive
+XLc1b code_hv1 code_b1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1             $ same as XLc1a
+XLc1c code_hvb1 code_hv1 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ weak keeper side of the latch
+XLc1d code_hv1 code_hvb1 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ same as XLc1c
+XIc2n code_b2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1              $ minimum logic, static
+XIc2p code_b2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1                $ twice the NMOS width for even edges
+XLc2a code_hvb2 code2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ beats the latch PMOS at 1.14 V gate drive
+XLc2b code_hv2 code_b2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1             $ same as XLc2a
+XLc2c code_hvb2 code_hv2 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ weak keeper side of the latch
+XLc2d code_hv2 code_hvb2 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ same as XLc2c
+XIc3n code_b3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1              $ minimum logic, static
+XIc3p code_b3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1                $ twice the NMOS width for even edges
+XLc3a code_hvb3 code3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ beats the latch PMOS at 1.14 V gate drive
+XLc3b code_hv3 code_b3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1             $ same as XLc3a
+XLc3c code_hvb3 code_hv3 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ weak keeper side of the latch
+XLc3d code_hv3 code_hvb3 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ same as XLc3c
+XIc4n code_b4 code4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1              $ minimum logic, static
+XIc4p code_b4 code4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1                $ twice the NMOS width for even edges
+XLc4a code_hvb4 code4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ beats the latch PMOS at 1.14 V gate drive
+XLc4b code_hv4 code_b4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1             $ same as XLc4a
+XLc4c code_hvb4 code_hv4 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ weak keeper side of the latch
+XLc4d code_hv4 code_hvb4 vcas vddhv sg13_hv_pmos w=0.5u l=1u ng=1 m=1         $ same as XLc4c
 cwcode0 code0 0 6f
 cwcode1 code1 0 6f
 cwcode2 code2 0 6f
@@ -79,150 +86,294 @@ cwcode_hvb2 code_hvb2 0 1f
 cwcode_hvb3 code_hvb3 0 1f
 cwcode_hvb4 code_hvb4 0 1f
 
-* UP DRIVE
-* The switch window is the time up_lsb sits low. It falls through the cascode on assert and
-* comes back through the weak latch PMOS after release, which stretches the window by 0.7 to
-* 1.6 ns and lets a 150 ps pulse through at 125 C. The NMOS pair is driven one stage ahead of
-* the PMOS pair, and the skewed drivers make each pair close its new path before it opens
-* the old one.
-XLU1 up_lsb vdd up_casb vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1    $ cascode at vdd, wide to win the latch within 150 ps at 125 C
-XLU5 up_casb up vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1        $ thin-oxide input, light load on the PFD, sees at most vdd - Vth
-XLU2 up_ls vdd up_cas vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1     $ same as XLU1, pulls the other side on release
-XLU6 up_cas upb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1         $ same as XLU5
-* The cascode sources are driven to vdd between pulses, so each pulse starts from the same
-* state whatever the pulse before it was.
-XLU7 up_casb up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1          $ only resets the node, no speed needed
-XLU8 up_cas upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1          $ same as XLU7
-XLU3 up_lsb up_ls vddhv vddhv sg13_hv_pmos w=1u l=0.9u ng=1 m=1     $ weak lift stretches a 150 ps pulse enough for the chain
-XLU4 up_ls up_lsb vddhv vddhv sg13_hv_pmos w=1u l=0.9u ng=1 m=1          $ same as XLU3
-XU0n up_early up_lsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      $ early idle tap, off the switch path
-XU0p up_early up_lsb vddhv vddhv sg13_hv_pmos w=3u l=0.45u ng=1 m=1      $ near three times the NMOS for even edges
-XU1n up_n1 up_lsb vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1         $ drives the next stage only
-XU1p up_n1 up_lsb vddhv vddhv sg13_hv_pmos w=6u l=0.45u ng=1 m=1         $ near three times the NMOS for even edges
-XU2n up_n2 up_n1 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ drives two gate drivers
-XU2p up_n2 up_n1 vddhv vddhv sg13_hv_pmos w=8u l=0.45u ng=1 m=1          $ near three times the NMOS for even edges
-XU3n up_n3 up_n2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ drives two gate drivers
-XU3p up_n3 up_n2 vddhv vddhv sg13_hv_pmos w=8u l=0.45u ng=1 m=1          $ near three times the NMOS for even edges
-XU4n up_no up_n2 vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1        $ weak pull-down, so the NMOS pair crosses high
-XU4p up_no up_n2 vddhv vddhv sg13_hv_pmos w=5u l=0.45u ng=1 m=1          $ strong pull-up turns the NMOS switch on fast
-XU5n up_nd up_n3 vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1        $ weak pull-down, so the NMOS pair crosses high
-XU5p up_nd up_n3 vddhv vddhv sg13_hv_pmos w=5u l=0.45u ng=1 m=1          $ strong pull-up turns the NMOS switch on fast
-XU6n up_pd up_n2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ strong pull-down turns the PMOS switch on fast
-XU6p up_pd up_n2 vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 m=1          $ weak pull-up, so the PMOS pair crosses low
-XU7n up_po up_n3 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ strong pull-down turns the PMOS switch on fast
-XU7p up_po up_n3 vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 m=1          $ weak pull-up, so the PMOS pair crosses low
-XU8n up_late up_po vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ late idle tap, after the slowest switch edge
-XU8p up_late up_po vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1        $ twice the NMOS, this edge only sets lag
-cwup up 0 6f
-cwupb upb 0 6f
-cwup_ls up_ls 0 2f
-cwup_cas up_cas 0 1f
-cwup_casb up_casb 0 1f
-cwup_lsb up_lsb 0 2f
-cwup_early up_early 0 3f
-cwup_n1 up_n1 0 2f
-cwup_n2 up_n2 0 2f
-cwup_n3 up_n3 0 3f
-cwup_no up_no 0 4f
-cwup_nd up_nd 0 4f
-cwup_pd up_pd 0 4f
-cwup_po up_po 0 4f
-cwup_late up_late 0 3f
+* DRIVE BIAS
+* The tail reference is a diode fed from vddhv through rppd, so the tail current follows vddhv over
+* the load resistance. It asks for slightly more than the stack passes, so the drive's low level
+* settles where the stack runs out of headroom, 0.3 to 0.6 V over the corners.
+XRc1 vddhv vcas vss rppd w=0.5u l=55u b=0 m=1                               $ with XRc2 puts vcas at 0.72 vddhv, 25 uA
+XRc2 vcas vss vss rppd w=0.5u l=141u b=0 m=1                                $ lower leg of the divider
+XCc vcas vss cap_cmim w=25u l=25u m=1                                         $ about 0.9 pF, holds vcas against the cascode edges
+XRi1 vddhv vcasi vss rppd w=0.5u l=55u b=0 m=1                              $ own divider for the idle cascode, whose edges would kick vcas
+XRi2 vcasi vss vss rppd w=0.5u l=141u b=0 m=1                               $ lower leg
+XCj vcasi vss cap_cmim w=15u l=15u m=1                                        $ about 0.3 pF, takes the kick of every idle edge
+XRt vddhv tailg vss rppd w=0.5u l=47u b=0 m=1                               $ about 80 uA into the diode
+XTd tailg tailg vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1                     $ a fourteenth of each tail
+XCt tailg vss cap_cmim w=10u l=10u m=1                                        $ about 150 fF, keeps the tail gate still through the edges
+cwvcas vcas 0 6f
+cwvcasi vcasi 0 3f
+cwtailg tailg 0 4f
 
-* DOWN DRIVE
-* Same cell as the up drive, device for device, to keep the two paths matched.
-XLD1 dn_lsb vdd dn_casb vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1    $ cascode at vdd, wide to win the latch within 150 ps at 125 C
-XLD5 dn_casb dn vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1        $ thin-oxide input, light load on the PFD, sees at most vdd - Vth
-XLD2 dn_ls vdd dn_cas vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1     $ same as XLD1, pulls the other side on release
-XLD6 dn_cas dnb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1         $ same as XLD5
-XLD7 dn_casb dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1          $ only resets the node, no speed needed
-XLD8 dn_cas dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1          $ same as XLD7
-XLD3 dn_lsb dn_ls vddhv vddhv sg13_hv_pmos w=1u l=0.9u ng=1 m=1     $ weak lift stretches a 150 ps pulse enough for the chain
-XLD4 dn_ls dn_lsb vddhv vddhv sg13_hv_pmos w=1u l=0.9u ng=1 m=1          $ same as XLD3
-XD0n dn_early dn_lsb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1      $ early idle tap, off the switch path
-XD0p dn_early dn_lsb vddhv vddhv sg13_hv_pmos w=3u l=0.45u ng=1 m=1      $ near three times the NMOS for even edges
-XD1n dn_n1 dn_lsb vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1         $ drives the next stage only
-XD1p dn_n1 dn_lsb vddhv vddhv sg13_hv_pmos w=6u l=0.45u ng=1 m=1         $ near three times the NMOS for even edges
-XD2n dn_n2 dn_n1 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ drives two gate drivers
-XD2p dn_n2 dn_n1 vddhv vddhv sg13_hv_pmos w=8u l=0.45u ng=1 m=1          $ near three times the NMOS for even edges
-XD3n dn_n3 dn_n2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ drives two gate drivers
-XD3p dn_n3 dn_n2 vddhv vddhv sg13_hv_pmos w=8u l=0.45u ng=1 m=1          $ near three times the NMOS for even edges
-XD4n dn_no dn_n2 vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1        $ weak pull-down, so the NMOS pair crosses high
-XD4p dn_no dn_n2 vddhv vddhv sg13_hv_pmos w=5u l=0.45u ng=1 m=1          $ strong pull-up turns the NMOS switch on fast
-XD5n dn_nd dn_n3 vss vss sg13_hv_nmos w=0.7u l=0.45u ng=1 m=1        $ weak pull-down, so the NMOS pair crosses high
-XD5p dn_nd dn_n3 vddhv vddhv sg13_hv_pmos w=5u l=0.45u ng=1 m=1          $ strong pull-up turns the NMOS switch on fast
-XD6n dn_pd dn_n2 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ strong pull-down turns the PMOS switch on fast
-XD6p dn_pd dn_n2 vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 m=1          $ weak pull-up, so the PMOS pair crosses low
-XD7n dn_po dn_n3 vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1          $ strong pull-down turns the PMOS switch on fast
-XD7p dn_po dn_n3 vddhv vddhv sg13_hv_pmos w=4u l=0.45u ng=1 m=1          $ weak pull-up, so the PMOS pair crosses low
-XD8n dn_late dn_po vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1        $ late idle tap, after the slowest switch edge
-XD8p dn_late dn_po vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1        $ twice the NMOS, this edge only sets lag
-cwdn dn 0 6f
-cwdnb dnb 0 6f
-cwdn_ls dn_ls 0 2f
-cwdn_cas dn_cas 0 1f
-cwdn_casb dn_casb 0 1f
-cwdn_lsb dn_lsb 0 2f
-cwdn_early dn_early 0 3f
-cwdn_n1 dn_n1 0 2f
-cwdn_n2 dn_n2 0 2f
-cwdn_n3 dn_n3 0 3f
-cwdn_no dn_no 0 4f
-cwdn_nd dn_nd 0 4f
-cwdn_pd dn_pd 0 4f
-cwdn_po dn_po 0 4f
-cwdn_late dn_late 0 3f
+* UP DELAY
+* Twelve inverters on each input put the switches 340 to 610 ps behind the pins, over 100 ps
+* longer than idle's path to the cmfb switch gates. Both inputs see equal chains, and the pair
+* switches on their crossing, so a rise-fall difference in the chain cancels. The last inverter
+* of the up chain has the stronger PMOS and that of the upb chain the stronger NMOS. This widens
+* every window by 6 to 12 ps and centres the window error, which would otherwise run from
+* -24 ps at 150 ps pulses to 0 at 2 ns at the slow corner.
+XU1n up1 up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1                        $ light load on the pin
+XU1p up1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                        $ twice the NMOS width
+XU2n up2 up1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU2p up2 up1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU3n up3 up2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU3p up3 up2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU4n up4 up3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU4p up4 up3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU5n up5 up4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU5p up5 up4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU6n up6 up5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU6p up6 up5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU7n up7 up6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU7p up7 up6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU8n up8 up7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU8p up8 up7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU9n up9 up8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU9p up9 up8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU10n up10 up9 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XU10p up10 up9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XU11n up11 up10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ fanout near two
+XU11p up11 up10 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                    $ twice the NMOS width
+XU12n up12 up11 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1                  $ weak, drives the pair and its reset device
+XU12p up12 up11 vdd vdd sg13_lv_pmos w=7.2u l=0.13u ng=1 m=1                  $ strong, widens the window
+XV1n upb1 upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1                      $ light load on the pin
+XV1p upb1 upb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                      $ twice the NMOS width
+XV2n upb2 upb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV2p upb2 upb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV3n upb3 upb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV3p upb3 upb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV4n upb4 upb3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV4p upb4 upb3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV5n upb5 upb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV5p upb5 upb4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV6n upb6 upb5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV6p upb6 upb5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV7n upb7 upb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV7p upb7 upb6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV8n upb8 upb7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV8p upb8 upb7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV9n upb9 upb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV9p upb9 upb8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV10n upb10 upb9 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ fanout near two
+XV10p upb10 upb9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                   $ twice the NMOS width
+XV11n upb11 upb10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                  $ fanout near two
+XV11p upb11 upb10 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                  $ twice the NMOS width
+XV12n upb12 upb11 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1                $ strong, drives the pair and its reset device
+XV12p upb12 upb11 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1                $ weak, widens the window
+cwup1 up1 0 1f
+cwup2 up2 0 1f
+cwup3 up3 0 1f
+cwup4 up4 0 1f
+cwup5 up5 0 1f
+cwup6 up6 0 1f
+cwup7 up7 0 1f
+cwup8 up8 0 1f
+cwup9 up9 0 1f
+cwup10 up10 0 1f
+cwup11 up11 0 1f
+cwup12 up12 0 1f
+cwupb1 upb1 0 1f
+cwupb2 upb2 0 1f
+cwupb3 upb3 0 1f
+cwupb4 upb4 0 1f
+cwupb5 upb5 0 1f
+cwupb6 upb6 0 1f
+cwupb7 upb7 0 1f
+cwupb8 upb8 0 1f
+cwupb9 upb9 0 1f
+cwupb10 upb10 0 1f
+cwupb11 upb11 0 1f
+cwupb12 upb12 0 1f
+
+* UP SHIFTER
+* A thin-oxide pair steers the tail into rppd loads through sg13_hv cascodes. Both loads hang
+* from up_x, whose resistor sets the high level near 2 V. up_gp drives the PMOS output switch
+* and the NMOS dump switch, and up_gn the other two, so all four switches turn on one crossing.
+XUT up_tail tailg vss vss sg13_lv_nmos w=28u l=0.3u ng=4 m=1                  $ fourteen diode units, wide for a low drain voltage
+XUA up_ca up12 up_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                 $ under 0.1 V drop at 0.9 mA
+XUB up_cb upb12 up_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                $ matched to XUA
+* The off side's cascode source is pulled to vdd, so every edge starts from the same state
+* whatever the pulse before it was, and no thin-oxide drain goes above vdd.
+XUSA up_ca up12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                    $ restores the node within a 150 ps pulse
+XUSB up_cb upb12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                   $ matched to XUSA
+XUCA up_gp vcas up_ca vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ shields the pair, four fingers to keep the load node light
+XUCB up_gn vcas up_cb vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ matched to XUCA
+XURC vddhv up_x vss rppd w=4u l=8.8u b=0 m=1                                $ common resistor, sets the high level
+XURA up_x up_gp vss rppd w=2u l=13.2u b=0 m=1                               $ with the gate load, about 70 ps
+XURB up_x up_gn vss rppd w=2u l=13.2u b=0 m=1                               $ matched to XURA
+XUL1 idle up_gn up_late vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ late idle leg, holds idle low until the gates have crossed back
+XUL2 up_late up_gn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                 $ in series, so the drive's low level leaves the leg off
+XUM1 vss up_gp up_lated vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XUL1
+XUM2 up_lated up_gp vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XUL2
+cwup_ca up_ca 0 2f
+cwup_cb up_cb 0 2f
+cwup_tail up_tail 0 4f
+cwup_x up_x 0 3f
+cwup_gp up_gp 0 5f
+cwup_gn up_gn 0 5f
+
+* DN DELAY
+XD1n dn1 dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1                        $ light load on the pin
+XD1p dn1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                        $ twice the NMOS width
+XD2n dn2 dn1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD2p dn2 dn1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD3n dn3 dn2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD3p dn3 dn2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD4n dn4 dn3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD4p dn4 dn3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD5n dn5 dn4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD5p dn5 dn4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD6n dn6 dn5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD6p dn6 dn5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD7n dn7 dn6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD7p dn7 dn6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD8n dn8 dn7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD8p dn8 dn7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD9n dn9 dn8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD9p dn9 dn8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD10n dn10 dn9 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XD10p dn10 dn9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XD11n dn11 dn10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ fanout near two
+XD11p dn11 dn10 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                    $ twice the NMOS width
+XD12n dn12 dn11 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1                  $ weak, drives the pair and its reset device
+XD12p dn12 dn11 vdd vdd sg13_lv_pmos w=7.2u l=0.13u ng=1 m=1                  $ strong, widens the window
+XE1n dnb1 dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1                      $ light load on the pin
+XE1p dnb1 dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                      $ twice the NMOS width
+XE2n dnb2 dnb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE2p dnb2 dnb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE3n dnb3 dnb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE3p dnb3 dnb2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE4n dnb4 dnb3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE4p dnb4 dnb3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE5n dnb5 dnb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE5p dnb5 dnb4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE6n dnb6 dnb5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE6p dnb6 dnb5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE7n dnb7 dnb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE7p dnb7 dnb6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE8n dnb8 dnb7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE8p dnb8 dnb7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE9n dnb9 dnb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE9p dnb9 dnb8 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE10n dnb10 dnb9 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ fanout near two
+XE10p dnb10 dnb9 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                   $ twice the NMOS width
+XE11n dnb11 dnb10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                  $ fanout near two
+XE11p dnb11 dnb10 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                  $ twice the NMOS width
+XE12n dnb12 dnb11 vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 m=1                $ strong, drives the pair and its reset device
+XE12p dnb12 dnb11 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=1 m=1                $ weak, widens the window
+cwdn1 dn1 0 1f
+cwdn2 dn2 0 1f
+cwdn3 dn3 0 1f
+cwdn4 dn4 0 1f
+cwdn5 dn5 0 1f
+cwdn6 dn6 0 1f
+cwdn7 dn7 0 1f
+cwdn8 dn8 0 1f
+cwdn9 dn9 0 1f
+cwdn10 dn10 0 1f
+cwdn11 dn11 0 1f
+cwdn12 dn12 0 1f
+cwdnb1 dnb1 0 1f
+cwdnb2 dnb2 0 1f
+cwdnb3 dnb3 0 1f
+cwdnb4 dnb4 0 1f
+cwdnb5 dnb5 0 1f
+cwdnb6 dnb6 0 1f
+cwdnb7 dnb7 0 1f
+cwdnb8 dnb8 0 1f
+cwdnb9 dnb9 0 1f
+cwdnb10 dnb10 0 1f
+cwdnb11 dnb11 0 1f
+cwdnb12 dnb12 0 1f
+
+* DN SHIFTER
+XDT dn_tail tailg vss vss sg13_lv_nmos w=28u l=0.3u ng=4 m=1                  $ fourteen diode units, wide for a low drain voltage
+XDA dn_ca dn12 dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                 $ under 0.1 V drop at 0.9 mA
+XDB dn_cb dnb12 dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                $ matched to XDA
+XDSA dn_ca dn12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                    $ restores the node within a 150 ps pulse
+XDSB dn_cb dnb12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                   $ matched to XDSA
+XDCA dn_gp vcas dn_ca vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ shields the pair, four fingers to keep the load node light
+XDCB dn_gn vcas dn_cb vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ matched to XDCA
+XDRC vddhv dn_x vss rppd w=4u l=8.8u b=0 m=1                                $ common resistor, sets the high level
+XDRA dn_x dn_gp vss rppd w=2u l=13.2u b=0 m=1                               $ with the gate load, about 70 ps
+XDRB dn_x dn_gn vss rppd w=2u l=13.2u b=0 m=1                               $ matched to XDRA
+XDL2 dn_late dn_gn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                 $ in series, so the drive's low level leaves the leg off
+XDM1 vss dn_gp dn_lated vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XDL1
+XDM2 dn_lated dn_gp vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XDL2
+cwdn_ca dn_ca 0 2f
+cwdn_cb dn_cb 0 2f
+cwdn_tail dn_tail 0 4f
+cwdn_x dn_x 0 3f
+cwdn_gp dn_gp 0 5f
+cwdn_gn dn_gn 0 5f
 
 * IDLE
-* A four-input NOR of the early and late taps of both drives. The early tap stays high
-* through the stretched latch window, so it overlaps the late tap even for 150 ps pulses.
-XIdn1 idle up_early vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1           $ early tap, wide for a fast fall ahead of the switches
-XIdn2 idle up_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1            $ late tap needs no speed
-XIdn3 idle dn_early vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1           $ as XIdn1
-XIdn4 idle dn_late vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1            $ as XIdn2
-* Two series stacks in opposite order, so up and dn taps see the same loading.
-XIdp1 idle_s1 up_early vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1    $ a slow rise only adds lag margin
-XIdp2 idle_s2 up_late idle_s1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1   $ stack member, as XIdp1
-XIdp3 idle_s3 dn_early idle_s2 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1  $ stack member, as XIdp1
-XIdp4 idle dn_late idle_s3 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1      $ stack member, as XIdp1
-XIdq1 idle_r1 dn_early vddhv vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1    $ mirror stack of XIdp1 to XIdp4
-XIdq2 idle_r2 dn_late idle_r1 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1   $ stack member, as XIdp1
-XIdq3 idle_r3 up_early idle_r2 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1  $ stack member, as XIdp1
-XIdq4 idle up_late idle_r3 vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1      $ stack member, as XIdp1
+* Thin-oxide legs on the pins and on every second chain node pull idle_f low, and one cascode
+* passes that to idle. The legs overlap for any pulse of 150 ps or more, and the late legs on
+* up_gn and dn_gn hold idle until the switch gates have crossed back. The inverted chains carry
+* dummy legs, so both inputs of each pair see the same load.
+XJe1 idle_f up vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                     $ first to act, wide for a fast fall
+XJe2 idle_f up2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+XJe3 idle_f up4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+XJe4 idle_f up6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+XJe5 idle_f up8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+XJe6 idle_f up10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
+XJe7 idle_f up12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
+XJe8 idle_f dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                     $ first to act, wide for a fast fall
+XJe9 idle_f dn2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+XJe10 idle_f dn4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
+XJe11 idle_f dn6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
+XJe12 idle_f dn8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
+XJe13 idle_f dn10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                  $ holds idle_f while the pulse crosses the chain
+XJe14 idle_f dn12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                  $ holds idle_f while the pulse crosses the chain
+XJf1 vss upb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                       $ dummy leg, equal load
+XJf2 vss upb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf3 vss upb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf4 vss upb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf5 vss upb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf6 vss upb10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
+XJf7 vss upb12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
+XJf8 vss dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                       $ dummy leg, equal load
+XJf9 vss dnb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf10 vss dnb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
+XJf11 vss dnb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
+XJf12 vss dnb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
+XJf13 vss dnb10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ dummy leg, equal load
+XJf14 vss dnb12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ dummy leg, equal load
+XJc idle vcasi idle_f vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ pulls idle and the cmfb input down
+* The pull-ups are weak. A slow rise only adds lag, and the legs must win at once.
+XJp idle vss vddhv vddhv sg13_hv_pmos w=2u l=1u ng=1 m=1                      $ recharges idle in 0.5 to 1 ns
+XJr idle_f vss vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1                    $ lifts idle_f, so the cascode lets go of idle
 cwidle idle 0 8f
-cwidle_s1 idle_s1 0 0.5f
-cwidle_s2 idle_s2 0 0.5f
-cwidle_s3 idle_s3 0 0.5f
-cwidle_r1 idle_r1 0 0.5f
-cwidle_r2 idle_r2 0 0.5f
-cwidle_r3 idle_r3 0 0.5f
+cwidle_f idle_f 0 4f
 
 * OUTPUT SOURCES
-XMtopup top_up psum vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 m=20       $ 194 uA at code 31 with under 0.3 V overdrive
-XMtopdn top_dn psum vddhv vddhv sg13_hv_pmos w=8u l=1u ng=1 m=20       $ same as the up source
-XMbotup bot_up nbias vss vss sg13_hv_nmos w=4u l=4u ng=1 m=10          $ long, large overdrive for low noise, headroom is ample
-XMbotdn bot_dn nbias vss vss sg13_hv_nmos w=4u l=4u ng=1 m=10          $ same as the up sink
+* The top_up node holds charge from every crossing, and what is not back by the end of a pulse
+* goes to the dump. Two fingers a device halve the drain area, which keeps that under 1 %.
+XMtopup top_up psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=30             $ 194 uA at code 31 with under 0.3 V across it
+XMtopdn top_dn psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=30             $ same as the up source
+XMbotup bot_up nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=30                 $ long for low noise and output conductance
+XMbotdn bot_dn nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=30                 $ same as the up sink
 cwtop_up top_up 0 5f
 cwtop_dn top_dn 0 5f
 cwbot_up bot_up 0 5f
 cwbot_dn bot_dn 0 5f
 
 * STEERING SWITCHES
-XSpo top_up up_po outn vddhv sg13_hv_pmos w=10u l=0.45u ng=2 m=1       $ 0.3 V drop at 194 uA, sized against gate load
-XSpd top_up up_pd dump vddhv sg13_hv_pmos w=10u l=0.45u ng=2 m=1       $ equal to the output switch
-XSno outp up_no bot_up vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1          $ under 0.1 V drop at 194 uA
-XSnd dump up_nd bot_up vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1          $ equal to the output switch
-XSqo top_dn dn_po outp vddhv sg13_hv_pmos w=10u l=0.45u ng=2 m=1       $ 0.3 V drop at 194 uA, sized against gate load
-XSqd top_dn dn_pd dump vddhv sg13_hv_pmos w=10u l=0.45u ng=2 m=1       $ equal to the output switch
-XSmo outn dn_no bot_dn vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1          $ under 0.1 V drop at 194 uA
-XSmd dump dn_nd bot_dn vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1          $ equal to the output switch
+* Each pair steers on the crossing of its two gates, so its window is the drive's window.
+XSpo top_up up_gp outn vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ 194 uA with up_gp at 0.6 V at the slow corner
+XSpd top_up up_gn dump vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ equal to the output switch
+XSno outp up_gn bot_up vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ keeps bot_up above 0.5 V at 194 uA
+XSnd dump up_gp bot_up vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ equal to the output switch
+XSqo top_dn dn_gp outp vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ as XSpo
+XSqd top_dn dn_gn dump vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ as XSpd
+XSmo outn dn_gn bot_dn vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ as XSno
+XSmd dump dn_gp bot_dn vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ as XSnd
 cwoutp outp 0 10f
 cwoutn outn 0 10f
 
 * DUMP BUFFER
 * Follows vrep, so the sources see the same drain voltage in and out of a pulse. It carries only
 * the top/bottom difference, and the capacitor takes the edges.
-XBt dump_tail iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=16             $ 20 uA, sources or sinks the top/bottom difference
+XBt dump_tail iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=16             $ 20 uA, sources or sinks the top/bottom difference
 XBi1 dump_mir vrep dump_tail vss sg13_hv_nmos w=4u l=1u ng=1 m=1        $ input pair, modest gm
 XBi2 dump dump dump_tail vss sg13_hv_nmos w=4u l=1u ng=1 m=1             $ matched to XBi1
 XBl1 dump_mir dump_mir vddhv vddhv sg13_hv_pmos w=16u l=1u ng=1 m=1    $ low Vsg keeps the pair saturated at vrep 1.75 V
@@ -235,8 +386,8 @@ cwdump_mir dump_mir 0 2f
 * COMMON-MODE LOOP
 * Two pairs compare each output with vrep. The vrep side sets the top keepers and the
 * output side sets the bottom keepers, each 2.5 uA at balance, about 70 uS in all a side.
-XCt1 cm_tail1 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=2             $ 2.5 uA tail
-XCt2 cm_tail2 iref vss vss sg13_hv_nmos w=2u l=4u ng=1 m=2             $ 2.5 uA tail
+XCt1 cm_tail1 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=2             $ 2.5 uA tail
+XCt2 cm_tail2 iref vss vss sg13_hv_nmos w=2u l=8u ng=1 m=2             $ 2.5 uA tail
 XCi1 cm_out outp cm_tail1 vss sg13_hv_nmos w=8u l=1u ng=1 m=1          $ weak inversion for the most gm per uA
 XCi2 cm_ref vrep cm_tail1 vss sg13_hv_nmos w=8u l=1u ng=1 m=1            $ matched to XCi1
 XCi3 cm_out outn cm_tail2 vss sg13_hv_nmos w=8u l=1u ng=1 m=1            $ matched to XCi1

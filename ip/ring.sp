@@ -30,8 +30,8 @@ XQdb vb vb ec vss npn13G2 Nx=1  $ translinear diode, matches XQm2
 XRc ec vss vss rppd w=1u l=9.35u b=0 m=1  $ lifts the splitter 0.5 V so its tail has headroom
 XQm1 ds va em vss npn13G2 Nx=1  $ copies the steering ratio onto the PTAT current
 XQm2 dx vb em vss npn13G2 Nx=1  $ matches XQm1
-XQmt em iptat emt vss npn13G2 Nx=6  $ 120 uA PTAT
-XRmt emt vss vss rppd w=1u l=5.77u b=0 m=1  $ same drop as XRptat
+XQmt em iptat emt vss npn13G2 Nx=6  $ PTAT steered current, 0.52 mA a stage after the x4 tails
+XRmt emt vss vss rppd w=1u l=4.3u b=0 m=1  $ 0.15 V, 125 uA at typical, in step with the stage tails
 XMs ds ds vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ turnaround of the signal share
 XMx dx dx vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ turnaround of the cross share
 XMs2 vbs ds vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ 1:1
@@ -45,14 +45,14 @@ cwvbs vbs vss 30f
 cwvbx vbx vss 30f
 
 * STAGE 1
-XRl1p vddhv s1p vss rppd w=2u l=2.96u b=0 m=1  $ 0.48 V swing at DC, 0.31 V left at the top band
+XRl1p vddhv s1p vss rppd w=2u l=2.96u b=0 m=1  $ 0.5 V swing at DC, about 0.35 V left at the top band
 XRl1n vddhv s1n vss rppd w=2u l=2.96u b=0 m=1  $ matches the other load
-XQ1a s1n oscn t1s vss npn13G2 Nx=1  $ up to 1.2 mA, near peak fT
+XQ1a s1n oscn t1s vss npn13G2 Nx=1  $ up to 1.4 mA, near peak fT
 XQ1b s1p oscp t1s vss npn13G2 Nx=1  $ matches the other signal device
 XQ1c s1n s1p t1x vss npn13G2 Nx=1  $ cross pair, same device as the signal pair
 XQ1d s1p s1n t1x vss npn13G2 Nx=1  $ matches the other cross device
 XQ1f t1s iptat t1e vss npn13G2 Nx=8  $ fixed PTAT share of the signal tail, about 0.7 mA
-XR1f t1e vss vss rppd w=2u l=1.35u b=0 m=1  $ 0.12 V degeneration sets the ratio to XQptat
+XR1f t1e vss vss rppd w=2u l=0.95u b=0 m=1  $ 0.11 V degeneration sets the ratio to XQptat, sized for 0.3 V swing at the top band at slow
 XQ1s t1s vbs vss vss npn13G2 Nx=4  $ steered share, 4 times the line diode
 XQ1x t1x vbx vss vss npn13G2 Nx=4  $ cross tail, 4 times the line diode
 XCd1 s1p s1n cap_cmim w=2.5u l=2.5u m=1  $ 10 fF across the pair, sets the top band
@@ -67,7 +67,7 @@ XQ2b s2p s1n t2s vss npn13G2 Nx=1  $ as in stage 1
 XQ2c s2n s2p t2x vss npn13G2 Nx=1  $ as in stage 1
 XQ2d s2p s2n t2x vss npn13G2 Nx=1  $ as in stage 1
 XQ2f t2s iptat t2e vss npn13G2 Nx=8  $ as in stage 1
-XR2f t2e vss vss rppd w=2u l=1.35u b=0 m=1  $ as in stage 1
+XR2f t2e vss vss rppd w=2u l=0.95u b=0 m=1  $ as in stage 1
 XQ2s t2s vbs vss vss npn13G2 Nx=4  $ as in stage 1
 XQ2x t2x vbx vss vss npn13G2 Nx=4  $ as in stage 1
 XCd2 s2p s2n cap_cmim w=2.5u l=2.5u m=1  $ as in stage 1
@@ -82,7 +82,7 @@ XQ3b s3p s2n t3s vss npn13G2 Nx=1  $ as in stage 1
 XQ3c s3n s3p t3x vss npn13G2 Nx=1  $ as in stage 1
 XQ3d s3p s3n t3x vss npn13G2 Nx=1  $ as in stage 1
 XQ3f t3s iptat t3e vss npn13G2 Nx=8  $ as in stage 1
-XR3f t3e vss vss rppd w=2u l=1.35u b=0 m=1  $ as in stage 1
+XR3f t3e vss vss rppd w=2u l=0.95u b=0 m=1  $ as in stage 1
 XQ3s t3s vbs vss vss npn13G2 Nx=4  $ as in stage 1
 XQ3x t3x vbx vss vss npn13G2 Nx=4  $ as in stage 1
 XCd3 s3p s3n cap_cmim w=2.5u l=2.5u m=1  $ as in stage 1
@@ -97,7 +97,7 @@ XQ4b oscp s3n t4s vss npn13G2 Nx=1  $ as in stage 1
 XQ4c oscn oscp t4x vss npn13G2 Nx=1  $ as in stage 1
 XQ4d oscp oscn t4x vss npn13G2 Nx=1  $ as in stage 1
 XQ4f t4s iptat t4e vss npn13G2 Nx=8  $ as in stage 1
-XR4f t4e vss vss rppd w=2u l=1.35u b=0 m=1  $ as in stage 1
+XR4f t4e vss vss rppd w=2u l=0.95u b=0 m=1  $ as in stage 1
 XQ4s t4s vbs vss vss npn13G2 Nx=4  $ as in stage 1
 XQ4x t4x vbx vss vss npn13G2 Nx=4  $ as in stage 1
 XCd4 oscp oscn cap_cmim w=2.5u l=2.5u m=1  $ as in stage 1

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure.edges import (MeasureError, average_frequency_hz, crossings, edges_in_window,
+from measure.edges import (MeasureError, average_frequency_hz, clip, crossings, edges_in_window,
                            high_intervals, high_time_s, overlap, window_mean)
 from measure.rawfile import RawFileError, read_raw
 
@@ -52,19 +52,94 @@ def reference_edges_s(time_s, ref_v, vdd_v, fref_hz):
     return edges
 
 
+def phase_errors_s(time_s, ref_v, fb_v, vdd_v, fref_hz):
+    """(reference edge times, t_fb - t_ref at each) with the nearer feedback edge; positive when
+    fb lags. Reference edges with no feedback edge on both sides are left out."""
+    ref = reference_edges_s(time_s, ref_v, vdd_v, fref_hz)
+    fb = crossings(time_s, fb_v, 0.5 * vdd_v, "rising", LOGIC_HYSTERESIS * vdd_v)
+    if fb.size < 2 or ref.size < 1:
+        raise MeasureError(f"{ref.size} reference and {fb.size} feedback edges in the run")
+    ref = ref[(ref > fb[0] - 0.5 / fref_hz) & (ref < fb[-1] + 0.5 / fref_hz)]
+    after = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    late = fb[after] - ref
+    early = fb[after - 1] - ref
+    return ref, np.where(np.abs(late) < np.abs(early), late, early)
+
+
 def phase_error_ps(time_s, ref_v, fb_v, vdd_v, fref_hz, cycles=10):
     """(largest |t_fb - t_ref|, mean of t_fb - t_ref) in ps; positive when fb lags."""
+    error_s = window_phase_errors_s(time_s, ref_v, fb_v, vdd_v, fref_hz, cycles)
+    return float(np.max(np.abs(error_s)) * 1e12), float(np.mean(error_s) * 1e12)
+
+
+def window_phase_errors_s(time_s, ref_v, fb_v, vdd_v, fref_hz, cycles=10):
+    """Phase error at each reference edge of the last cycles periods."""
     start_s, stop_s = last_cycles(time_s, fref_hz, cycles)
     ref = edges_in_window(reference_edges_s(time_s, ref_v, vdd_v, fref_hz),
                           start_s, stop_s, "reference", minimum=cycles)
     fb_all = crossings(time_s, fb_v, 0.5 * vdd_v, "rising", LOGIC_HYSTERESIS * vdd_v)
     edges_in_window(fb_all, start_s, stop_s, "feedback", minimum=max(cycles - 1, 2))
+    at, error_s = phase_errors_s(time_s, ref_v, fb_v, vdd_v, fref_hz)
+    return error_s[np.isin(at, ref)]
 
-    after = np.clip(np.searchsorted(fb_all, ref), 1, fb_all.size - 1)
-    late = fb_all[after] - ref
-    early = fb_all[after - 1] - ref
-    error_s = np.where(np.abs(late) < np.abs(early), late, early)
-    return float(np.max(np.abs(error_s)) * 1e12), float(np.mean(error_s) * 1e12)
+
+def largest_phase_step_ps(error_s):
+    """Largest change of the phase error between consecutive reference edges, in ps."""
+    error_s = np.asarray(error_s, dtype=float)
+    if error_s.size < 2:
+        raise MeasureError(f"{error_s.size} phase errors, two or more needed")
+    return float(np.max(np.abs(np.diff(error_s))) * 1e12)
+
+
+def settle_time_s(times_s, values, limit, start_s):
+    """Time from start_s until |values| stays within limit to the end of the record.
+    Raises MeasureError if the last value is still outside."""
+    times_s = np.asarray(times_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times_s.size == 0 or times_s.size != values.size:
+        raise MeasureError("settling: no samples, or times and values of unequal length")
+    outside = np.flatnonzero(np.abs(values) > limit)
+    if outside.size and outside[-1] == values.size - 1:
+        raise MeasureError(f"settling: still outside {limit:g} at the end of the record")
+    if outside.size == 0:
+        return max(float(times_s[0]) - start_s, 0.0)
+    return float(times_s[outside[-1] + 1]) - start_s
+
+
+# FREQUENCY A REFERENCE PERIOD
+
+def cycle_frequency_ppm(out_edges_s, ref_edges_s, n, fref_hz):
+    """(end of each reference period, output frequency error over it in ppm of n*fref).
+    Output cycles are counted with the fraction interpolated between output edges."""
+    out = np.asarray(out_edges_s, dtype=float)
+    ref = np.asarray(ref_edges_s, dtype=float)
+    ref = ref[(ref >= out[0]) & (ref <= out[-1])] if out.size else ref
+    if out.size < 2 or ref.size < 2:
+        raise MeasureError(f"{out.size} output and {ref.size} reference edges, too few to count")
+    phase = np.interp(ref, out, np.arange(out.size, dtype=float))
+    cycles = np.diff(phase)
+    return ref[1:], (cycles / np.diff(ref) / (n * fref_hz) - 1.0) * 1e6
+
+
+def cycles_between(out_edges_s, fb_edges_s):
+    """Whole output rising edges counted in each interval between feedback edges."""
+    out = np.asarray(out_edges_s, dtype=float)
+    fb = np.asarray(fb_edges_s, dtype=float)
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} feedback edges, two or more needed to count")
+    if out.size == 0 or out[0] > fb[0] or out[-1] < fb[-1]:
+        raise MeasureError("output edges do not span the feedback edges")
+    return np.diff(np.searchsorted(out, fb))
+
+
+# CONTROL RIPPLE
+
+def ripple_mv(time_s, ctlp_v, ctln_v, fref_hz, cycles=10):
+    """Peak-to-peak differential control over the last cycles periods, in mV."""
+    start_s, stop_s = last_cycles(time_s, fref_hz, cycles)
+    diff = np.asarray(ctlp_v, dtype=float) - np.asarray(ctln_v, dtype=float)
+    _, inside = clip(time_s, diff, start_s, stop_s)
+    return float((np.max(inside) - np.min(inside)) * 1e3)
 
 
 # REFERENCE SPUR

@@ -321,6 +321,85 @@ def test_phase_wrong_fref():
         loop.phase_error_ps(time, ref, fb, VDD, 100e6, cycles=10)
 
 
+@pytest.mark.parametrize("delays, jump", [
+    ([0, 4, 10, 9, 30, 2, 1, 0, 0, 0], 28.0),
+    ([0, 0, 0, 1, 2, 30, 9, 10, 4, 0], 28.0),
+    ([5, -5, 5, -5, 5, -5, 5, -5, 5, -5], 10.0),
+])
+def test_phase_step_either_order(delays, jump):
+    time, ref, fb = phase_bench(delays)
+    errors = loop.window_phase_errors_s(time, ref, fb, VDD, FREF, cycles=10)
+    np.testing.assert_allclose(errors * 1e12, delays, atol=0.01)
+    assert loop.largest_phase_step_ps(errors) == pytest.approx(jump, abs=0.01)
+
+
+def test_phase_step_needs_two():
+    with pytest.raises(MeasureError):
+        loop.largest_phase_step_ps([1e-12])
+
+
+def test_phase_errors_sign():
+    time, ref, fb = phase_bench([-40] * 10)
+    at, errors = loop.phase_errors_s(time, ref, fb, VDD, FREF)
+    assert np.all(errors[-10:] * 1e12 == pytest.approx(-40.0, abs=0.01))
+    assert at.size == errors.size
+
+
+# SETTLING
+
+def test_settle_time_last_excursion():
+    times = np.arange(10) * 1e-9
+    values = np.array([500, -300, 120, 90, -101, 40, 20, -5, 3, 1.0])
+    assert loop.settle_time_s(times, values, 100.0, 0.0) == pytest.approx(5e-9)
+    assert loop.settle_time_s(times, values[::-1] * 0 + 1.0, 100.0, 2e-9) == pytest.approx(0.0)
+
+
+def test_settle_time_never():
+    with pytest.raises(MeasureError, match="still outside"):
+        loop.settle_time_s(np.arange(4.0), [1, 2, 3, 400], 100.0, 0.0)
+    with pytest.raises(MeasureError):
+        loop.settle_time_s([], [], 1.0, 0.0)
+
+
+@pytest.mark.parametrize("offset_ppm", [250.0, -1000.0])
+def test_cycle_frequency(offset_ppm):
+    fout = N * FREF * (1 + offset_ppm * 1e-6)
+    out = np.arange(0, 12 * TREF * fout) / fout + 3e-12
+    ref = np.arange(11) * TREF + 0.1e-9
+    ends, ppm = loop.cycle_frequency_ppm(out, ref, N, FREF)
+    assert ends.size == 10
+    np.testing.assert_allclose(ppm, offset_ppm, atol=1e-3)
+
+
+def test_cycle_frequency_too_few():
+    with pytest.raises(MeasureError):
+        loop.cycle_frequency_ppm([1e-9], np.arange(5) * TREF, N, FREF)
+
+
+def test_cycles_between():
+    out = np.arange(200) * 0.25e-9
+    fb = np.array([1.1, 8.85, 17.1]) * 1e-9
+    np.testing.assert_array_equal(loop.cycles_between(out, fb), [31, 33])
+    with pytest.raises(MeasureError, match="span"):
+        loop.cycles_between(out[10:], fb)
+    with pytest.raises(MeasureError):
+        loop.cycles_between(out, fb[:1])
+
+
+# CONTROL RIPPLE
+
+def test_ripple_window_only():
+    time = np.linspace(0, 14 * TREF, 14001)
+    diff = 0.010 * np.sin(2 * np.pi * FREF * time)
+    diff[time < 3 * TREF] += 0.5
+    ctlp = 1.5 + diff / 2
+    ctln = 1.5 - diff / 2
+    assert loop.ripple_mv(time, ctlp, ctln, FREF, 10) == pytest.approx(20.0, abs=0.01)
+    assert loop.ripple_mv(time, ctln, ctlp, FREF, 10) == pytest.approx(20.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        loop.ripple_mv(time, ctlp, ctln, FREF, 20)
+
+
 # SPUR
 
 @pytest.mark.parametrize("beta, theta", [(0.02, 0.0), (0.02, 1.1), (0.004, 2.5)])

@@ -1,7 +1,7 @@
 * Behavioural stand-ins for the loop bring-up (bench only, never in ip/)
 
 * BIAS
-.subckt bias_behav en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3
+.subckt bias_behav en ring_en ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3
 + ib_c2c ib_clk vdd vddhv vss
 i1 vddhv ib_ring 20u
 i2 vddhv if_ring 20u
@@ -84,9 +84,9 @@ bhp midp outp i = (v(midp)-v(outp))*(v(hold)>0.6 ? 1m : 1n)
 bhn midn outn i = (v(midn)-v(outn))*(v(hold)>0.6 ? 1m : 1n)
 .ends lpf_net_behav
 
-.subckt cmfb_behav outp outn vrep idle cmc ibias vdd vddhv vss
+.subckt cmfb_behav outp outn vrep idle pfd_en cmc ibias vdd vddhv vss
 rin ibias vss 40k
-bcm cmc vss i = -100u*(v(vrep)-(v(outp)+v(outn))/2)*(v(idle)>v(vddhv)/2 ? 1 : 0)
+bcm cmc vss i = -100u*(v(vrep)-(v(outp)+v(outn))/2)*((v(idle)>v(vddhv)/2 || v(pfd_en)<v(vdd)/2) ? 1 : 0)
 chold cmc vss 2p
 .ends cmfb_behav
 
@@ -162,7 +162,9 @@ rin0 ib0 vss 40k
 rin1 ib1 vss 40k
 rin2 ib2 vss 40k
 rin3 ib3 vss 40k
-bsq sq vss v = tanh(40*sin(6.283185307*(v(inp)+{fnom}*time)/{n}))
+* The edge is slowed to about 200 ps so that the loop run's 100 ps step limit resolves it. A 30 ps
+* edge put up to 25 ps of timing error on single feedback edges.
+bsq sq vss v = tanh(6*sin(6.283185307*(v(inp)+{fnom}*time)/{n}))
 bfp fbp vss v = {high}-{swing}/2+{swing}/2*v(sq)
 bfn fbn vss v = {high}-{swing}/2-{swing}/2*v(sq)
 .ends divider_phase_behav

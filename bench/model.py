@@ -1,0 +1,712 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+# The project root goes ahead of this script's folder, so that the model
+# package is found rather than this file.
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "bench"))
+
+from loop import Corner, bits, replica_vrep, run_ngspice  # noqa: E402
+from measure import edges, rawfile  # noqa: E402
+from model import analysis, run as model_run  # noqa: E402
+
+OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=1000"
+# The filter's operating point with the hold switch closed converges only with
+# the default gmin and its stepping.
+FILTER_OPTIONS = "method=trap rshunt=1e10 itl1=1000 itl6=200"
+FILTER_RAMP_UA = 300.0        # hold ramp, differential current each way
+FREF = 125e6
+
+RING_START_NS = 2.0
+RING_SETTLE_NS = 0.35         # after a band change
+RING_PERIODS = 4              # periods counted at each band
+RING_LEVELS = (-0.5, -0.25, 0.0, 0.25, 0.5)
+RING_LEVEL_SETTLE_NS = 1.8
+SWEEP_TARGETS_HZ = (31 * FREF, 16 * FREF)
+
+PUMP_CODES = (1, 2, 4, 8, 16, 31)
+
+DIV_RESTART_COUNT = 24        # 16 for the first division after reset, then 8 to the edge
+DIV_N = 31
+
+
+class BenchError(Exception):
+    pass
+
+
+# NETLIST PORTS
+
+def subckt_ports(netlist):
+    """Port list of every .subckt in a netlist, continuation lines joined."""
+    joined = []
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    ports = {}
+    for line in joined:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1]] = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+    return ports
+
+
+def instance(ports, name, cell, nets):
+    """Instance line with the nets given by port name, so a cell whose ports
+    change makes the bench stop rather than connect the wrong pins."""
+    if cell not in ports:
+        raise BenchError(f"cell {cell} is not in the netlist")
+    missing = [port for port in ports[cell] if port not in nets]
+    extra = [port for port in nets if port not in ports[cell]]
+    if missing or extra:
+        raise BenchError(f"ports of {cell} changed: not connected {missing}, unknown {extra}")
+    return f"x{name} " + " ".join(nets[port] for port in ports[cell]) + f" {cell}"
+
+
+def deck_head(corner, title):
+    return [title, f".include {corner.header}", f".include {corner.netlist}"]
+
+
+def control_block(lines, options=OPTIONS):
+    return [f".options {options}", ".control", "set num_threads=1"] + lines + ["quit", ".endc",
+                                                                               ".end"]
+
+
+def run_deck(corner, name, lines):
+    deck = corner.work / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return run_ngspice(deck, corner.work / f"{name}.log")
+
+
+def echoed(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, flags=re.M)
+    if match is None:
+        raise BenchError(f"no {name} in the ngspice output")
+    value = float(match.group(1))
+    if not math.isfinite(value):
+        raise BenchError(f"{name} came out as {value}")
+    return value
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5f}n {v:.5f}" for t, v in points) + ")"
+
+
+def held(changes, edge_ns=0.02):
+    """Piecewise-linear points of a level that steps at each (time_ns, level)."""
+    points = []
+    for start, level in changes:
+        if points:
+            points += [(start, points[-1][1]), (start + edge_ns, level)]
+        else:
+            points.append((start, level))
+    return points
+
+
+# RING
+
+def ring_deck(corner, ports, name, vrep, control, band_changes, stop_ns):
+    """Ring with the loads of the oscillator bench. control and band_changes
+    are lists of (time_ns, level) at which the differential control and the
+    band step."""
+    lines = deck_head(corner, f"ring {name}")
+    lines += [f"vhv vddhv 0 {corner.vddhv}", f"vlv vdd 0 {corner.vdd}",
+              "iptat vddhv iptat 20u", "iflat vddhv iflat 20u", "iclk vddhv iclk 20u"]
+    lines.append(f"vcp ctlp0 0 {pwl([(t, vrep + v / 2) for t, v in held(control)])}")
+    lines.append(f"vcn ctln0 0 {pwl([(t, vrep - v / 2) for t, v in held(control)])}")
+    lines += ["rcp ctlp0 ctlp 2k", "rcn ctln0 ctln 2k"]
+    for k in range(4):
+        levels = held([(start, ((band >> k) & 1) * corner.vdd) for start, band in band_changes])
+        lines += [f"vb{k} b{k}s 0 {pwl(levels)}", f"rb{k} b{k}s band{k} 1k"]
+
+    lines.append(instance(ports, "ring", "ring", {
+        "ctlp": "ctlp", "ctln": "ctln", "band0": "band0", "band1": "band1", "band2": "band2",
+        "band3": "band3", "iptat": "iptat", "iflat": "iflat", "oscp": "oscp", "oscn": "oscn",
+        "vdd": "vdd", "vddhv": "vddhv", "vss": "0"}))
+
+    # The first div23 input stands as a pair on a resistor tail, as in the
+    # oscillator bench, and clkout is the real cell.
+    lines += ["rwdp oscp dvinp 10", "rwdn oscn dvinn 10",
+              "cwdivp dvinp 0 15f", "cwdivn dvinn 0 15f",
+              "xqdp dvcn dvinp dvt 0 npn13G2 Nx=2", "xqdn dvcp dvinn dvt 0 npn13G2 Nx=2",
+              "rdlp vddhv dvcp 130", "rdln vddhv dvcn 130", "cdlp dvcp 0 20f", "cdln dvcn 0 20f",
+              "rdt dvt 0 470"]
+    lines.append(instance(ports, "clk", "clkout", {
+        "inp": "oscp", "inn": "oscn", "en": "vdd", "ibias": "iclk", "clk_out": "clk_out",
+        "vdd": "vdd", "vddhv": "vddhv", "vss": "0"}))
+    lines += ["cout clk_out 0 150f", "ikick oscp 0 pulse(0 1m 0 10p 10p 40p 1)"]
+
+    raw = corner.work / f"{name}.raw"
+    lines += control_block(["set filetype=binary", "save v(oscp) v(oscn) v(ctlp) v(ctln)",
+                            f"tran 5p {stop_ns:.4f}n 0 5p", f"write {raw}"])
+    run_deck(corner, name, lines)
+    waves = rawfile.read_raw(raw)
+    t = waves["time"]
+    rising = edges.crossings(t, waves["v(oscp)"] - waves["v(oscn)"], 0.0, "rising", 0.02)
+    return rising, t, waves["v(ctlp)"] - waves["v(ctln)"]
+
+
+def guess_hz(band):
+    """Rough band frequency, only to size the time spent at each band."""
+    return 5.5e9 * (1.5 / 5.5) ** (band / 15.0)
+
+
+def ring_bands(corner, ports, vrep):
+    """Frequency of every band at zero control, the fastest first."""
+    changes, windows, start = [(0.0, 0)], [], RING_START_NS
+    for band in range(16):
+        length = RING_SETTLE_NS + RING_PERIODS / guess_hz(band) * 1e9
+        if band > 0:
+            changes.append((start, band))
+        windows.append((start + RING_SETTLE_NS, start + length))
+        start += length
+    rising, _, _ = ring_deck(corner, ports, "ring_bands", vrep, [(0.0, 0.0)], changes, start)
+
+    f0 = []
+    for band, (begin, end) in enumerate(windows):
+        inside = rising[(rising >= begin * 1e-9) & (rising <= end * 1e-9)]
+        if inside.size < 3:
+            raise BenchError(f"ring band {band}: {inside.size} edges in its window, "
+                             f"the ring stopped")
+        f0.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return f0
+
+
+def ring_sweeps(corner, ports, vrep, bands, f0):
+    """Quadratic f(vc) of each band listed, from a staircase of the control.
+    The ring follows its control with a time constant of about 0.45 ns, so
+    each level is held RING_LEVEL_SETTLE_NS before its periods are counted.
+    Every other band runs the staircase downwards, to avoid a full-swing jump."""
+    control, changes, windows, start = [], [], [], 0.0
+    for index, band in enumerate(bands):
+        levels = RING_LEVELS if index % 2 == 0 else RING_LEVELS[::-1]
+        length = RING_LEVEL_SETTLE_NS + RING_PERIODS / f0[band] * 1e9
+        changes.append((start, band))
+        for number, level in enumerate(levels):
+            control.append((start, level))
+            if start == 0.0:
+                start = RING_START_NS
+            windows.append((band, level, start + RING_LEVEL_SETTLE_NS, start + length))
+            start += length
+    rising, _, _ = ring_deck(corner, ports, "ring_sweeps", vrep, control, changes, start)
+
+    points = {band: [] for band in bands}
+    for band, level, begin, end in windows:
+        inside = rising[(rising >= begin * 1e-9) & (rising <= end * 1e-9)]
+        if inside.size < 3:
+            raise BenchError(f"ring at band {band}, {level:+.2f} V: {inside.size} edges, "
+                             f"the ring stopped")
+        points[band].append((level, (inside.size - 1) / (inside[-1] - inside[0])))
+    fits = {}
+    for band, found in points.items():
+        level, freq = np.array(found).T
+        k2, k1, zero = np.polyfit(level, freq, 2)
+        error = np.max(np.abs(np.polyval([k2, k1, zero], level) - freq)) / zero
+        fits[band] = (zero, k1, k2, error)
+    return fits
+
+
+def fit_ring(corner, ports, vrep):
+    f0 = ring_bands(corner, ports, vrep)
+    bands = sorted({min(range(16), key=lambda b: abs(f0[b] - target))
+                    for target in SWEEP_TARGETS_HZ})
+    fits = ring_sweeps(corner, ports, vrep, bands, f0)
+
+    # Gains relative to f, interpolated between the swept bands
+    rel1 = [fits[b][1] / fits[b][0] for b in bands]
+    rel2 = [fits[b][2] / fits[b][0] for b in bands]
+    params = {"ring_fit_low_v": min(RING_LEVELS), "ring_fit_high_v": max(RING_LEVELS)}
+    for band in range(16):
+        params[f"ring_f0_{band}"] = f0[band]
+        params[f"ring_k1_{band}"] = f0[band] * float(np.interp(band, bands, rel1))
+        params[f"ring_k2_{band}"] = f0[band] * float(np.interp(band, bands, rel2))
+    notes = [f"band {b}: {f0[b] * 1e-9:.4f} GHz at zero control ({fits[b][0] * 1e-9:.4f} in its "
+             f"sweep), Krel {fits[b][1] / fits[b][0]:.4f} /V, k2/f {fits[b][2] / fits[b][0]:.4f} "
+             f"/V^2, fit within {fits[b][3] * 100:.2f} %" for b in bands]
+    notes += [f"band {b}: {f0[b] * 1e-9:.4f} GHz" for b in range(16) if b not in bands]
+    return params, notes
+
+
+# PUMP
+
+def code_sources(corner):
+    """Code bits decoded from the value of source vcode, each through 1 kohm."""
+    lines = ["vcode code_value 0 16"]
+    for k in range(5):
+        scale = 2 ** k
+        lines.append(f"bc{k} code{k}s 0 v = {corner.vdd}*(floor(v(code_value)/{scale}+0.01) - "
+                     f"2*floor(v(code_value)/{2 * scale}+0.005))")
+        lines.append(f"rc{k} code{k}s code{k} 1k")
+    return lines
+
+
+def pump_nets(prefix=""):
+    nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "iref": "iref", "vrep": "vrep",
+            "idle": "idle", "outp": "outp", "outn": "outn", "vdd": "vdd", "vddhv": "vddhv",
+            "vss": "0"}
+    nets.update({f"code{k}": f"code{k}" for k in range(5)})
+    return nets
+
+
+def measure_pump(corner, ports, vrep):
+    """Up and dn current a side for each DAC bit, outputs held at vrep, and the
+    capacitance of an output while idle. The DAC is binary, so every code is
+    the sum of its bits; code 31 is measured too as a check of that sum."""
+    lines = deck_head(corner, "pump currents")
+    lines += [f"vdd vdd 0 {corner.vdd}", f"vhv vddhv 0 {corner.vddhv}", "iref 0 iref dc 20u",
+              f"vrep vrep 0 {vrep}", "cidle idle 0 20f"]
+    lines += code_sources(corner)
+    for name in ("up", "upb", "dn", "dnb"):
+        lines += [f"v{name} {name}s 0 0", f"r{name} {name}s {name} 1k"]
+    lines += [f"vop outp 0 dc {vrep} ac 1", f"von outn 0 {vrep}"]
+    lines.append(instance(ports, "pump", "pump", pump_nets()))
+    high = corner.vdd
+    commands = [f"alter vupb dc = {high}", f"alter vdnb dc = {high}",
+                "ac lin 1 100meg 100meg",
+                "let cout = -imag(i(vop))/(2*pi*100e6)",
+                'echo "cout_f = $&cout"']
+    for side, on, off in (("up", "vup", "vupb"), ("dn", "vdn", "vdnb")):
+        commands += ["alter vup dc = 0", f"alter vupb dc = {high}", "alter vdn dc = 0",
+                     f"alter vdnb dc = {high}", f"alter {on} dc = {high}", f"alter {off} dc = 0"]
+        for code in PUMP_CODES:
+            commands += [f"alter vcode dc = {code}", "op", "let d = (i(von) - i(vop))/2",
+                         f'echo "{side}_{code} = $&d"']
+    lines += control_block(commands)
+    log = run_deck(corner, "pump", lines)
+
+    params = {"pump_cout_f": echoed(log, "cout_f")}
+    notes = []
+    for side, sign in (("up", 1.0), ("dn", -1.0)):
+        found = {code: echoed(log, f"{side}_{code}") for code in PUMP_CODES}
+        for code, current in found.items():
+            # An up current leaves outp and enters outn, so it reads positive here.
+            if sign * current <= 0:
+                raise BenchError(f"pump {side} current at code {code} has the wrong sign "
+                                 f"({current})")
+        weight = [abs(found[1 << k]) for k in range(5)]
+        for code in range(1, 32):
+            params[f"pump_{side}_ua_{code}"] = 1e6 * sum(w for k, w in enumerate(weight)
+                                                       if code >> k & 1)
+        check = params[f"pump_{side}_ua_31"] / (1e6 * abs(found[31])) - 1.0
+        notes.append(f"pump {side}: {1e6 * abs(found[16]):.2f} uA at code 16, the sum of the "
+                     f"bits is {check * 100:+.2f} % off the measured code 31")
+        if abs(check) > 0.05:
+            raise BenchError(f"pump {side}: code 31 is {check * 100:+.1f} % off the sum of "
+                             f"its bits")
+    return params, notes
+
+
+# DETECTOR
+
+def measure_pfd(corner, ports):
+    """Pulse widths and delays of the detector with aligned inputs, loaded by
+    inverters as in the detector bench."""
+    lines = deck_head(corner, "pfd pulse and delays")
+    lines += [f"vdd vdd 0 {corner.vdd}"]
+
+    # Reference and feedback through two inverters each, with 40 ps edges
+    lines += [f"vref rsrc 0 pulse(0 {corner.vdd} 1n 40p 40p 3.96n 8n)",
+              f"vfb fsrc 0 pulse(0 {corner.vdd} 1n 40p 40p 3.66n 8n)"]
+    for name, source in (("r", "rsrc"), ("f", "fsrc")):
+        lines += [f"x{name}p1 {name}1 {source} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+                  f"x{name}n1 {name}1 {source} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+                  f"x{name}p2 {name}2 {name}1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+                  f"x{name}n2 {name}2 {name}1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1"]
+    lines += ["vrefi r2 ref 0", "vfbi f2 fb 0", "ren vdd en 1k", "rfu frc_up 0 1k",
+              "rfd frc_dn 0 1k"]
+    lines.append(instance(ports, "pfd", "pfd", {
+        "ref": "ref", "fb": "fb", "en": "en", "frc_up": "frc_up", "frc_dn": "frc_dn", "up": "up",
+        "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}))
+
+    # The pump's switch drives, as inverters with 10 fF of wire
+    for k, pin in enumerate(("up", "upb", "dn", "dnb")):
+        lines += [f"xl{k}p l{k} {pin} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=2",
+                  f"xl{k}n l{k} {pin} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=2",
+                  f"c{pin} {pin} 0 10f"]
+    half = corner.vdd / 2
+    lines += control_block([
+        "tran 5p 20n 0 5p",
+        f"meas tran ref_rise when v(ref)={half} rise=1 td=8.5n",
+        f"meas tran fb_rise when v(fb)={half} rise=1 td=8.5n",
+        f"meas tran up_rise when v(up)={half} rise=1 td=8.5n",
+        f"meas tran dn_rise when v(dn)={half} rise=1 td=8.5n",
+        f"meas tran up_fall when v(up)={half} fall=1 td=8.5n",
+        f"meas tran dn_fall when v(dn)={half} fall=1 td=8.5n",
+        "let overlap = 0.5e12*(up_fall - up_rise + dn_fall - dn_rise)",
+        "let delay_up = 1e12*(up_rise - ref_rise)",
+        "let delay_dn = 1e12*(dn_rise - fb_rise)",
+        'echo "overlap_ps = $&overlap"',
+        'echo "delay_up_ps = $&delay_up"',
+        'echo "delay_dn_ps = $&delay_dn"'])
+    log = run_deck(corner, "pfd", lines)
+    params = {"pfd_overlap_ps": echoed(log, "overlap_ps"),
+              "pfd_delay_up_ps": echoed(log, "delay_up_ps"),
+              "pfd_delay_dn_ps": echoed(log, "delay_dn_ps")}
+    if not 20.0 < params["pfd_overlap_ps"] < 2000.0:
+        raise BenchError(f"detector overlap of {params['pfd_overlap_ps']:.1f} ps is not a pulse")
+    if not 0.0 < params["pfd_delay_up_ps"] < 4000.0 or not 0.0 < params["pfd_delay_dn_ps"] < 4000.0:
+        raise BenchError("detector delays out of range")
+    return params
+
+
+# FILTER
+
+def filter_deck(corner, ports, vrep, name, hold, analyses, current="dc 0 ac 1"):
+    """The filter as in the loop: pump (idle) on the opamp inputs, lpf_net,
+    cmfb connected, and the ring's control inputs as a loaded pair. A second
+    lpf_net on ideal virtual grounds gives R, C1 and C2 alone. hold is the
+    value of the hold source, analyses a list of ngspice commands, and each
+    analysis among them is written to its own raw file."""
+    lines = deck_head(corner, f"filter {name}")
+    lines += [f"vdd vdd 0 {corner.vdd}", f"vhv vddhv 0 {corner.vddhv}", "iref 0 iref dc 20u",
+              f"vrep vrep 0 {vrep}", "iop vddhv ibop 20u", "icm vddhv ibcm 20u",
+              "cidle idle 0 20f", f"vidle idlecm 0 {corner.vddhv}",
+              f"vhold holds 0 {hold}", "rhold holds hold 500"]
+    lines += code_sources(corner)
+    for pin, level in (("up", 0), ("upb", corner.vdd), ("dn", 0), ("dnb", corner.vdd)):
+        lines += [f"v{pin} {pin}s 0 {level}", f"r{pin} {pin}s {pin} 1k"]
+    nets = pump_nets()
+    nets.update({"outp": "ip", "outn": "in"})
+    lines.append(instance(ports, "pump", "pump", nets))
+    lines.append(instance(ports, "op", "opamp", {
+        "inp": "ip", "inn": "in", "outp": "ctlp", "outn": "ctln", "cmc": "cmc", "ibias": "ibop",
+        "vddhv": "vddhv", "vss": "0"}))
+    lines.append(instance(ports, "lpf", "lpf_net", {
+        "inp": "ip", "inn": "in", "outp": "ctlp", "outn": "ctln", "hold": "hold", "vdd": "vdd",
+        "vddhv": "vddhv", "vss": "0"}))
+    lines.append(instance(ports, "cm", "cmfb", {
+        "outp": "ctlp", "outn": "ctln", "vrep": "vrep", "idle": "idlecm", "pfd_en": "pfd_en",
+        "cmc": "cmchold", "ibias": "ibcm", "vdd": "vdd", "vddhv": "vddhv", "vss": "0"}))
+    lines += [f"vpfden pfd_ens 0 {corner.vdd}", "rpfden pfd_ens pfd_en 1k"]
+
+    # The common-mode loop is opened between the hold capacitor and the opamp.
+    lines.append("vinjcm cmc cmchold dc 0 ac 1")
+
+    # Differential test current, into ip and out of in
+    lines.append(f"ipump in ip {current}")
+
+    # Ring control inputs: a pair on a resistive tail, as in the filter bench
+    lines += [f"vload vload 0 {corner.vddhv}", "xq1 vload ctlp ringe1 0 npn13G2 Nx=1",
+              "xq2 vload ctln ringe2 0 npn13G2 Nx=1", "rring1 ringe1 ringtail 1k",
+              "rring2 ringe2 ringtail 1k", "rringtail ringtail 0 1.5k",
+              "cwire1 ctlp 0 15f", "cwire2 ctln 0 15f"]
+
+    # lpf_net alone between an AC current and ideal grounds
+    lines += [f"vrefout refout 0 {vrep}", "irefin 0 refin dc 0 ac 1", "rrefin refin refout 1g",
+              "rrefinn refinn refout 1g"]
+    lines.append(instance(ports, "lpfref", "lpf_net", {
+        "inp": "refin", "inn": "refinn", "outp": "refout", "outn": "refout", "hold": "hold",
+        "vdd": "vdd", "vddhv": "vddhv", "vss": "0"}))
+    lines.append(f".nodeset v(ctlp)={vrep} v(ctln)={vrep} v(ip)={vrep} v(in)={vrep} "
+                 f"v(ringtail)={vrep - 0.9}")
+    commands, raws = ["set filetype=binary"], []
+    for command in analyses:
+        commands.append(command)
+        if not command.startswith("alter"):
+            raws.append(corner.work / f"{name}_{len(raws)}.raw")
+            commands.append(f"write {raws[-1]}")
+    lines += control_block(commands, FILTER_OPTIONS)
+    run_deck(corner, name, lines)
+    return [rawfile.read_raw(raw) for raw in raws]
+
+
+def measure_filter(corner, ports, vrep):
+    waves, start = filter_deck(corner, ports, vrep, "filter", 0,
+                               ["ac dec 20 1k 3g", "alter vpfden dc = 0", "ac dec 20 1k 3g"])
+    freq = np.real(waves["frequency"])
+    x = waves["v(ip)"] - waves["v(in)"]
+    o = waves["v(ctlp)"] - waves["v(ctln)"]
+    gain = -o / x
+    params = {}
+
+    # Opamp: gain and unity-gain frequency with its loads
+    params["opamp_gain"] = float(np.abs(gain[0]))
+    params["opamp_gbw_hz"] = analysis.unity_crossing(freq, np.abs(gain), "the opamp gain")
+
+    # lpf_net alone
+    admittance = 1.0 / waves["v(refin)"]
+    band = (freq >= 1e4) & (freq <= 3e8)
+    r, c1, c2 = analysis.lpf_values(freq[band], admittance[band])
+    params.update({"filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2})
+
+    # Summing node of the differential half circuit: i = jw Cin x + (x - o)/Zf
+    # with i = 2 A, taken where the opamp still has gain
+    w = 2 * np.pi * freq
+    cin = ((2.0 - (x - o) * admittance) / (1j * w * x)).real
+    near = (freq >= 2e7) & (freq <= 1e8)
+    params["filter_cin_f"] = float(np.median(cin[near]))
+
+    # Common-mode loop, closed while idle: its crossover sets the time constant,
+    # with the PFD enabled and in the start mode
+    for name, run in (("cmfb_tau_s", waves), ("cmfb_start_tau_s", start)):
+        cm_loop = np.abs(run["v(cmchold)"] / run["v(cmc)"])
+        crossing = analysis.unity_crossing(freq, cm_loop, "the CM loop gain")
+        params[name] = 1.0 / (2 * np.pi * crossing)
+
+    # Hold: with C1 shorted the filter is R plus the switch, and a slow current
+    # ramp each way finds where the outputs leave their linear range. A DC
+    # sweep would be quicker, but with the hold switch closed its operating
+    # point does not converge at every corner, so hold rises in the transient.
+    top = FILTER_RAMP_UA * 1e-6
+    ramp = [(0.0, 0.0), (40e-9, 0.0), (340e-9, top), (940e-9, -top)]
+    (held,) = filter_deck(corner, ports, vrep, "filter_hold", f"pwl(0 0 10n 0 10.05n {corner.vdd})",
+                          ["tran 1n 940n 0 2n"],
+                          "pwl(" + " ".join(f"{t:.4g} {i:.4g}" for t, i in ramp) + ")")
+    time_s = held["time"]
+    times, levels = zip(*ramp)
+    current = np.interp(time_s, times, levels)
+    out = held["v(ctlp)"] - held["v(ctln)"]
+    params["filter_rhold_ohm"], params["opamp_swing_v"] = hold_and_swing(time_s, current, out, r)
+    return params
+
+
+def hold_and_swing(time_s, current, out, r):
+    """Switch resistance from the slope of the falling ramp near zero, and the
+    output at which the slope has fallen to 70 % of that, the smaller side.
+    The output lags the current by about R*C2, which moves neither."""
+    falling = time_s > 350e-9
+    current, out = current[falling], out[falling]
+    slope = np.gradient(out, current)
+    middle = np.abs(current) < 20e-6
+    if np.count_nonzero(middle) < 3:
+        raise BenchError("too few points near zero current in the hold ramp")
+    centre = float(np.median(slope[middle]))
+    switch = abs(centre) / 2.0 - r
+    limits = []
+    for side in (current > 0, current < 0):
+        low = side & (np.abs(slope) < 0.7 * abs(centre))
+        reached = out[low] if np.any(low) else out[side]
+        limits.append(float(np.min(np.abs(reached)) if np.any(low) else np.max(np.abs(reached))))
+    return switch, min(limits)
+
+
+# FEEDBACK PATH
+
+def measure_divider(corner, ports):
+    """Time from the reset release to the first feedback edge at N = 31, driven
+    at 31 x 125 MHz, and the converter's own delay."""
+    fin = DIV_N * FREF
+    release_ns = 1.0
+    high = corner.vddhv - 0.2
+    lines = deck_head(corner, "divider restart")
+    lines += [f".include {ROOT / 'ip' / 'divider.sp'}",
+              f"vhv vddhv 0 {corner.vddhv}", f"vdd vdd 0 {corner.vdd}",
+              f"vinp ringp 0 dc {high} sin({high} 0.15 {fin} 0 0 0)",
+              f"vinn ringn 0 dc {high} sin({high} 0.15 {fin} 0 0 180)",
+              "rinp ringp inp 250", "rinn ringn inn 250",
+              f"vrst rsts 0 pwl(0 {corner.vdd} {release_ns}n {corner.vdd} {release_ns + 0.05}n 0)",
+              "rrst rsts rst 1k"]
+    for k, b in enumerate(bits(DIV_N - 16, 4)):
+        lines.append(f"vp{k} p{k} 0 {b * corner.vdd}")
+    lines += [f"iib{k} vddhv ib{k} 20u" for k in range(4)] + ["iibc vddhv ibc 20u"]
+    lines.append("xdiv inp inn p0 p1 p2 p3 rst ib0 ib1 ib2 ib3 fbp fbn vdd vddhv 0 divider")
+    lines.append(instance(ports, "c2c", "cml2cmos", {
+        "inp": "fbp", "inn": "fbn", "ibias": "ibc", "out": "fb", "vdd": "vdd", "vddhv": "vddhv",
+        "vss": "0"}))
+    lines.append("cfb fb 0 15f")
+    release = (release_ns + 0.025) * 1e-9
+    stop = release * 1e9 + (DIV_RESTART_COUNT + 10) / fin * 1e9
+    raw = corner.work / "divider.raw"
+    lines += control_block(["set filetype=binary", "save v(fb) v(fbp) v(fbn)",
+                            f"tran 10p {stop:.4f}n 0 10p", f"write {raw}"])
+    run_deck(corner, "divider", lines)
+
+    # The feedback edge, and the rising CML crossing that made it
+    waves = rawfile.read_raw(raw)
+    t = waves["time"]
+    fb = edges.crossings(t, waves["v(fb)"], corner.vdd / 2, "rising", 0.1 * corner.vdd)
+    fb = fb[fb > release]
+    if fb.size == 0:
+        raise BenchError("no feedback edge after the divider's reset was released")
+    cml = edges.crossings(t, waves["v(fbp)"] - waves["v(fbn)"], 0.0, "rising", 0.02)
+    cml = cml[(cml > release) & (cml < fb[0])]
+    if cml.size == 0:
+        raise BenchError("no CML feedback edge ahead of the converter's output")
+    restart = (fb[0] - release) * fin
+    c2c = (fb[0] - cml[-1]) * 1e12
+    delay = (restart - DIV_RESTART_COUNT) / fin * 1e12 - c2c
+    if not 0.0 < c2c < 1000.0 or not 0.0 < delay < 3000.0:
+        raise BenchError(f"restart after {restart:.2f} cycles with a {c2c:.0f} ps converter does "
+                         f"not fit {DIV_RESTART_COUNT} cycles and a delay")
+    return {"div_restart_cycles": DIV_RESTART_COUNT, "div_delay_ps": delay, "c2c_delay_ps": c2c}
+
+
+# MODEL RUN
+
+STEP_PS = 30.0                # reference phase step for the closed-loop response
+STEP_SETTINGS = (16, 31)
+STEP_CYCLES = 1000
+LOCK_WAIT_US = 80.0
+HOP_WINDOW_US = 3.0
+HOP_PPM = 100.0
+
+
+def scenario():
+    """Cold start at every N with a phase step at N = 16 and 31, then every
+    ordered hop between the calibrated settings."""
+    script = ["trace off"]
+    shift = 0.0
+    for n in range(16, 32):
+        script += [f"write 1 {n - 16}", f"mark cold_{n}", "write 0 1",
+                   f"until locked 1 {LOCK_WAIT_US}"]
+        if n in STEP_SETTINGS:
+            shift += STEP_PS
+            script += ["wait 3", "trace on", "wait 1", f"mark step_{n}", f"shift {shift}",
+                       f"wait {STEP_CYCLES / FREF * 1e6}", "trace off"]
+        script += ["write 0 0", "wait 0.5"]
+    script += ["write 1 0", "mark warm", "write 0 1", f"until locked 1 {LOCK_WAIT_US}", "wait 2",
+               "trace on"]
+    for source, target in analysis.euler_hops():
+        script += [f"mark hop_{source}_{target}", f"write 1 {target}", f"wait {HOP_WINDOW_US}"]
+    script += ["trace off"]
+    for k in range(16):
+        script.append(f"read {16 + k}")
+    return script
+
+
+def lock_times(result):
+    """Time from each cold start to lock, inf where lock never came."""
+    times = {}
+    locks = [until for until in result.untils if until[0] == "locked"]
+    for n in range(16, 32):
+        start = result.mark(f"cold_{n}")
+        after = [t for _, _, t, _ in locks if t > start]
+        end = result.mark(f"cold_{n + 1}") if n < 31 else result.mark("warm")
+        times[n] = after[0] - start if after and after[0] < end else math.inf
+    return times
+
+
+def step_figures(result, n):
+    start = result.mark(f"step_{n}")
+    before = [e for t, e in result.compares if t < start]
+    after = [e for t, e in result.compares if t > start]
+    if len(before) < 5:
+        raise analysis.AnalysisError(f"no comparisons before the step at N = {n}")
+    baseline = float(np.mean(before[-5:]))
+    moved = [k for k, e in enumerate(after) if abs(e - baseline) > 0.5 * STEP_PS]
+    if not moved:
+        raise analysis.AnalysisError(f"the phase step at N = {n} never reached the detector")
+    after = after[moved[0]:moved[0] + STEP_CYCLES - 10]
+    step = analysis.step_response(after, baseline, STEP_PS)
+    freq, magnitude = analysis.closed_loop(step)
+    return analysis.bandwidth_and_peaking(freq, magnitude)
+
+
+def hop_figures(result):
+    """Worst settling time over the hops and the hops that never settled."""
+    trace = np.array(result.trace)
+    times, fmean = trace[:, 0], trace[:, 1]
+    settles = {}
+    for source, target in analysis.euler_hops():
+        start = result.mark(f"hop_{source}_{target}")
+        window = (times > start) & (times <= start + HOP_WINDOW_US)
+        settles[(source, target)] = analysis.settle_time_us(
+            times[window], fmean[window], (16 + target) * FREF, start, HOP_PPM)
+    return settles
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_model(work, params_path, simulator):
+    started = model_run.cpu_seconds()
+    model = model_run.Model(work / "model", simulator)
+    built = model_run.cpu_seconds()
+    result = model.run("scenario", scenario(), params_path, max_us=2000.0)
+    print(f"# model build {built - started:.0f} s CPU, run {model_run.cpu_seconds() - built:.0f} s "
+          f"CPU", flush=True)
+    for line in result.failures:
+        print(f"# {line}")
+
+    # Codes the calibration kept. The table address of setting N, 0x10 + N - 16,
+    # is N itself.
+    for n, value, _ in result.reads:
+        print(f"# N = {n}: band {value & 15}, code {(value >> 4) & 31}, "
+              f"{'valid' if value >> 15 else 'not valid'}")
+
+    # Cold start, worst N
+    locks = lock_times(result)
+    worst = max(locks, key=lambda n: locks[n])
+    for n in sorted(locks):
+        print(f"# cold start at N = {n}: {locks[n]:.3f} us")
+    show("coldstart_us", locks[worst] if math.isfinite(locks[worst]) else 999.0)
+
+    # Closed-loop response after the trim
+    for n in STEP_SETTINGS:
+        try:
+            bandwidth, peaking = step_figures(result, n)
+        except (analysis.AnalysisError, model_run.ModelError) as error:
+            print(f"# step at N = {n}: {error}")
+            bandwidth, peaking = 0.0, 99.0
+        show(f"bw_n{n}_mhz", bandwidth * 1e-6)
+        show(f"peak_n{n}_db", peaking)
+
+    # Hops
+    settles = hop_figures(result)
+    unsettled = [hop for hop, value in settles.items() if not math.isfinite(value)]
+    worst = max(settles, key=lambda hop: settles[hop])
+    print(f"# slowest hop: N = {16 + worst[0]} to {16 + worst[1]}; "
+          f"{len(unsettled)} of {len(settles)} not settled within {HOP_WINDOW_US} us")
+    show("hop_settle_us", settles[worst] if not unsettled else HOP_WINDOW_US)
+    show("hops_unsettled", len(unsettled))
+    return result
+
+
+def measure_blocks(corner):
+    ports = subckt_ports(corner.netlist)
+    vrep = replica_vrep(corner)
+    params = {"vrep_v": vrep}
+    steps = [("ring", lambda: fit_ring(corner, ports, vrep)),
+             ("pump", lambda: measure_pump(corner, ports, vrep)),
+             ("pfd", lambda: (measure_pfd(corner, ports), [])),
+             ("filter", lambda: (measure_filter(corner, ports, vrep), [])),
+             ("divider", lambda: (measure_divider(corner, ports), []))]
+    for name, step in steps:
+        started = model_run.cpu_seconds()
+        found, notes = step()
+        params.update(found)
+        print(f"# {name}: {model_run.cpu_seconds() - started:.0f} s CPU", flush=True)
+        for note in notes:
+            print(f"# {note}")
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--params", help="use this parameter file instead of measuring the blocks")
+    parser.add_argument("--simulator", default="verilator", choices=("verilator", "icarus"))
+    args = parser.parse_args()
+    work = Path(os.environ.get("SIGNOFF_DIR", "."))
+    started = model_run.cpu_seconds()
+
+    try:
+        if args.params:
+            params = model_run.read_params(args.params)
+        else:
+            params = measure_blocks(Corner())
+        params_path = work / "model_params.txt"
+        model_run.write_params(params_path, params)
+        for name in ("filter_r_ohm", "filter_c1_f", "filter_c2_f", "filter_cin_f",
+                     "filter_rhold_ohm", "opamp_gain", "opamp_gbw_hz", "opamp_swing_v",
+                     "cmfb_tau_s", "pfd_overlap_ps", "pfd_delay_up_ps", "pfd_delay_dn_ps",
+                     "pump_up_ua_16", "pump_dn_ua_16", "div_delay_ps", "c2c_delay_ps", "vrep_v"):
+            print(f"# {name} {params[name]:.5g}")
+        run_model(work, params_path, args.simulator)
+    except (BenchError, analysis.AnalysisError, model_run.ModelError,
+            rawfile.RawFileError, edges.MeasureError) as error:
+        sys.exit(f"bench model: {error}")
+    show("cpu_s", model_run.cpu_seconds() - started)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,101 @@
+static phase error of pfd and pump into the loop filter, one mismatch sample a run
+
+.param vrep_v=1.5
+.options method=trap
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vhv vddhv 0 {vddhv}
+vss vss 0 0
+iref 0 iref dc 20u
+iop vddhv ibop dc 20u
+vrep vrep 0 {vrep_v}
+
+* REF AND FB THROUGH TWO INVERTERS EACH
+* The drivers take no mismatch (mm_ok=0), so the offset read is that of the detector and pump
+* alone. ref rises every 8 ns from 4 ns. fb is aligned in the first cycle, which settles, then
+* leads by 30 ps in the second cycle and lags by 30 ps in the third.
+vref rsrc 0 pulse(0 {vdd} 4n 40p 40p 3.96n 8n)
+vfb fsrc 0 pwl(0 0 4n 0 4.04n {vdd} 7.7n {vdd} 7.74n 0
++ 11.97n 0 12.01n {vdd} 15.67n {vdd} 15.71n 0
++ 20.03n 0 20.07n {vdd} 23.73n {vdd} 23.77n 0)
+XRP1 r1 rsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 mm_ok=0
+XRN1 r1 rsrc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 mm_ok=0
+XRP2 ref r1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 mm_ok=0
+XRN2 ref r1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 mm_ok=0
+XFP1 f1 fsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 mm_ok=0
+XFN1 f1 fsrc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 mm_ok=0
+XFP2 fb f1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 mm_ok=0
+XFN2 fb f1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 mm_ok=0
+
+* DETECTOR AND PUMP AT CODE 16
+XPFD ref fb en frc_up frc_dn up upb dn dnb vdd vss pfd
+ven en 0 {vdd}
+vfu frc_up 0 0
+vfd frc_dn 0 0
+vc0 code0 0 0
+vc1 code1 0 0
+vc2 code2 0 0
+vc3 code3 0 0
+vc4 code4 0 {vdd}
+XPUMP up upb dn dnb code0 code1 code2 code3 code4 iref vrep idle pump_p pump_n vdd vddhv vss pump
+cidle idle 0 20f
+
+* CURRENT PROBES
+* Positive differential current leaves ip and enters in, as an up pulse does.
+vip ip pump_p 0
+vin in pump_n 0
+
+* FILTER
+* The real opamp and lpf_net, with hold open. An ideal common-mode loop on cmc stands in for
+* the sampled cmfb, as in the pfd_pump bench. It is bounded to 1.3 +-1 V so that the
+* operating point search cannot run it away.
+XOP ip in ctlp ctln cmc ibop vddhv vss opamp
+XLPF ip in ctlp ctln hold vdd vddhv vss lpf_net
+vhold hold 0 0
+bcm 0 cmc i = 1u*tanh(10*((v(ctlp) + v(ctln))/2 - v(vrep)))
+rcm cmc cmc_mid 1meg
+vcm cmc_mid 0 1.3
+ccm cmc 0 3.3p
+* The filter is an integrator, so a 1 Gohm path across it fixes its DC point.
+rdcp ip ctlp 1g
+rdcn in ctln 1g
+
+* WIRES OF THE TOP LEVEL AND THE OSCILLATOR INPUT
+cwup up 0 8f
+cwupb upb 0 8f
+cwdn dn 0 8f
+cwdnb dnb 0 8f
+cwip ip 0 6f
+cwin in 0 6f
+cwctlp ctlp 0 15f
+cwctln ctln 0 15f
+cringp ctlp 0 30f
+cringn ctln 0 30f
+
+.nodeset v(ctlp)={vrep_v} v(ctln)={vrep_v} v(ip)={vrep_v} v(in)={vrep_v} v(cmc)=1.3
+* Both detector flops start clear, as in the pfd_pump bench.
+.ic v(xpfd.qbu)={vdd} v(xpfd.qbd)={vdd}
+
+.control
+set num_threads=1
+
+* CHARGE AT TWO PHASE ERRORS
+* The net charge of a reference cycle, standing currents included, is read at -30 and +30 ps.
+* The loop settles where that charge is zero, found between the two by a straight line.
+tran 10p 25n
+let idiff = (i(vip) - i(vin))/2
+meas tran q_a integ idiff from=9n to=17n
+meas tran q_b integ idiff from=17n to=25n
+let phase_a_ps = -30
+let phase_b_ps = 30
+let slope_fc_ps = 1e15*(q_b - q_a)/(phase_b_ps - phase_a_ps)
+let offset_ps = phase_a_ps - 1e15*q_a/slope_fc_ps
+let q_a_fc = 1e15*q_a
+let q_b_fc = 1e15*q_b
+echo "q_a_fc = $&q_a_fc"
+echo "q_b_fc = $&q_b_fc"
+echo "slope_fc_ps = $&slope_fc_ps"
+echo "offset_ps = $&offset_ps"
+.endc
+.end

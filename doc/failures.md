@@ -82,3 +82,50 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The divider stand-in in the oscillator bench hung floating because its wire was written as a four-node capacitor, so the first typical figures read about 9 % fast. The wire is now a series resistor with a capacitor to ground.
 - The fine-margin figure first charged the whole gap below the lowest band centre against the smallest half-span of any band, and read -0.8 % at the fast corner. It now takes the reach of each pair of adjacent bands against that pair's residual.
 - Open: at the slow corner the swing is 0.26 to 0.29 V, under the 0.30 V floor, because the stage current falls about 20 % at 125 °C with an ideal bias. With the real div23 in the oscillator bench the starting solution failed at about 2 of 7 control points a band, so the bench still loads the ring with a stand-in of the div23 input.
+
+## pump, second design
+- The latch shifters stretched every switch window by 0.7 to 1.6 ns, so a lone 190 ps pulse gave about 1.5 ns of one-sided current and the loop limit-cycled. The drive is now a thin-oxide steering pair under hv cascodes into rppd loads, with no latch, and windows follow their input within 13 ps.
+- The off side's cascode source drifted up during a pulse and had to discharge on the next edge, so 150 ps pulses narrowed by about 10 ps more than long ones. A thin-oxide PMOS now pulls it to vdd.
+- A 150 ps pulse narrowed by 25 ps at slow, 4 ps in the first inverter, about 0.6 ps a stage and 9 ps in the drive. The last inverters are skewed to widen every window by 6 to 12 ps, which centres the error.
+- The idle cascode shared vcas with the drive cascodes. Every idle edge kicked vcas by 100 mV and a code 5 top charge read 5 % low. The idle cascode has its own divider.
+- A 960 µm top source put about 1 pF on top_up, and the code 5 top charge read 2.9 % low at slow. Two-finger devices of half the width fixed that, and a replica switch ahead of the top reference recovered the static accuracy at code 31.
+- The DAC read 2.9 % high at code 5 from drain-voltage mismatch in its mirrors. Units are now 8 µm long, the select gates go high only to vcas, and a level diode sits in the bottom-mirror copy.
+- Holding legs on a separate cascode left idle at 0.5 V during 150 ps pulses, and the cmfb switch opened 100 ps late. All legs now share one node.
+- A late idle leg gated from the drive's 0.6 V low level conducted at slow. It is now two devices in series.
+
+## cmfb start mode
+- After power-up the CMFB's 1 µA tails took 1.7 to 2.8 µs to bring the output common mode to vrep. A start mode with a second amplifier on 20 µA tails now does it in 0.19 to 0.32 µs while pfd_en is low.
+- Raising the CMFB's own tails to 20 µA in start mode kicked cmc by 18 mV and the output common mode by 55 mV when they fell back to 1 µA, because the mirror's gate charge flowed into cmc. Start mode now has its own amplifier, which a switch disconnects before its tails turn off.
+- Sharing the sense divider, the start pair's channel charge at turn-off held the sampled amplifier's input 0.14 V high for 40 ns and moved cmc by 5 mV. The start amplifier has its own divider.
+- With 10 to 20 µA tails the start loop rang at about 3 MHz with 50 to 90 mV overshoot, because the opamp's common-mode response has poles near 3 to 5 MHz. A 10 kΩ resistor under the hold capacitor, shorted in sampled mode, gives a zero near 5 MHz.
+- With a 4 µm switch shorting that resistor the sampled common-mode step doubled (0.23 to 0.54 mV). The switch is now 40 µm (0.25 mV).
+- With the start tails off, the start amplifier's nodes floated and the operating point failed. Pull-ups now park them at vddhv in sampled mode.
+- The filter bench's operating point failed at fast, and at typical with hold high, once the cmfb changed. Its reference filter (a whole lpf_net around a 114 dB amplifier) went to NaN during gmin and source stepping. The reference is now R, C1 and C2 fed by copies of the pump sources with a 1 GΩ DC path, and the ring stand-in has self-heating off.
+- Open: at slow with vrep forced to 1.25 V the start loop has 28° of phase margin and settles in 0.58 µs. The replica gives 1.42 V at that corner.
+
+## Control logic
+- The first reset test showed every output unknown. The testbench started rst_n low through its declaration, which gives no falling edge, so no asynchronous reset acted. The test now asserts reset after time zero, as the reset net does at power-up.
+- At a hop, band, code and p changed one cycle before the PFD was disabled, so the pump ran for one cycle with the new band. They are now registered with the other control outputs and change on the same edge as hold, div_rst and pfd_en.
+- The trim formula of the plan, code = round(A·N·512/(W·D)), had the window inverted. With the divider at 31 during the trim D grows as W·N, so the logic computes round(A·N·W/(512·D)).
+- At the fast corner the slowest band sits 11 % above 2.0 GHz at zero control, and a 10 % limit on the kept band's error made every calibration at N = 16 fail. The limit is now 15 %, inside that corner's fine range of about ±17 %.
+
+## Model
+- A ring fit by a 2 ns triangle sweep of the control was 6 to 9 % off, because the ring follows its control with about 0.45 ns of lag. The fit uses a staircase of five levels, each held 1.8 ns.
+- With the hold switch closed the filter's operating point did not converge at typical with gmin = 1e-15, nor at slow at all. The hold is raised inside the transient, and the switch resistance and output swing come from a ±300 µA ramp.
+- Model phase errors came out in whole picoseconds under Verilator, because `$realtime` in always blocks is rounded to the time unit. All model time runs in femtoseconds.
+- The model's first register write after reset was lost in the logic's reset synchroniser. The testbench waits 100 ns.
+
+## Noise bench
+- The first kick run fitted one drift polynomial over 60 ns. Self-heating drift is not polynomial, so the residual was 223 fs and the ISF came out two to three times high. Each kick's step is now fitted locally on the settled edges around it (6 fs residual).
+- At slow a per-kick phase step of 1/50 cycle was cancelled by a 0.48 % period error, so all 25 kicks on a node landed within 0.03 cycle. The step is now 0.08 cycle, and a run whose phase gap exceeds 0.15 is repeated once on the measured period.
+- Fit plateaus of 1 to 3 ns read Krel 25 % low and the supply sensitivity two to three times high at slow, because the steering needs about 4 ns to settle and self-heating about 5 ns. Plateaus are now 6 ns, read over their last 1.5 ns.
+- Cold operating points at the bias points need gmin stepping (1,000 to 3,000 iterations), and one point of 16 failed when all ran in one process. Each point now runs in its own process with fallback option sets.
+- Open, first attempt at the jitter row: the estimate is 6.23 ps at typical against 6 ps. The ring's bias and steering network adds about 200 Hz/√Hz of white frequency noise (5.75 ps of the total), against 1.2 ps for the whole ring in the budget. About 70 % of it at 1 MHz comes from the splitter and steering-tail transistors, a quarter from the PMOS turnarounds.
+
+## Closed loop, second round
+- The settling run spent most of its CPU on a 2.5 µs power-up waiting for the common mode. With the cmfb start mode the power-up is 0.6 µs, and the typical settling run took 5 min of CPU (148 s up to PFD enable, 160 s of loop).
+- The preset pulse, computed from the nominal C1 and Icp, left the frequency 0.04 % off at typical. The bench now measures the error before the PFD is enabled, trims the pulse and repeats, up to three passes, until it is under 0.05 %.
+- ngspice's `stop when time > T` stays true after `resume`, so a second `resume` stopped again at once. The bench deletes each stop before it resumes.
+- Ten-cycle run, first attempt: the whole deck from a 10 ns supply ramp stopped at 93 ns, when the bias core turned on, with "temperature limiting function received NaN" and a time step too small in a clkout npn13G2. The same happened with self-heating off in clkout (it moved to cml2cmos), with self-heating off everywhere (it moved to the bias core), with gear integration and with itl4 = 100. A 100 ns supply ramp passed the bias turn-on.
+- Ten-cycle run, second attempt: with no input the divider chain oscillated on its own during the power-up, and the run stopped at the first converter edge. The divider and tspc_div2 are now held in reset while the ring is still, as the sequencer does.
+- Ten-cycle run, third attempt: the power-up now completes (600 ns, 13,500 steps, 508 s of CPU at a 50 ps step limit), but the run stops with the same NaN within 0.4 ns of ring_en rising, before the start kick, with a 1 ns or a 50 ps step limit, and also with the divider released 5 ns after ring_en. Open: the ring start from ring_en in the whole deck.
