@@ -1,21 +1,16 @@
 ring oscillator range, band overlap, fine tuning and swing with its real loads
-.param tcon=0.6n
+.param bias_run=1 ipt=20u ifl=20u vr=1.4 tcon=0.6n
 .options method=trap
 
-* SUPPLIES
-* Three supply groups: the ring with clkout, the div23 cell, and the bias with the replica. The
-* control section writes every source below. The first run powers the bias alone, and every later
-* run starts from the operating point of the ring with the bias parked and the div23 cell unpowered.
-Vhv vddhv 0 pwl(0 0 1n 0)
-Vlv vdd 0 pwl(0 0 1n 0)
-Vring vddring 0 pwl(0 0 1n 0)
-Vdhv vdhv 0 pwl(0 0 1n 0)
-Vdlv vdlv 0 pwl(0 0 1n 0)
-Vbhv vbhv 0 pwl(0 0 100n {vddhv})
-Vblv vblv 0 pwl(0 0 100n {vdd})
+* The deck holds two circuits. The first run simulates the bias and the replica alone, and the
+* ring side then copies their outputs. Neither circuit carries the other, because the ring's
+* operating point failed at random points with the unpowered bias attached.
+.if (bias_run == 1)
 
 * BIAS AND REPLICA
-* The first run measures the bias outputs and vrep, and the ring-side sources then copy them.
+* Supply ramp, every output into a copy of its consumer's input device.
+Vbhv vbhv 0 pwl(0 0 100n {vddhv})
+Vblv vblv 0 pwl(0 0 100n {vdd})
 xbias vblv vblv ib_ring if_ring if_rep if_pump ib_opamp ib_cmfb ib_div0 ib_div1 ib_div2 ib_div3
 + ib_c2c ib_clk vblv vbhv 0 bias
 Vm_ring ib_ring d_ring 0
@@ -33,21 +28,32 @@ xm_pump if_pump if_pump 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 xm_opamp ib_opamp ib_opamp 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 xm_cmfb ib_cmfb ib_cmfb 0 0 sg13_hv_nmos w=4u l=1u ng=1 m=1
 
-* RING-SIDE BIAS
-* The div23 cell powers up at the start of each run. A 1 mA burst charges its tail gate line.
-Iptat vddhv iptat dc 0
-Iflat vddhv iflat dc 0
-Iclk vddhv iclk dc 0
-Idiv vdhv idiv pwl(0 0 0.2n 0 0.25n 0 0.55n 0 0.6n 0)
+.else
+
+* SUPPLIES
+* The div23 cell has supplies of its own, which ramp up at the start of each run.
+Vhv vddhv 0 {vddhv}
+Vlv vdd 0 {vdd}
+Vring vddring 0 {vddhv}
+Vdhv vdhv 0 pwl(0 0 0.2n {vddhv})
+Vdlv vdlv 0 pwl(0 0 0.2n {vdd})
+
+* BIAS COPIES
+* A 1 mA burst charges the div23 tail gate line.
+Iptat vddhv iptat {ipt}
+Iflat vddhv iflat {ifl}
+Iclk vddhv iclk {ipt}
+Idiv vdhv idiv pwl(0 0 0.2n {ipt} 0.25n 1m 0.55n 1m 0.6n {ipt})
 
 * CONTROL
 * Each side sits on vrep through 2 kohm, which stands for the opamp output.
-Vcp cpb 0 dc 0
-Vcn cnb 0 dc 0
+Vcp cpb 0 dc {vr}
+Vcn cnb 0 dc {vr}
 Rcp cpb ctlp 2k
 Rcn cnb ctln 2k
 
 * BAND BITS, 1 KOHM SOURCE
+* The control section writes each bit as a step sequence, one step for each band of a run.
 Vb0 b0s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
 Vb1 b1s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
 Vb2 b2s 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0)
@@ -73,8 +79,8 @@ cwdivp dvinp 0 15f
 cwdivn dvinn 0 15f
 Bconp dvinp divinp i = (v(dvinp) - v(divinp)) / (1 + exp(-(time - tcon)/20p))
 Bconn dvinn divinn i = (v(dvinn) - v(divinn)) / (1 + exp(-(time - tcon)/20p))
-Bholdp divinp 0 i = (v(divinp) - v(vdhv) + 0.2) / (1 + exp((time - tcon)/20p)) / 1k
-Bholdn divinn 0 i = (v(divinn) - v(vdhv) + 0.2) / (1 + exp((time - tcon)/20p)) / 1k
+Bholdp divinp 0 i = (v(divinp) - max(v(vdhv) - 0.2, 0)) / (1 + exp((time - tcon)/20p)) / 1k
+Bholdn divinn 0 i = (v(divinn) - max(v(vdhv) - 0.2, 0)) / (1 + exp((time - tcon)/20p)) / 1k
 xdiv divinp divinn vdhv vdlv 0 0 div_p div_n mod_p mod_n idiv vdlv vdhv 0 div23 share=1
 cwdiv_p div_p 0 10f
 cwdiv_n div_n 0 10f
@@ -87,7 +93,9 @@ Cout clk_out 0 150f
 
 * START-UP KICK
 * A 40 ps pull on oscp starts the ring, which otherwise stays at its balanced point.
-Ikick oscp 0 pulse(0 0 10p 10p 10p 40p 1)
+Ikick oscp 0 pulse(0 1m 10p 10p 10p 40p 1)
+
+.endif
 
 .control
 set num_threads=1
@@ -102,13 +110,8 @@ while k < nv
   let vcs[k] = -0.5 + k/(nv-1)
   let k = k + 1
 end
-let dc_hv = vector(4)*0
-let dc_lv = vector(4)*0
-let ramp_hv = vector(4)*0
-let ramp_lv = vector(4)*0
-let off_ramp = vector(4)*0
-let div_pwl = vector(10)*0
-let kick = vector(7)*0
+let vhv_v = 0
+let vlv_v = 0
 let ipt_ua = 0
 let ifl_ua = 0
 let vrep_v = 0
@@ -119,12 +122,10 @@ let grp = 0
 let first = 0
 let j = 0
 let n = 0
-let t = 0
 let flow = vector(group)
 let seg_start = vector(group)
 let seg_from = vector(group)
 let bit_pwl = vector(32)
-let twin = 0
 let tmax = 0
 let tstop = 0
 let iring_ma = 0
@@ -140,69 +141,33 @@ let weight = 1
 let value = 0
 
 * BIAS RUN
-* The bias side alone powers up. Currents and vrep are 100 ns means late in the ramp, as in the
-* bias bench.
+* Currents and vrep are 100 ns means late in the ramp, as in the bias bench.
 tran 1n 1.5u
 let window = (time gt 1.35u) * (time lt 1.45u)
 let ipt_ua = mean(i(vm_ring) * window) / mean(window) * 1e6
 let ifl_ua = mean(i(vm_flat) * window) / mean(window) * 1e6
 let vrep_v = mean(v(vrep) * window) / mean(window)
-let dc_hv[1] = v(vbhv)[length(time)-1]
-let dc_hv[2] = 1n
-let dc_hv[3] = dc_hv[1]
-let dc_lv[1] = v(vblv)[length(time)-1]
-let dc_lv[2] = 1n
-let dc_lv[3] = dc_lv[1]
+let vlv_v = v(vblv)[length(time)-1]
+let vhv_v = v(vbhv)[length(time)-1]
 
-* RING SIDE ON, BIAS SIDE PARKED
-* The bias side rests at 0.5 V, where every device is off. At zero its nodes float and the ring's
-* operating point failed at the fast corner.
-let off_ramp[1] = 0.5
-let off_ramp[2] = 100n
-let off_ramp[3] = 0.5
-let ramp_hv[2] = 0.2n
-let ramp_hv[3] = dc_hv[1]
-let ramp_lv[2] = 0.2n
-let ramp_lv[3] = dc_lv[1]
-alter @vbhv[pwl] = off_ramp
-alter @vblv[pwl] = off_ramp
-alter @vhv[pwl] = dc_hv
-alter @vring[pwl] = dc_hv
-alter @vlv[pwl] = dc_lv
-alter @vdhv[pwl] = ramp_hv
-alter @vdlv[pwl] = ramp_lv
+* RING SIDE
 let value = ipt_ua*1e-6
-alter Iptat dc = $&value
-alter Iclk dc = $&value
+alterparam ipt = $&value
 let value = ifl_ua*1e-6
-alter Iflat dc = $&value
-let div_pwl[2] = 0.2n
-let div_pwl[3] = ipt_ua*1e-6
-let div_pwl[4] = 0.25n
-let div_pwl[5] = 1m
-let div_pwl[6] = 0.55n
-let div_pwl[7] = 1m
-let div_pwl[8] = 0.6n
-let div_pwl[9] = ipt_ua*1e-6
-alter @idiv[pwl] = div_pwl
-let kick[1] = 1m
-let kick[2] = 10p
-let kick[3] = 10p
-let kick[4] = 10p
-let kick[5] = 40p
-let kick[6] = 1
-alter @ikick[pulse] = kick
+alterparam ifl = $&value
+alterparam vr = $&vrep_v
+alterparam bias_run = 0
+reset
 
 * SWEEP
-* The operating point is solved once for each control point and half of the bands, and the bands
-* then follow one another in the same run, 8 to a run. A band change alters capacitance only, so the
-* currents and the device temperatures stay where they are. The ring runs at once from the kick,
-* the div23 cell joins at tcon, and each band is read over one period, from tfrom in the first band
-* and 1.2 periods after the change in the others, by when the frequency has settled within 0.05 %. The devices are still warming in the first
-* nanoseconds, which leaves the frequency up to 0.3 % and the swing 1 to 2 % above the values 10 ns
-* later. The windows of a run follow the frequencies of the control point before (lower), and the
-* time step 50 steps a cycle at its fastest band with 15 % to spare. The first control point
-* starts from low guesses, and its faster half from the slower half.
+* One operating point is solved for each control point and each half of the bands, and the eight
+* bands then follow one another in the same run. A band change moves capacitance only, so the
+* currents and device temperatures stay put, and the frequency settles within 0.05 % in one period.
+* Each band is read over one period, from tfrom in the first band and 1.2 periods after the change
+* in the others. The devices are still warming then, which leaves the frequency up to 0.3 % and the
+* swing 1 to 2 % above their values 10 ns later. The windows follow the lower frequencies of the
+* previous control point, and the time step gives 50 steps a cycle at the fastest band with 15 % to
+* spare. The first control point starts from low guesses.
 let k = 0
 while k < nv
   let value = vrep_v + vcs[k]/2
@@ -268,7 +233,7 @@ while k < nv
     while i < 4
       let band = floor(first/weight)
       let bit_pwl[0] = 0
-      let bit_pwl[1] = (band - 2*floor(band/2))*dc_lv[1]
+      let bit_pwl[1] = (band - 2*floor(band/2))*vlv_v
       let n = 1
       let j = 1
       while j < group
@@ -277,7 +242,7 @@ while k < nv
         let bit_pwl[idx+1] = bit_pwl[idx-1]
         let band = floor((first - j)/weight)
         let bit_pwl[idx+2] = seg_start[j] + 10p
-        let bit_pwl[idx+3] = (band - 2*floor(band/2))*dc_lv[1]
+        let bit_pwl[idx+3] = (band - 2*floor(band/2))*vlv_v
         let n = n + 2
         let j = j + 1
       end
@@ -331,7 +296,7 @@ while k < nv
                 meas tran vlo min v(oscp) from=$&t1 to=$&t2
                 let iring_ma = -1e3*iavg
                 let swing_v = vhi - vlo
-                let vhigh_drop_v = dc_hv[1] - vhi
+                let vhigh_drop_v = vhv_v - vhi
               end
               if b = nb - 1
                 meas tran vhi max v(oscp) from=$&t1 to=$&t2

@@ -16,65 +16,80 @@ charge pump is idle.
   |                                                                                    |
   +---- cml2cmos <---- divider: 4 x div23, N = 16 + p[3:0], reset <--------------------+
            |
-           +--> tspc_div2 --> control logic (not built yet)
+           +--> tspc_div2 --> control logic (rtl/): sequencer, lock detector, registers
 ```
 
 ## Results
 
-Figures come from the schematic with estimated wire loads (no layout is drawn yet), from one whole
-`signoff run` of 2026-12-20 on this repository. The loop figures come from the settling run of the loop bench:
-every block on transistors except the ring, the divider and the output buffer, which are behavioural, with the
-ring fitted at that corner. No model figure exists yet.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet). The loop
+figures come from the settling run of the loop bench, in which every block is on transistors except the ring,
+the divider and the output buffer, which are phase-domain stand-ins with the ring fitted at that corner. The
+model figures come from the real-number model around the real control logic, with its block parameters
+measured at that corner. The jitter figures are estimates from simulated sensitivities and device noise,
+because ngspice has no periodic noise analysis. Unless noted, the figures are from the whole `signoff run`
+of the clean-clone CI run of 2026-12-20 recorded under Run time.
 
 | Row | Specification | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, lowest band | at most 2.0 GHz | 1.51 | 1.21 | 1.80 | vco bench, schematic |
-| Highest frequency, highest band | at least 3.875 GHz | 5.42 | 4.07 | 6.84 | vco bench, schematic |
-| Smallest band overlap | at least 15 % | 62 | 58 | 69 | vco bench, schematic |
-| Fine range less worst residual (project) | at least 2 % | 8.0 | 5.1 | 7.6 | vco bench, schematic |
-| Lock error, last 10 reference cycles | at most 100 ppm | 93 | 32 | **793** | loop bench, settling run |
-| Largest PFD phase error, last 10 cycles | at most 100 ps | 93 | **302** | 87 | loop bench, settling run |
-| Reference spur | at most -32 dBc | **-22** | **-12** | -36 | loop bench, settling run |
-| Power at 3.875 GHz | at most 60 mW | 39.8 | 32.7 | 46.8 | loop bench, settling run plus ring fit run |
-| Filter output CM against vrep (project) | within ±10 mV | 3.2 | 7.2 | -6.3 | loop bench, settling run |
-| CMFB switch closed, share of a reference period | | 74 % | 67 % | 81 % | loop bench, settling run |
-| Pump current at code 16 (project) | 90 to 110 µA | 101.9 | 101.1 | 103.0 | pump bench, schematic |
-| Pump up/dn match (project) | at most 2 % | 0.25 | 0.27 | 0.33 | pump bench, schematic |
-| Divider count error at 6 GHz (project) | 0 | 0 | no run | 0 | divider bench, schematic |
-| Flat bias drift, -40 to 125 °C (project) | at most 5 % | 0.43 | 0.54 | 0.48 | bias bench, schematic |
-| PFD reset pulse (project) | 150 to 250 ps | 213 | no run | 182 | pfd bench, schematic |
-| Opamp GBW with loads (project) | at least 200 MHz | 281 | 222 | 333 | filter bench, schematic |
-| Output clock duty at 3.875 GHz (project) | 45 to 55 % | 49.7 | no run | 50.8 | clkout bench, schematic |
+| Lock error, last 10 reference cycles | at most 100 ppm | 16.9 | **2494** | **1.0e6** | loop bench, settling run |
+| Largest PFD phase error, last 10 cycles | at most 100 ps | 12.0 | **572** | **522** | loop bench, settling run |
+| Largest cycle-to-cycle phase change (project) | at most 10 ps | 2.0 | **23.7** | **15.6** | loop bench, settling run |
+| Control ripple, last 10 cycles (project) | at most 20 mV | 2.3 | **150** | **139** | loop bench, settling run |
+| Frequency error at the step (project) | within ±0.1 % | -0.023 | **-37** | **+99** | loop bench, settling run |
+| Reference spur | at most -32 dBc | -61.2 | **-20.3** | **-13.1** | loop bench, settling run |
+| Power at 3.875 GHz | at most 60 mW (typ) | 48.9 | 39.3 | 58.0 | loop bench, settling run plus ring fit run |
+| Model against transistors, 300 ps step | at most 20 % | **34.7** | no run | | loop bench, model and settling run |
+| Closed-loop bandwidth, N = 16 / 31 | 5 to 10 MHz | 6.84 / 6.99 | | 7.25 / 7.09 | model |
+| Peaking, N = 16 / 31 | at most 2 dB | 1.34 / 1.32 | | 1.53 / 1.55 | model |
+| Worst of 240 hops to 100 ppm | at most 1.5 µs | 0.72 | | 0.68 | model |
+| Cold start (stretch) | 8 µs | **28.0** | | **28.0** | model |
+| Random jitter, 100 kHz to 62.5 MHz | at most 6 ps (typ) | **6.38** | 6.30 | 6.22 | noise bench, estimate |
+| Jitter from 20 mV at 800 kHz on 2.5 V (stretch) | 3 ps | **8.6** | **20.6** | **9.5** | noise bench, estimate |
+| Pump current at code 16 (project) | 90 to 110 µA | 100.3 | 100.1 | 100.7 | pump bench |
+| Pump window against its input pulse (project) | at most 20 ps | 8.8 | 12.7 | 6.1 | pump bench |
+| Filter CM within 5 mV after power-up (project) | at most 0.5 µs | 0.25 | 0.32 | 0.19 | filter bench (work tree) |
+| Logic bench failures | 0 | 0 | | | logic bench around the model |
+| Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 
-Bold figures miss their limit. "no run" means that the bench failed at that corner (an operating point that
-did not converge or a measure that found nothing), so the row has no figure there. Every unmet row, and every
-part of the specification not built yet, is listed with its reason in `signoff/pending`, which `make test`
-prints. The loop settles into a period-2 limit cycle at every corner, with the phase error alternating by about
-120 ps from one reference cycle to the next, and this sets the spur and the phase figures. In the settling run
-at typical the detector gives only the leading output pulse in each cycle (about 190 ps wide, 0.7 ns after the
-reference edge), and the lagging output never rises. The pump then stretches that lone pulse into about 1.5 ns
-of one-sided current, so each cycle corrects too far. The detector and pump pair is the next design item.
-With every block as its behavioural stand-in (`make loop-behav`, typical corner) the same schedule locks to
-35 ppm and 2.9 ps with a -62 dBc spur, so the loop itself settles as designed.
+Bold figures miss their limit. At typical the loop now settles linearly after the 300 ps step to a static
+phase error near -10 ps, where the first transistor loop sat in a period-2 limit cycle. At slow and fast the
+bench's C1 preset passes diverged and the loop ran from a railed control, so those figures say nothing about the
+loop yet (doc/failures.md). At slow the loop bench stopped when the model's ring measurement failed, so it
+gave no model comparison there. The filter-bench figures come from the filter bench's own runs in the work
+tree. Every unmet row, and every part of the specification not built yet, is listed with its reason in
+`signoff/pending`, which `make test` prints.
 
-The loop bench takes the two-run form, because the whole transistor deck would need over 25 minutes a
-corner (the ring alone takes 4.5 ms a time step and the divider bench 24 ms, at about 200 steps a
-nanosecond) and its operating point does not converge. Only the settling run exists so far. The second run, ten reference
-cycles on transistors alone started in lock, is not built and is listed as pending.
+The loop bench takes the two-run form. The settling run is built. The ten-cycle run on transistors alone
+(bench loop_ten) powers the whole deck up cleanly with the ring still in a hand run, but ngspice stops within
+0.4 ns of ring_en rising, so its rows are pending (see doc/failures.md). The ring does not start by itself from
+its balanced point, so the run adds a 1 mA, 40 ps kick on oscp 5 ns after ring_en.
+
+## Loop model
+
+The model (model/, doc/model.md) is real-number SystemVerilog around the real control logic (rtl/). A tile team
+can run it on its own block parameters:
+
+```
+signoff sim signoff/hoatileclock.toml model --corner typ       # measure the blocks, fit and run
+python3 bench/model.py --params FILE                           # the model alone on a parameter file
+python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step response at N = 31
+```
 
 ## Run time
 
-`.ci/run` on a clean clone took 1,458 s of wall time (24 min 18 s) on this 8-core machine on 2026-12-20, and
-ended in `SIGNOFF OPEN` with 62 unit tests passed. In the work tree, the whole `signoff run` took 25 min 41 s
-of wall time with `-j 7` (170 min of CPU). The loop bench took 24 to 25 min of wall time a corner (1,440 s
-slow, 1,469 s fast, 1,506 s typical), of which the settling run took 19 to 21 min, with every other bench
-running beside it. This is near the 25 minute mark at which the settling run alone would have to be split
-further. On a 2-core machine the same CPU time means about 90 minutes of wall time.
+`.ci/run` on a clean clone of the commit before the last took 40 min 22 s of wall time on this 8-core machine
+on 2026-12-20, with four other simulation jobs running beside it, and ended in `SIGNOFF FAIL` only because
+`signoff/pending` did not yet list six rows that failed (the vco rows of an unfinished oscillator bench and the
+slow-corner clkout rows). The last commit brings the finished oscillator bench and lists the clkout rows; it
+was not run through CI again. The loop bench took 29 min of wall time at typical and fast in that run (settling
+run 9.4 to 9.5 min of CPU, ring fit and model fit the rest), over the 15 minute target, and the ten-cycle run
+stopped at ring start. The whole run needs about 30 minutes on an idle 8-core machine, and about 90 on 2 cores.
 
 ## Tools
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit
-under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest. Only a `signoff run` whose last line is
+under `$PDK_ROOT`, GNU make, Python 3 with numpy and pytest, Verilator 5 (the model) and Icarus Verilog 13
+(the reset test, and the model as an alternative). Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`,
 which `make test` prints.
 
@@ -86,7 +101,8 @@ make test     # unit tests of the measurement code, signoff run on each configur
 ```
 
 `.ci/run` installs the Python packages and runs `make test`. Each block bench runs alone with
-`make BENCH CORNER=typ|slow|fast` (vco, pump, divider, bias, pfd, tspc, cml2cmos, clkout, filter), and
+`make BENCH CORNER=typ|slow|fast` (vco, pump, divider, bias, pfd, tspc, cml2cmos, clkout, filter, noise,
+model), `make loop-ten` runs the ten-cycle run, `make logic` and `make reset` run the logic's benches, and
 `make loop-behav` closes the loop on the behavioural stand-ins in `bench/behav`.
 
 ## Layout of the repository
@@ -94,8 +110,11 @@ make test     # unit tests of the measurement code, signoff run on each configur
 | Folder | Contents |
 |---|---|
 | ip/ | one leaf subcircuit a file; `hoatileclock.sp` and `divider.sp` only connect leaves |
+| rtl/ | the control logic in SystemVerilog (doc/registers.md) |
+| model/ | the real-number loop model around the control logic (doc/model.md) |
+| flow/ | the stock OpenROAD flow script for the control logic |
 | bench/ | ngspice testbenches and the closed-loop driver `loop.py`; `behav/` holds the stand-ins |
 | measure/ | waveform measurement for the loop bench (frequency, phase, spur, power, CMFB duty) |
 | signoff/ | the sign-off configuration, its locked limits and the list of open items |
 | doc/ | architecture, design review, block notes and the failure log |
-| tests/ | unit tests of the measurement code; `cases/` holds inputs the project writes |
+| tests/ | unit tests of the measurement code; `cases/` holds inputs the project writes, `faults/` the planted faults |

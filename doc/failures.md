@@ -81,7 +81,14 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - An .ic on the inner ring nodes made the starting solution fail (NaN) once clkout was attached. The bench starts the ring with a 40 ps, 1 mA current kick on oscp.
 - The divider stand-in in the oscillator bench hung floating because its wire was written as a four-node capacitor, so the first typical figures read about 9 % fast. The wire is now a series resistor with a capacitor to ground.
 - The fine-margin figure first charged the whole gap below the lowest band centre against the smallest half-span of any band, and read -0.8 % at the fast corner. It now takes the reach of each pair of adjacent bands against that pair's residual.
-- Open: at the slow corner the swing is 0.26 to 0.29 V, under the 0.30 V floor, because the stage current falls about 20 % at 125 °C with an ideal bias. With the real div23 in the oscillator bench the starting solution failed at about 2 of 7 control points a band, so the bench still loads the ring with a stand-in of the div23 input.
+- With the bias's own currents and the real div23 and clkout loads, the swing was 0.30 V at slow (bands 0 and 1, +0.5 V) and 0.26 V at fast (band 0), because the stage is bandwidth-limited in the fastest bands. Stage and steered currents went up about 20 %, and the smallest swing is now 0.35, 0.34 and 0.32 V (typ, slow, fast), with fmax 1 to 2 % higher.
+- The oscillator bench's operating point fails with the div23 cell attached. The cell now starts unpowered behind a smooth connection and joins after 0.6 ns.
+- An unpowered bias in the same circuit made the ring's operating point fail at random points. The bias and replica now run as a separate circuit, selected by `.if`, before the sweep.
+- Stepping the control inside one transient read 1.4 % low, because the steering chain settles with a time constant of about 1 ns. Every control point now has its own operating point.
+
+## bias ring enable
+- Cutting the two ring currents with series switches let the cascode drains rise to the rail, and their gate charge moved the other outputs by 7 to 15 % at each ring_en edge. While off, the currents are now steered into an 18 kΩ resistor.
+- The weak cross-coupled shifter takes about 10 ns to rise, which left both the pin and dump switches off at once. Two hv inverters now drive the switches with sharp edges.
 
 ## pump, second design
 - The latch shifters stretched every switch window by 0.7 to 1.6 ns, so a lone 190 ps pulse gave about 1.5 ns of one-sided current and the loop limit-cycled. The drive is now a thin-oxide steering pair under hv cascodes into rppd loads, with no latch, and windows follow their input within 13 ps.
@@ -122,6 +129,12 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Cold operating points at the bias points need gmin stepping (1,000 to 3,000 iterations), and one point of 16 failed when all ran in one process. Each point now runs in its own process with fallback option sets.
 - Open, first attempt at the jitter row: the estimate is 6.23 ps at typical against 6 ps. The ring's bias and steering network adds about 200 Hz/√Hz of white frequency noise (5.75 ps of the total), against 1.2 ps for the whole ring in the budget. About 70 % of it at 1 MHz comes from the splitter and steering-tail transistors, a quarter from the PMOS turnarounds.
 
+## Logic flow
+- Detailed routing of the control logic took 30 CPU-minutes, with 2,041 violations after the first pass and 881 after the third, nearly all on Metal2. Global routing had filled Metal2, which also carries the pin access, to 40 % and left Metal4 at 5 %. Adjustments of 0.75 on Metal2 and 0.5 on Metal3 move the vertical wires to Metal4, and detailed routing now takes 12 CPU-minutes.
+- With the platform's routing tracks the router saw 1,390 distinct pin-access patterns. Tracks on the cell grid (0.48 µm across, 0.42 µm up) bring this to 91.
+- Timing repair after global routing ran for six minutes on the failing sequencer path and gained 0.5 ns. The flow repairs timing once, after the clock tree, on the worst 5 % of endpoints. Placement stays timing driven, because without it the routed setup slack was 2.1 ns worse.
+- Open: setup at the slow corner is -3.7 ns (fast +2.5 ns, hold +0.09 ns, no routing violation) on the sequencer's end-of-window decision, about 45 cells deep from the edge synchronisers through the band error, the fine-range test and the trim D check to the state and table registers. Registering the window count and deciding a cycle later would split it. The flow takes about 21 minutes on the single thread that signoff gives a command bench, so it is not yet in the configuration.
+
 ## Closed loop, second round
 - The settling run spent most of its CPU on a 2.5 µs power-up waiting for the common mode. With the cmfb start mode the power-up is 0.6 µs, and the typical settling run took 5 min of CPU (148 s up to PFD enable, 160 s of loop).
 - The preset pulse, computed from the nominal C1 and Icp, left the frequency 0.04 % off at typical. The bench now measures the error before the PFD is enabled, trims the pulse and repeats, up to three passes, until it is under 0.05 %.
@@ -129,3 +142,4 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Ten-cycle run, first attempt: the whole deck from a 10 ns supply ramp stopped at 93 ns, when the bias core turned on, with "temperature limiting function received NaN" and a time step too small in a clkout npn13G2. The same happened with self-heating off in clkout (it moved to cml2cmos), with self-heating off everywhere (it moved to the bias core), with gear integration and with itl4 = 100. A 100 ns supply ramp passed the bias turn-on.
 - Ten-cycle run, second attempt: with no input the divider chain oscillated on its own during the power-up, and the run stopped at the first converter edge. The divider and tspc_div2 are now held in reset while the ring is still, as the sequencer does.
 - Ten-cycle run, third attempt: the power-up now completes (600 ns, 13,500 steps, 508 s of CPU at a 50 ps step limit), but the run stops with the same NaN within 0.4 ns of ring_en rising, before the start kick, with a 1 ns or a 50 ps step limit, and also with the divider released 5 ns after ring_en. Open: the ring start from ring_en in the whole deck.
+- Settling run in the clean-clone CI run: at typical the loop settled to 16.9 ppm, 12.0 ps, 2.0 ps cycle to cycle and 2.3 mV of ripple. At slow and fast the preset passes diverged, leaving a frequency error of -37 % and +99 % at the step. Each pass scales the forced pulse by the ratio of the wanted to the reached control, with no bound, so a reading near zero control scales it far past the fit range. Open: the correction needs a clamp and a check that the reached control lies inside the fit.
