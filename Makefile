@@ -3,8 +3,9 @@
 CONFIG ?= signoff/hoatileclock.toml
 CORNER ?= typ
 SIM = signoff sim $(CONFIG)
+SWEEPS = bench/sweeps.toml
 
-.PHONY: test unit signoff pending lock loop-behav loop-ten model logic reset noise phase-noise-plot vco pump divider bias pfd tspc cml2cmos clkout filter benches
+.PHONY: test unit signoff pending lock loop-behav loop-ten model model-gain logic reset flow noise phase-noise-plot vco pump divider bias pfd tspc cml2cmos clkout filter benches crossings
 
 test: unit signoff pending
 
@@ -32,7 +33,16 @@ loop-ten:
 model:
 	$(SIM) model --corner $(CORNER)
 
-logic reset:
+# LOOP-GAIN SWEEP
+# signoff sim empties the bench folder on every run, so each corner's table is copied out at once.
+model-gain:
+	@set -e; mkdir -p build; echo "# corner loop_gain n bandwidth_mhz peaking_db" > build/model_gain.txt; \
+	for corner in slow fast; do \
+	  signoff sim $(SWEEPS) model_gain --corner $$corner; \
+	  grep -v '^#' build/signoff/sweeps.sim.model_gain/spec/model_gain/$$corner/loop_gain.txt >> build/model_gain.txt; \
+	done; cat build/model_gain.txt
+
+logic reset flow:
 	$(SIM) $@
 
 # NOISE
@@ -47,3 +57,7 @@ vco pump divider bias pfd tspc cml2cmos clkout filter:
 	$(SIM) $@ --corner $(CORNER)
 
 benches: vco pump divider bias pfd tspc cml2cmos clkout filter
+
+# CORNER CROSSINGS (outside CI, about two hours on one thread)
+crossings:
+	python3 bench/crossings.py

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import importlib.util
+import math
 import os
 import re
 import subprocess
@@ -29,20 +30,37 @@ PROBES = ["ref", "fb", "xpll.oscp", "xpll.oscn", "xpll.ctlp", "xpll.ctln", "xpll
 NAMES = {k: f"v(xpll.{k})" for k in ("oscp", "oscn", "ctlp", "ctln", "vrep", "idle", "up", "dn")}
 
 OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=1000"
+# With the default truncation error limit, the cml2cmos output behind the phase-domain divider
+# moved by up to 24 ps from one feedback edge to the next at fast, with 100 ps steps.
+# trtol = 1 brings that under 2 ps for about a third more time points.
+SETTLE_OPTIONS = "trtol=1"
 C1_NOMINAL = 27.6e-12
 
-PRESET_PASSES = 3
-PRESET_TOLERANCE_PCT = 0.05   # frequency error left by the C1 preset, against 0.1 % allowed
-TEN_TSTEP_PS = 5.0
-# The whole deck started from a 10 ns supply ramp stops with a NaN in a VBIC thermal node
-# when the bias core turns on, with or without self-heating; a 100 ns ramp starts cleanly.
-TEN_RAMP_NS = 100.0
-TEN_OPTIONS = "trtol=1"
-TEN_KICK_NS = 5.0             # after ring_en, once the ring currents have settled   # LTE-bounded steps: the ring stays within 0.02 % of a 5 ps-step run
+PRESET_PASSES = 2
+PRESET_TRIMS = 4              # trimming pulse trains within one run
+PRESET_TOLERANCE_PCT = 0.05   # frequency error at which trimming stops and the loop starts
+PRESET_LIMIT_PCT = 0.1        # the same after the last trim of the last pass, the loop_preset limit
+PRESET_LIMIT_V = 0.5          # largest control set by the first train
+PRESET_STEP_V = 0.2           # largest change made by one trim or pass
+FORCE_DELAY_NS = 20.0         # hold release to the first forced pulse
+# The preset charge goes in as a train of short pulses. One long pulse put 2 Icp R on the
+# opamp outputs for its whole length, and the common mode, pushed up by 0.3 V and more,
+# rang down into the opamp's stuck state near 0 V.
+PULSE_MAX_NS = 3.0
+PULSE_PERIOD_NS = 25.0
+PULSE_MIN_NS = 0.15
+PULSE_GAP_NS = 5.0            # last pulse end to parking the train
+WINDOW_NS = (60.0, 100.0)     # preset window after the last forced pulse
+REF_FIRST_NS = 4.0            # first reference edge of the settling run
+CM_FIRST_NS = 300.0           # first look at the filter common mode under hold
+CM_STEP_NS = 25.0
+CM_SPAN_NS = 30.0
+CM_TOLERANCE_MV = 10.0
+
 
 FIT_RANGE = (-0.4, 0.4)       # differential control swept by the ring fit, V
 FIT_SETTLE_NS = 11.0
-FIT_SWEEP_NS = 16.0
+FIT_SWEEP_NS = 10.0
 
 
 class Corner:
@@ -226,8 +244,45 @@ def step_source(name, corner, low_until=None, high_until=None, start_high=False)
     return [f"v{name}src {name}src 0 pwl({text})", f"r{name} {name}src {name} 1k"]
 
 
+class LoopStart:
+    """Events of a run that settles the common mode, presets C1 and starts the loop, placed
+    by the control script as the run goes. hold falls once the filter output common mode
+    has stayed within CM_TOLERANCE_MV of vrep for CM_SPAN_NS, or at hold_limit_ns. A train
+    of forced pulses follows, and the frequency error is measured in a window after it.
+    Up to PRESET_TRIMS further trains trim the error, each sized by a secant on the
+    measured errors. Within tolerance, the PFD is enabled with a reference edge step_ps
+    ahead of a feedback edge and the run goes on for run_ns, otherwise it ends."""
+
+    def __init__(self, force, slope, largest_step_ns, tolerance_pct, step_ps, run_ns,
+                 hold_limit_ns):
+        self.force = force            # (total width in ns, "up" or "dn"), or None
+        self.slope = slope            # nominal frequency error per ns of up pulse, %
+        self.largest_step_ns = largest_step_ns
+        self.tolerance_pct = tolerance_pct   # (to stop trimming, to start the loop), or None
+        self.step_ps = step_ps
+        self.run_ns = run_ns
+        self.hold_limit_ns = hold_limit_ns
+
+    def pulses(self):
+        """Count and width of the first forced pulses."""
+        if self.force is None:
+            return 0, 0.0
+        count = math.ceil(self.force[0] / PULSE_MAX_NS)
+        return count, self.force[0] / count
+
+    def force_span_ns(self):
+        count, width = self.pulses()
+        return (count - 1) * PULSE_PERIOD_NS + width if count else 0.0
+
+    def stop_ns(self, fref_mhz):
+        trim = (math.ceil(self.largest_step_ns / PULSE_MAX_NS) * PULSE_PERIOD_NS + 2.0
+                + WINDOW_NS[1])
+        return (self.hold_limit_ns + FORCE_DELAY_NS + self.force_span_ns() + WINDOW_NS[1]
+                + PRESET_TRIMS * trim + 3.0 + 2e3 / fref_mhz + self.run_ns + 10.0)
+
+
 def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, fit=None,
-                    tstep_ps=None, extra=(), options=OPTIONS):
+                    tstep_ps=None, extra=(), options=OPTIONS, start=None):
     tstep_ps = tmax_ps if tstep_ps is None else tstep_ps
     lines = [f"hoatileclock closed loop, N = {args.n}"]
     instances = dict(replace)
@@ -242,7 +297,14 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
 
     lines += ["", "* REFERENCE THROUGH ITS SOURCE IMPEDANCE"]
     period = 1e3 / args.fref_mhz
-    if schedule.ref_at is None:
+    if start is not None and fit is not None:
+        lines.append(f"vrefsrc refsrc 0 pulse(0 {corner.vdd} {REF_FIRST_NS - 0.02:.6f}n 40p 40p "
+                     f"{period / 2 - 0.04:.6f}n {period:.6f}n)")
+    elif start is not None:
+        # Parked a second out, then moved by alter once the run knows the feedback edge
+        lines.append(f"vrefsrc refsrc 0 pulse(0 {corner.vdd} 1 40p 40p {period / 2 - 0.04:.6f}n "
+                     f"{period:.6f}n)")
+    elif schedule.ref_at is None:
         lines.append("vrefsrc refsrc 0 0")
     else:
         lines.append(f"vrefsrc refsrc 0 pulse(0 {corner.vdd} {schedule.ref_at - 0.02:.6f}n 40p 40p "
@@ -262,16 +324,28 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
         lines += step_source("ring_en", corner, low_until=schedule.ring_on)
         lines += step_source("div_rst", corner, high_until=schedule.ring_on, start_high=True)
         lines += step_source("tspc_rst_n", corner, low_until=schedule.ring_on)
-    lines += step_source("hold", corner, high_until=schedule.hold_off, start_high=True)
+    if start is None:
+        lines += step_source("hold", corner, high_until=schedule.hold_off, start_high=True)
+        lines += step_source("pfd_en", corner, low_until=schedule.pfd_on)
+        force = schedule.force
+    else:
+        # Parked a second out, then moved by alter from the control script
+        lines += [f"vholdsrc holdsrc 0 pulse({corner.vdd} 0 1 50p 50p 1 2)", "rhold holdsrc hold 1k",
+                  f"vpfd_ensrc pfd_ensrc 0 pulse(0 {corner.vdd} 1 50p 50p 1 2)",
+                  "rpfd_en pfd_ensrc pfd_en 1k"]
+        force = None
     for name in ("up", "dn"):
-        if schedule.force is not None and schedule.force[2] == name:
-            start, width, _ = schedule.force
-            lines.append(f"vfrc_{name}src frc_{name}src 0 pwl(0 0 {start:.4f}n 0 {start + 0.05:.4f}n "
-                         f"{corner.vdd} {start + width:.4f}n {corner.vdd} {start + width + 0.05:.4f}n 0)")
+        if start is not None:
+            lines.append(f"vfrc_{name}src frc_{name}src 0 pulse(0 {corner.vdd} 1 50p 50p 1n "
+                         f"{PULSE_PERIOD_NS}n)")
+            lines.append(f"rfrc_{name} frc_{name}src frc_{name} 1k")
+        elif force is not None and force[2] == name:
+            begin, width, _ = force
+            lines.append(f"vfrc_{name}src frc_{name}src 0 pwl(0 0 {begin:.4f}n 0 {begin + 0.05:.4f}n "
+                         f"{corner.vdd} {begin + width:.4f}n {corner.vdd} {begin + width + 0.05:.4f}n 0)")
             lines.append(f"rfrc_{name} frc_{name}src frc_{name} 1k")
         else:
             lines += static_sources(corner, {f"frc_{name}": 0})
-    lines += step_source("pfd_en", corner, low_until=schedule.pfd_on)
 
     lines += ["", "* PLL"]
     lines.append("xpll ref en ring_en pfd_en frc_up frc_dn code0 code1 code2 code3 code4 hold "
@@ -286,6 +360,11 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
 
     lines += ["", f".options {options}", ".control", "set num_threads=1", "set filetype=binary"]
     lines.append("save " + " ".join(f"v({n})" for n in PROBES) + " i(vdd) i(vddhv)")
+    if start is not None:
+        lines += start_control(corner, args, start, tstep_ps, tmax_ps, fit is not None)
+        lines += [f"write {raw}", "quit", ".endc", ".end"]
+        path.write_text("\n".join(lines) + "\n")
+        return
     if schedule.marks:
         lines.append(f"stop when time > {schedule.marks[0][1]:.3f}n")
     lines.append(f"tran {tstep_ps:.3f}p {schedule.stop:.3f}n 0 {tmax_ps:.3f}p uic")
@@ -297,6 +376,147 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
     lines += ["echo mark end", "rusage trantime tranpoints"]
     lines += [f"write {raw}", "quit", ".endc", ".end"]
     path.write_text("\n".join(lines) + "\n")
+
+
+def start_control(corner, args, start, tstep_ps, tmax_ps, phase_domain):
+    fnom = args.n * args.fref_mhz * 1e6
+    period = 1e3 / args.fref_mhz
+    vdd = corner.vdd
+    first = min(CM_FIRST_NS, start.hold_limit_ns)
+    train = f"{PULSE_PERIOD_NS * 1e-9:.6e}"
+    lines = [f"let check = {first * 1e-9:.6e}", "stop when time > $&check",
+             f"tran {tstep_ps:.3f}p {start.stop_ns(args.fref_mhz):.3f}n 0 {tmax_ps:.3f}p uic"]
+
+    # COMMON-MODE SETTLE
+    lines += ["let settled = 0",
+              f"while check < {(start.hold_limit_ns - 1.0) * 1e-9:.6e}",
+              "  let deviation = (v(xpll.ctlp) + v(xpll.ctln)) / 2 - v(xpll.vrep)",
+              f"  let since = check - {CM_SPAN_NS * 1e-9:.6e}",
+              "  meas tran deviation_top max deviation from=$&since to=$&check",
+              "  meas tran deviation_bottom min deviation from=$&since to=$&check",
+              f"  if abs(deviation_top) < {CM_TOLERANCE_MV * 1e-3} & "
+              f"abs(deviation_bottom) < {CM_TOLERANCE_MV * 1e-3}",
+              "    let settled = 1",
+              "    break",
+              "  end",
+              f"  let check = check + {CM_STEP_NS * 1e-9:.6e}",
+              "  delete all",
+              "  stop when time > $&check",
+              "  resume",
+              "end"]
+
+    # HOLD RELEASE AND FIRST PRESET PULSES
+    lines += ["let hold_at = time[length(time) - 1] + 1n",
+              f"let force_at = hold_at + {FORCE_DELAY_NS * 1e-9:.6e}",
+              f"let force_end = force_at + {start.force_span_ns() * 1e-9:.6e}",
+              'echo "hold_off $&hold_at"', 'echo "cm_settled $&settled"',
+              f"alter @vholdsrc[pulse] = [ {vdd} 0 $&hold_at 50p 50p 1 2 ]"]
+    if start.force is not None:
+        _, name = start.force
+        lines += [f"alter @vfrc_{name}src[pulse] = [ 0 {vdd} $&force_at 50p 50p "
+                  f"{(start.pulses()[1] - 0.05) * 1e-9:.6e} {train} ]"]
+    lines += window_check(start, fnom, "window", vdd)
+    if start.tolerance_pct is None:
+        lines += ["if 1"]
+    else:
+        # TRIMS
+        tight, gate = start.tolerance_pct
+        slope = start.slope * 1e9
+        largest = start.largest_step_ns * 1e-9
+        lines += [f"let slope = {slope:.6e}", "let trims = 0",
+                  f"while abs(error) >= {tight} & trims < {PRESET_TRIMS}",
+                  "  let trims = trims + 1",
+                  "  let delta = -error / slope",
+                  f"  if abs(delta) > {largest:.6e}",
+                  f"    let delta = {largest:.6e} * delta / abs(delta)",
+                  "  end",
+                  f"  let count = ceil(abs(delta) / {PULSE_MAX_NS * 1e-9:.6e})",
+                  "  let width = abs(delta) / count",
+                  f"  if width < {PULSE_MIN_NS * 1e-9:.6e}",
+                  f"    let width = {PULSE_MIN_NS * 1e-9:.6e}",
+                  "  end",
+                  "  let plateau = width - 50p",
+                  "  let force_at = time[length(time) - 1] + 2n",
+                  f"  let force_end = force_at + (count - 1) * {train} + width",
+                  "  if delta > 0",
+                  f"    alter @vfrc_upsrc[pulse] = [ 0 {vdd} $&force_at 50p 50p $&plateau {train} ]",
+                  "  else",
+                  f"    alter @vfrc_dnsrc[pulse] = [ 0 {vdd} $&force_at 50p 50p $&plateau {train} ]",
+                  "  end",
+                  "  let before = error"]
+        lines += ["  " + line for line in window_check(start, fnom, "trim", vdd)]
+        lines += ["  let secant = (error - before) / delta",
+                  f"  if secant > {0.5 * slope:.6e} & secant < {2.0 * slope:.6e}",
+                  "    let slope = secant",
+                  "  end",
+                  "end",
+                  f"if abs(error) < {gate}"]
+
+    # LOOP START
+    if phase_domain:
+        # ngspice sets no breakpoints for a pulse source changed by alter, and a reference
+        # edge placed that way landed up to 30 ps off between 100 ps steps. The reference
+        # therefore runs from the start of the run, and the divider phase is moved instead
+        # so that a feedback edge falls step_ps after a reference edge.
+        lines += [f"  meas tran fb_last when v(fb)={vdd / 2:.4f} rise=last",
+                  f"  let frequency = {fnom:.6e} * (1 + error / 100)",
+                  f"  let fb_period = {args.n} / frequency",
+                  "  let now = time[length(time) - 1]",
+                  f"  let cycles = ceil((now + 5n - {start.step_ps * 1e-12:.6e} - "
+                  f"{REF_FIRST_NS * 1e-9:.6e}) / {period * 1e-9:.6e})",
+                  f"  let ref_at = {REF_FIRST_NS * 1e-9:.6e} + cycles * {period * 1e-9:.6e}",
+                  f"  let fb_at = ref_at + {start.step_ps * 1e-12:.6e}",
+                  "  let lag = fb_last - fb_at",
+                  "  let lag = lag - fb_period * floor(lag / fb_period)",
+                  "  let shift = lag * frequency",
+                  "  alter v.xpll.xdiv.vshift = $&shift"]
+    else:
+        # The divider keeps a steady period while the PFD is off, so the edge is
+        # extrapolated from the last one. The behavioural form's 5 ps step keeps the
+        # reference moved by alter within a step of its place.
+        lines += [f"  meas tran fb_last when v(fb)={vdd / 2:.4f} rise=last",
+                  f"  let fb_period = {args.n} / ({fnom:.6e} * (1 + error / 100))",
+                  "  let fb_at = fb_last + fb_period",
+                  "  let now = time[length(time) - 1]",
+                  "  while fb_at < now + 3n",
+                  "    let fb_at = fb_at + fb_period",
+                  "  end",
+                  f"  let ref_at = fb_at - {start.step_ps * 1e-12:.6e}",
+                  "  let ref_delay = ref_at - 20p",
+                  f"  alter @vrefsrc[pulse] = [ 0 {vdd} $&ref_delay 40p 40p "
+                  f"{(period / 2 - 0.04) * 1e-9:.6e} {period * 1e-9:.6e} ]"]
+    lines += ["  let pfd_delay = fb_at - 2n",
+              f"  let run_end = ref_at + {start.run_ns * 1e-9:.6e}",
+              '  echo "ref_at $&ref_at"',
+              f"  alter @vpfd_ensrc[pulse] = [ 0 {vdd} $&pfd_delay 50p 50p 1 2 ]",
+              "  delete all",
+              "  stop when time > $&run_end",
+              "  resume",
+              "  echo mark end",
+              "  rusage trantime tranpoints",
+              "end"]
+    return lines
+
+
+def window_check(start, fnom, mark, vdd):
+    """Control lines that park the pulse trains in the gap after force_end, run to the end
+    of the preset window and measure the frequency error there."""
+    train = f"{PULSE_PERIOD_NS * 1e-9:.6e}"
+    lines = [f"let park_at = force_end + {PULSE_GAP_NS * 1e-9:.6e}",
+             f"let window_begin = force_end + {WINDOW_NS[0] * 1e-9:.6e}",
+             f"let window_end = force_end + {WINDOW_NS[1] * 1e-9:.6e}",
+             "delete all", "stop when time > $&park_at", "resume"]
+    for name in ("up", "dn"):
+        lines.append(f"alter @vfrc_{name}src[pulse] = [ 0 {vdd} 1 50p 50p 1n {train} ]")
+    lines += ["delete all", "stop when time > $&window_end", "resume",
+              f"echo mark {mark}", "rusage trantime tranpoints"]
+    if start.tolerance_pct is None:
+        return lines + ["let error = 0"]
+    return lines + ["meas tran phase_begin find v(xpll.oscp) at=$&window_begin",
+                    "meas tran phase_end find v(xpll.oscp) at=$&window_end",
+                    f"let error = (phase_end - phase_begin) / (window_end - window_begin) "
+                    f"/ {fnom:.6e} * 100",
+                    'echo "preset_check $&window_begin $&window_end $&error"']
 
 
 def first_edge_after(raw, vector, threshold, after_s):
@@ -323,8 +543,7 @@ def cpu_log(log):
 
 
 def show_phases(prefix, phases):
-    names = [mark for mark, _, _ in phases[1:]] + ["end"]
-    for (_, cpu, count), name in zip(phases, names):
+    for name, cpu, count in phases:
         print(f"# {prefix} phase up to {name}: {cpu:.1f} s CPU, {count} steps", flush=True)
     show(f"{prefix}_cpu_s", sum(cpu for _, cpu, _ in phases))
     show(f"{prefix}_steps", sum(count for _, _, count in phases))
@@ -333,15 +552,6 @@ def show_phases(prefix, phases):
 def preset(icp, vc):
     """Forced pulse width in ns that moves the differential control by vc through C1."""
     return abs(vc) * C1_NOMINAL / (2 * icp) * 1e9
-
-
-def frequency_before(raw, args, start_ns, stop_ns, phase_domain):
-    """Output frequency error in percent over a window with the PFD off."""
-    waves = rawfile.read_raw(raw)
-    fnom = args.n * args.fref_mhz * 1e6
-    out = output_edges(waves, fnom, phase_domain)
-    return (edges.average_frequency_hz(out, start_ns * 1e-9, stop_ns * 1e-9, "output")
-            / fnom - 1) * 100
 
 
 def output_edges(waves, fnom, phase_domain):
@@ -353,89 +563,98 @@ def output_edges(waves, fnom, phase_domain):
 
 
 def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
-    """Power-up with C1 shorted, control preset by a forced pump pulse and trimmed until the
-    frequency error is under PRESET_TOLERANCE_PCT, then the run with the reference placed
-    step_ps ahead of the feedback edge."""
+    """Power-up with C1 shorted until the filter common mode settles, and the control preset
+    by trains of forced pump pulses, trimmed within the run. The run starts the loop once
+    the frequency error is within tolerance, with the reference step_ps ahead of the
+    feedback edge. A run that misses ends after its last trim, and the next pass starts
+    again with a first train sized from the first errors of the passes so far."""
     icp = 6.25e-6 * args.code
-    hold_off = args.power_up_ns
-    window = (hold_off + 20.0 + preset(icp, 0.5) + 60.0, hold_off + 20.0 + preset(icp, 0.5) + 100.0)
-    target_vc = vc
+    longest = preset(icp, PRESET_LIMIT_V)
+    largest_step = preset(icp, PRESET_STEP_V)
+    fnom = args.n * args.fref_mhz * 1e6
     started = time.time()
-    for attempt in range(PRESET_PASSES):
-        width = preset(icp, vc)
-        force = (hold_off + 20.0, width, "up" if vc > 0 else "dn") if width > 0.05 else None
-        free = corner.work / "settle_free.raw"
-        deck = corner.work / "settle_free.sp"
-        write_loop_deck(deck, corner, args, replace, band,
-                        Schedule(window[1] + 20.0, hold_off, force), tmax_ps, free, fit)
-        run_ngspice(deck, corner.work / "settle_free.log")
-        error = frequency_before(free, args, *window, fit is not None)
-        print(f"# preset pass {attempt + 1}: forced {width:.3f} ns, frequency error {error:+.4f} %",
-              flush=True)
-        if abs(error) < PRESET_TOLERANCE_PCT or fit is None:
+
+    # Error per ns of up pulse, from C1 and the fitted gain at the preset control
+    slope = 2 * icp / C1_NOMINAL * 1e-9 * 100.0
+    if fit is not None:
+        slope *= (fit[1] + 2 * fit[2] * vc) / fnom
+    width = math.copysign(preset(icp, vc), vc)
+    trials = []
+    for attempt in range(1, PRESET_PASSES + 1):
+        last = attempt == PRESET_PASSES
+        tolerance = None
+        if fit is not None:
+            tolerance = (PRESET_TOLERANCE_PCT, PRESET_LIMIT_PCT if last else PRESET_TOLERANCE_PCT)
+        force = (abs(width), "up" if width > 0 else "dn") if abs(width) > 0.05 else None
+        start = LoopStart(force, slope, largest_step, tolerance, args.step_ps, args.run_ns,
+                          args.power_up_ns)
+        raw = corner.work / f"settle_pass{attempt}.raw"
+        deck = corner.work / f"settle_pass{attempt}.sp"
+        write_loop_deck(deck, corner, args, replace, band, Schedule(start.stop_ns(args.fref_mhz)),
+                        tmax_ps, raw, fit, options=f"{OPTIONS} {SETTLE_OPTIONS}", start=start)
+        log = run_ngspice(deck, corner.work / f"settle_pass{attempt}.log")
+        show_phases(f"settle_pass{attempt}", cpu_log(log))
+        found = dict(re.findall(r"^(hold_off|cm_settled|ref_at) (\S+)$", log, flags=re.M))
+        checks = [tuple(float(x) for x in row)
+                  for row in re.findall(r"^preset_check (\S+) (\S+) (\S+)$", log, flags=re.M)]
+        if "hold_off" not in found or (fit is not None and not checks):
+            sys.exit(f"preset pass {attempt}: the control script stopped early; see {log}")
+        hold_off = float(found["hold_off"]) * 1e9
+        waves = rawfile.read_raw(raw)
+        common = control_at(waves, (hold_off - 1.0) * 1e-9)
+        if found.get("cm_settled") != "1":
+            print(f"# the filter common mode was {common[0]:.3f} V against vrep {common[1]:.3f} V "
+                  f"when hold fell at the {args.power_up_ns:.0f} ns limit", flush=True)
+        if fit is None:
+            span = start.force_span_ns()
+            window = (hold_off + FORCE_DELAY_NS + span + WINDOW_NS[0],
+                      hold_off + FORCE_DELAY_NS + span + WINDOW_NS[1])
+            error = None
+        else:
+            window = (checks[-1][0] * 1e9, checks[-1][1] * 1e9)
+            error = checks[-1][2]
+        reached = window_control(waves, window)
+        print(f"# preset pass {attempt}: hold off at {hold_off:.1f} ns, first train {width:+.3f} ns "
+              f"in {start.pulses()[0]} pulses, errors "
+              + (" ".join(f"{check[2]:+.4f}" for check in checks) or "unchecked")
+              + f" %, control {reached * 1e3:+.1f} mV against {vc * 1e3:+.1f} mV", flush=True)
+        if "ref_at" in found:
+            ref_at = float(found["ref_at"]) * 1e9
+            if fit is not None:
+                period = 1e3 / args.fref_mhz
+                ref_at = REF_FIRST_NS + round((ref_at - REF_FIRST_NS) / period) * period
+            return raw, ref_at, window, time.time() - started
+
+        # Further passes repeat the same power-up, so an unsettled common mode ends the run.
+        if found.get("cm_settled") != "1":
+            sys.exit(f"the filter common mode did not settle within {args.power_up_ns:.0f} ns of "
+                     f"power-up ({common[0]:.3f} V against vrep {common[1]:.3f} V), and the C1 "
+                     f"preset missed by {error:+.4f} %")
+        trials.append((width, checks[0][2]))
+        if last:
             break
-        f0, k1, k2 = fit
-        reached = control_for(f0, k1, k2, args.n * args.fref_mhz * 1e6 * (1 + error / 100))
-        if reached is None or reached * target_vc <= 0:
+        following = figures.next_preset_width(trials, slope, longest, largest_step)
+        if abs(following - width) < 0.001:
             break
-        vc *= target_vc / reached
-    t_fb = first_edge_after(free, "v(fb)", corner.vdd / 2, window[1] * 1e-9) * 1e9
-
-    ref_at = t_fb - args.step_ps * 1e-3
-    raw = corner.work / "settle.raw"
-    deck = corner.work / "settle.sp"
-    marks = (("pfd_on", t_fb - 2.0),)
-    write_loop_deck(deck, corner, args, replace, band,
-                    Schedule(ref_at + args.run_ns, hold_off, force, t_fb - 2.0, ref_at, marks=marks),
-                    tmax_ps, raw, fit)
-    log = run_ngspice(deck, corner.work / "settle.log")
-    show_phases("settle", cpu_log(log))
-    return raw, ref_at, window, time.time() - started
+        width = following
+    sys.exit(f"the C1 preset left a frequency error of {error:+.4f} % after {len(trials)} runs "
+             f"of {PRESET_TRIMS} trims (limit {PRESET_LIMIT_PCT} %); the control reached "
+             f"{reached * 1e3:+.1f} mV against {vc * 1e3:+.1f} mV, and the filter common mode "
+             f"was {common[0]:.3f} V against vrep {common[1]:.3f} V when hold fell")
 
 
-def ten_run(corner, args, band, vc, tmax_ps):
-    """The whole transistor deck from zero: ring still through the common-mode settle, C1
-    preset, ring started, then ten reference cycles from step_ps off the feedback edge."""
-    icp = 6.25e-6 * args.code
-    hold_off = args.power_up_ns
-    width = preset(icp, vc)
-    force = (hold_off + 20.0, width, "up" if vc > 0 else "dn") if width > 0.05 else None
-    ring_on = hold_off + 20.0 + width + 30.0
-
-    # A short current pulse into one ring node stands in for the noise that starts a real
-    # ring; the simulated ring is symmetric and could sit at its balance point.
-    kick = [f"ikick xpll.oscp 0 pulse(0 1m {ring_on + TEN_KICK_NS:.3f}n 10p 10p 40p 1)"]
-    tstep = TEN_TSTEP_PS
-    free = corner.work / "ten_free.raw"
-    deck = corner.work / "ten_free.sp"
-    write_loop_deck(deck, corner, args, {}, band,
-                    Schedule(ring_on + 30.0, hold_off, force, ring_on=ring_on, ramp=TEN_RAMP_NS,
-                             marks=(("ring_on", ring_on),)),
-                    tmax_ps, free, tstep_ps=tstep, extra=kick, options=f"{OPTIONS} {TEN_OPTIONS}")
-    log = run_ngspice(deck, corner.work / "ten_free.log")
-    show_phases("ten_free", cpu_log(log))
-    waves = rawfile.read_raw(free)
-    fb = edges.crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rising", 0.1 * corner.vdd)
-    fb = fb[fb > ring_on * 1e-9]
-    if fb.size < 2:
-        sys.exit("ten-cycle run: the divider gave fewer than two edges after the ring started")
-    t_fb = float(fb[1]) * 1e9
-
-    ref_at = t_fb - args.step_ps * 1e-3
-    period = 1e3 / args.fref_mhz
-    raw = corner.work / "ten.raw"
-    deck = corner.work / "ten.sp"
-    marks = (("ring_on", ring_on), ("pfd_on", t_fb - 2.0))
-    write_loop_deck(deck, corner, args, {}, band,
-                    Schedule(ref_at + args.ten_cycles * period + 1.0, hold_off, force, t_fb - 2.0,
-                             ref_at, ramp=TEN_RAMP_NS, ring_on=ring_on, marks=marks),
-                    tmax_ps, raw, tstep_ps=tstep, extra=kick, options=f"{OPTIONS} {TEN_OPTIONS}")
-    log = run_ngspice(deck, corner.work / "ten.log")
-    show_phases("ten", cpu_log(log))
-    return raw, ref_at, ring_on
+def control_at(waves, moment_s):
+    """Filter output common mode and vrep at one moment."""
+    t = waves["time"]
+    middle = 0.5 * (waves["v(xpll.ctlp)"] + waves["v(xpll.ctln)"])
+    return float(np.interp(moment_s, t, middle)), float(np.interp(moment_s, t, waves["v(xpll.vrep)"]))
 
 
-# FIGURES
+def window_control(waves, window):
+    t = waves["time"]
+    return edges.window_mean(t, waves["v(xpll.ctlp)"] - waves["v(xpll.ctln)"], window[0] * 1e-9,
+                             window[1] * 1e-9)
+
 
 def settle_figures(raw, args, corner, ref_at, window, phase_domain=True):
     waves = rawfile.read_raw(raw)
@@ -459,8 +678,8 @@ def settle_figures(raw, args, corner, ref_at, window, phase_domain=True):
     ref = figures.reference_edges_s(t, waves["v(ref)"], corner.vdd, fref)
     ends, ppm = figures.cycle_frequency_ppm(out, ref, args.n, fref)
     at, error_s = figures.phase_errors_s(t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref)
-    print("# phase error at each reference edge, ps: "
-          + " ".join(f"{e * 1e12:.1f}" for e in error_s), flush=True)
+    print("# phase error at each reference edge from the step, ps: "
+          + " ".join(f"{e * 1e12:.1f}" for e in error_s[at >= (ref_at - 0.1) * 1e-9]), flush=True)
     for name, times, values, limit in (("time_100ppm_ns", ends, ppm, 100.0),
                                        ("time_10ps_ns", at, error_s, 10e-12)):
         try:
@@ -470,37 +689,6 @@ def settle_figures(raw, args, corner, ref_at, window, phase_domain=True):
     start16, stop16 = figures.last_cycles(t, fref, args.spur_window)
     result["spur_dbc"] = figures.spur_from_edges_dbc(out, fref, start16, stop16)
     result.update(common_figures(waves, args, corner))
-    return result
-
-
-def ten_figures(raw, args, corner, ref_at):
-    waves = rawfile.read_raw(raw)
-    fref = args.fref_mhz * 1e6
-    t = waves["time"]
-    out = output_edges(waves, args.n * fref, False)
-    fb = edges.crossings(t, waves["v(fb)"], corner.vdd / 2, "rising", 0.1 * corner.vdd)
-    fb = fb[fb > (ref_at - 1.0) * 1e-9]
-    counts = figures.cycles_between(out, fb)
-    if counts.size < args.ten_cycles - 1:
-        sys.exit(f"ten-cycle run: {counts.size} feedback periods counted, "
-                 f"{args.ten_cycles - 1} needed")
-    print("# output cycles a feedback period: " + " ".join(str(c) for c in counts), flush=True)
-    at, error_s = figures.phase_errors_s(t, waves["v(ref)"], waves["v(fb)"], corner.vdd, fref)
-    print("# phase error at each reference edge, ps: "
-          + " ".join(f"{e * 1e12:.1f}" for e in error_s), flush=True)
-    vdiff = waves["v(xpll.ctlp)"] - waves["v(xpll.ctln)"]
-    before = float(np.interp((ref_at - 0.5) * 1e-9, t, vdiff))
-    after = float(np.interp(t[-1], t, vdiff))
-
-    # The reference leads, so fb is late and the ring must speed up: the pump must raise
-    # the differential control, and the phase error must shrink.
-    expected = 1.0 if args.step_ps > 0 else -1.0
-    result = {"count_err": int(np.max(np.abs(counts - args.n)))}
-    result["control_step_mv"] = (after - before) * 1e3
-    result["phase_first_ps"] = float(error_s[0] * 1e12)
-    result["phase_last_ps"] = float(error_s[-1] * 1e12)
-    result["correction_ok"] = int((after - before) * expected > 0
-                                  and abs(error_s[-1]) < abs(error_s[0]))
     return result
 
 
@@ -594,24 +782,29 @@ def choose_band(corner, args, vrep):
     return band, vc, fit, power
 
 
-def main():
-    parser = argparse.ArgumentParser()
+def loop_arguments(parser):
+    """Options shared with the ten-cycle bench."""
     parser.add_argument("--n", type=int, default=31)
     parser.add_argument("--fref-mhz", type=float, default=125.0)
     parser.add_argument("--code", type=int, default=16)
     parser.add_argument("--band", type=int)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    loop_arguments(parser)
     parser.add_argument("--step-ps", type=float, default=300.0)
     parser.add_argument("--run-ns", type=float, default=500.0)
-    parser.add_argument("--power-up-ns", type=float, default=600.0)
+    parser.add_argument("--power-up-ns", type=float,
+                        help="hold at power-up; in the settling run the longest hold, "
+                             "1000 ns by default as in the sequencer's common-mode settle")
     parser.add_argument("--window", type=int, default=10)
     parser.add_argument("--spur-window", type=int, default=16)
-    parser.add_argument("--ten", action="store_true",
-                        help="ten reference cycles of the whole transistor deck")
-    parser.add_argument("--ten-cycles", type=int, default=10)
-    parser.add_argument("--ten-tmax-ps", type=float, default=1000.0)
     parser.add_argument("--behav", action="store_true",
                         help="every block as its behavioural stand-in")
     args = parser.parse_args()
+    if args.power_up_ns is None:
+        args.power_up_ns = 1000.0
     corner = Corner()
     fref = args.fref_mhz * 1e6
     fnom = args.n * fref
@@ -633,13 +826,6 @@ def main():
     show("band", band)
     show("preset_vc_mv", vc * 1e3)
     show("krel_per_v", (fit[1] + 2 * fit[2] * vc) / fnom)
-
-    if args.ten:
-        raw, ref_at, ring_on = ten_run(corner, args, band, vc, args.ten_tmax_ps)
-        for name, value in ten_figures(raw, args, corner, ref_at).items():
-            show(name, value)
-        show("wall_s", time.time() - wall)
-        return
 
     # SETTLING RUN, PHASE-DOMAIN OSCILLATOR AND DIVIDER
     show("ring_divider_clkout_mw", ring_power * 1e3)

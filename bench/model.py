@@ -23,11 +23,20 @@ OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=1000"
 # the default gmin and its stepping.
 FILTER_OPTIONS = "method=trap rshunt=1e10 itl1=1000 itl6=200"
 FILTER_RAMP_UA = 300.0        # hold ramp, differential current each way
+FILTER_FIT_LOW_HZ = 1e4
+FILTER_FIT_HIGH_HZ = 3e9
+FILTER_FIT_MISFIT = 0.15      # rms of log magnitude and phase, Np
 FREF = 125e6
 
 RING_START_NS = 2.0
 RING_SETTLE_NS = 0.35         # after a band change
 RING_PERIODS = 4              # periods counted at each band
+# At the slow corner the ring runs up to 30 % below guess_hz, so each band's
+# window is sized for a ring this much slower than the guess. The band changes
+# are placed on a 10 ps grid. A change a few femtoseconds off the 5 ps time
+# step has left a step of 1e-22 s that a VBIC device of the ring could not
+# converge in.
+RING_GUESS_MARGIN = 0.6
 RING_LEVELS = (-0.5, -0.25, 0.0, 0.25, 0.5)
 RING_LEVEL_SETTLE_NS = 1.8
 SWEEP_TARGETS_HZ = (31 * FREF, 16 * FREF)
@@ -85,6 +94,36 @@ def run_deck(corner, name, lines):
     deck = corner.work / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return run_ngspice(deck, corner.work / f"{name}.log")
+
+
+def transient(corner, name, lines, saves, step, stop_ns):
+    """Run one transient deck and read back its binary waveforms."""
+    raw = corner.work / f"{name}.raw"
+    lines += control_block(["set filetype=binary", f"save {saves}",
+                            f"tran {step} {stop_ns:.4f}n 0 {step}", f"write {raw}"])
+    run_deck(corner, name, lines)
+    return rawfile.read_raw(raw)
+
+
+def filter_instances(ports):
+    """The opamp and lpf_net between ip/in and ctlp/ctln, as in the loop."""
+    return [instance(ports, "op", "opamp", {
+                "inp": "ip", "inn": "in", "outp": "ctlp", "outn": "ctln", "cmc": "cmc",
+                "ibias": "ibop", "vddhv": "vddhv", "vss": "0"}),
+            instance(ports, "lpf", "lpf_net", {
+                "inp": "ip", "inn": "in", "outp": "ctlp", "outn": "ctln", "hold": "hold",
+                "vdd": "vdd", "vddhv": "vddhv", "vss": "0"})]
+
+
+def input_buffers():
+    """Reference and feedback each through two inverters, as the PFD sees them."""
+    lines = []
+    for name, source in (("r", "rsrc"), ("f", "fsrc")):
+        lines += [f"x{name}p1 {name}1 {source} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+                  f"x{name}n1 {name}1 {source} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+                  f"x{name}p2 {name}2 {name}1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
+                  f"x{name}n2 {name}2 {name}1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1"]
+    return lines
 
 
 def echoed(log, name):
@@ -145,11 +184,7 @@ def ring_deck(corner, ports, name, vrep, control, band_changes, stop_ns):
         "vdd": "vdd", "vddhv": "vddhv", "vss": "0"}))
     lines += ["cout clk_out 0 150f", "ikick oscp 0 pulse(0 1m 0 10p 10p 40p 1)"]
 
-    raw = corner.work / f"{name}.raw"
-    lines += control_block(["set filetype=binary", "save v(oscp) v(oscn) v(ctlp) v(ctln)",
-                            f"tran 5p {stop_ns:.4f}n 0 5p", f"write {raw}"])
-    run_deck(corner, name, lines)
-    waves = rawfile.read_raw(raw)
+    waves = transient(corner, name, lines, "v(oscp) v(oscn) v(ctlp) v(ctln)", "5p", stop_ns)
     t = waves["time"]
     rising = edges.crossings(t, waves["v(oscp)"] - waves["v(oscn)"], 0.0, "rising", 0.02)
     return rising, t, waves["v(ctlp)"] - waves["v(ctln)"]
@@ -164,7 +199,8 @@ def ring_bands(corner, ports, vrep):
     """Frequency of every band at zero control, the fastest first."""
     changes, windows, start = [(0.0, 0)], [], RING_START_NS
     for band in range(16):
-        length = RING_SETTLE_NS + RING_PERIODS / guess_hz(band) * 1e9
+        length = round(RING_SETTLE_NS + RING_PERIODS / (RING_GUESS_MARGIN * guess_hz(band)) * 1e9,
+                       2)
         if band > 0:
             changes.append((start, band))
         windows.append((start + RING_SETTLE_NS, start + length))
@@ -189,7 +225,7 @@ def ring_sweeps(corner, ports, vrep, bands, f0):
     control, changes, windows, start = [], [], [], 0.0
     for index, band in enumerate(bands):
         levels = RING_LEVELS if index % 2 == 0 else RING_LEVELS[::-1]
-        length = RING_LEVEL_SETTLE_NS + RING_PERIODS / f0[band] * 1e9
+        length = round(RING_LEVEL_SETTLE_NS + RING_PERIODS / f0[band] * 1e9, 2)
         changes.append((start, band))
         for number, level in enumerate(levels):
             control.append((start, level))
@@ -316,11 +352,7 @@ def measure_pfd(corner, ports):
     # Reference and feedback through two inverters each, with 40 ps edges
     lines += [f"vref rsrc 0 pulse(0 {corner.vdd} 1n 40p 40p 3.96n 8n)",
               f"vfb fsrc 0 pulse(0 {corner.vdd} 1n 40p 40p 3.66n 8n)"]
-    for name, source in (("r", "rsrc"), ("f", "fsrc")):
-        lines += [f"x{name}p1 {name}1 {source} vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-                  f"x{name}n1 {name}1 {source} 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
-                  f"x{name}p2 {name}2 {name}1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1",
-                  f"x{name}n2 {name}2 {name}1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1"]
+    lines += input_buffers()
     lines += ["vrefi r2 ref 0", "vfbi f2 fb 0", "ren vdd en 1k", "rfu frc_up 0 1k",
               "rfd frc_dn 0 1k"]
     lines.append(instance(ports, "pfd", "pfd", {
@@ -358,6 +390,120 @@ def measure_pfd(corner, ports):
     return params
 
 
+# DETECTOR AND PUMP CHARGE
+
+CHARGE_PHASES_PS = (20, 50, 100, 200, 300, 500, 1000, 2000)
+CHARGE_CODE = 16
+CHARGE_START_NS = 4.0
+
+
+def charge_phases():
+    """Phase error of each reference cycle, fb late when positive. The first
+    two cycles settle at zero and the signs alternate, so that the filter
+    stays near its centre."""
+    phases = [0.0, 0.0]
+    for phase in CHARGE_PHASES_PS:
+        phases += [float(phase), -float(phase)]
+    return phases
+
+
+def measure_charge(corner, ports, vrep, current_ua):
+    """Net charge of the detector and pump over each reference cycle against
+    phase error, into the real opamp and lpf_net, and the pump's shortening
+    of each side that makes the model's pulses carry the same charge."""
+    period = 1e9 / FREF
+    phases = charge_phases()
+    lines = deck_head(corner, "detector and pump charge")
+    lines += [f"vdd vdd 0 {corner.vdd}", f"vhv vddhv 0 {corner.vddhv}", "iref 0 iref dc 20u",
+              "iop vddhv ibop dc 20u", f"vrep vrep 0 {vrep}"]
+
+    # Reference and feedback through two inverters each, with 40 ps edges
+    fb = [(0.0, 0.0)]
+    for k, phase in enumerate(phases):
+        rise = CHARGE_START_NS + k * period + phase * 1e-3
+        fb += [(rise, 0.0), (rise + 0.04, corner.vdd), (rise + 3.7, corner.vdd),
+               (rise + 3.74, 0.0)]
+    lines += [f"vref rsrc 0 pulse(0 {corner.vdd} {CHARGE_START_NS}n 40p 40p "
+              f"{period / 2 - 0.04:.4f}n {period:.4f}n)", f"vfb fsrc 0 {pwl(fb)}"]
+    lines += input_buffers()
+    lines += ["vrefi r2 ref 0", "vfbi f2 fb 0", "rfu frc_up 0 1k", "rfd frc_dn 0 1k",
+              f"ven ens 0 pwl(0 0 1n 0 1.05n {corner.vdd})", "ren ens en 1k"]
+    lines.append(instance(ports, "pfd", "pfd", {
+        "ref": "ref", "fb": "fb", "en": "en", "frc_up": "frc_up", "frc_dn": "frc_dn", "up": "up",
+        "upb": "upb", "dn": "dn", "dnb": "dnb", "vdd": "vdd", "vss": "0"}))
+    lines += [f"cw{pin} {pin} 0 8f" for pin in ("up", "upb", "dn", "dnb")]
+
+    # Pump at the fixed code, its outputs through probes into the filter
+    for k in range(5):
+        lines += [f"vc{k} code{k}s 0 {((CHARGE_CODE >> k) & 1) * corner.vdd}",
+                  f"rc{k} code{k}s code{k} 1k"]
+    nets = pump_nets()
+    nets.update({"outp": "pump_p", "outn": "pump_n"})
+    lines.append(instance(ports, "pump", "pump", nets))
+    lines += ["cidle idle 0 20f", "vip ip pump_p 0", "vin in pump_n 0", "cwip ip 0 6f",
+              "cwin in 0 6f"]
+    lines += filter_instances(ports)
+    lines += ["vhold hold 0 0", "cwctlp ctlp 0 45f", "cwctln ctln 0 45f"]
+
+    # The sampled cmfb moves no differential charge, so an ideal common-mode
+    # loop stands in for it, bounded so that the operating point cannot run
+    # away. The 1 Gohm paths fix the integrator's DC point.
+    lines += ["bcm 0 cmc i = 1u*tanh(10*((v(ctlp) + v(ctln))/2 - v(vrep)))",
+              "rcm cmc cmcmid 1meg", "vcm cmcmid 0 1.3", "ccm cmc 0 3.3p",
+              "rdcp ip ctlp 1g", "rdcn in ctln 1g",
+              f".nodeset v(ctlp)={vrep} v(ctln)={vrep} v(ip)={vrep} v(in)={vrep} v(cmc)=1.3"]
+
+    stop = CHARGE_START_NS + (len(phases) + 0.6) * period
+    waves = transient(corner, "charge", lines, "i(vip) i(vin) v(ctlp) v(ctln)", "20p", stop)
+
+    # Charge a side of each cycle, from 3 ns before to 5 ns after its
+    # reference edge. A positive net charge leaves ip, as an up pulse does.
+    t = waves["time"]
+    current = (waves["i(vip)"] - waves["i(vin)"]) / 2
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
+    edge = [(CHARGE_START_NS + k * period) * 1e-9 for k in range(len(phases))]
+    cycle = [float(np.interp(e + 5e-9, t, charge) - np.interp(e - 3e-9, t, charge))
+             for e in edge]
+    swing = np.max(np.abs(waves["v(ctlp)"] - waves["v(ctln)"]))
+    if swing > 1.0:
+        raise BenchError(f"the filter output reached {swing:.2f} V in the charge run")
+    return charge_fit(phases[1:], cycle[1:], current_ua * 1e-6)
+
+
+def charge_fit(phases, charges, icp):
+    """Shortening of the up and dn windows against the excess width of the
+    pulse over the lock width, from the net charge of each cycle. With the
+    lock width w0 and the shortening s(x) of a pulse w0 + x, a cycle at phase
+    p > 0 carries icp (p - s_up(p) + s_dn(0)), and one at p < 0 carries
+    -icp (|p| - s_dn(|p|) + s_up(0)). The lock charge is split evenly."""
+    found = {}
+    for phase, charge in zip(phases, charges):
+        found.setdefault(phase, []).append(charge)
+    q = {phase: float(np.mean(values)) for phase, values in found.items()}
+    if 0.0 not in q or any(p not in q or -p not in q for p in CHARGE_PHASES_PS):
+        raise BenchError("the charge run lacks a phase")
+    lock = q[0.0] / icp * 1e12
+    params = {"pump_short_points": len(CHARGE_PHASES_PS) + 1, "pump_short_x_ps_0": 0.0,
+              "pump_short_up_ps_0": -lock / 2, "pump_short_dn_ps_0": lock / 2}
+    for k, phase in enumerate(CHARGE_PHASES_PS, 1):
+        params[f"pump_short_x_ps_{k}"] = float(phase)
+        params[f"pump_short_up_ps_{k}"] = phase + lock / 2 - q[phase] / icp * 1e12
+        params[f"pump_short_dn_ps_{k}"] = phase - lock / 2 + q[-phase] / icp * 1e12
+    for name, value in params.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} came out as {value}")
+
+    def gain(phase):
+        return (q[phase] - q[-phase]) / (icp * 2 * phase * 1e-12)
+
+    notes = [f"detector and pump: {q[0.0] * 1e15:+.2f} fC a cycle in lock, gain "
+             f"{gain(20):.3f}, {gain(100):.3f}, {gain(300):.3f} and {gain(2000):.3f} Icp "
+             f"over +-20, 100, 300 and 2000 ps"]
+    notes += [f"charge at {p:+.0f} ps: {q[p] * 1e15:+.2f} fC"
+              for p in sorted(q)]
+    return params, notes
+
+
 # FILTER
 
 def filter_deck(corner, ports, vrep, name, hold, analyses, current="dc 0 ac 1"):
@@ -377,12 +523,7 @@ def filter_deck(corner, ports, vrep, name, hold, analyses, current="dc 0 ac 1"):
     nets = pump_nets()
     nets.update({"outp": "ip", "outn": "in"})
     lines.append(instance(ports, "pump", "pump", nets))
-    lines.append(instance(ports, "op", "opamp", {
-        "inp": "ip", "inn": "in", "outp": "ctlp", "outn": "ctln", "cmc": "cmc", "ibias": "ibop",
-        "vddhv": "vddhv", "vss": "0"}))
-    lines.append(instance(ports, "lpf", "lpf_net", {
-        "inp": "ip", "inn": "in", "outp": "ctlp", "outn": "ctln", "hold": "hold", "vdd": "vdd",
-        "vddhv": "vddhv", "vss": "0"}))
+    lines += filter_instances(ports)
     lines.append(instance(ports, "cm", "cmfb", {
         "outp": "ctlp", "outn": "ctln", "vrep": "vrep", "idle": "idlecm", "pfd_en": "pfd_en",
         "cmc": "cmchold", "ibias": "ibcm", "vdd": "vdd", "vddhv": "vddhv", "vss": "0"}))
@@ -428,22 +569,37 @@ def measure_filter(corner, ports, vrep):
     gain = -o / x
     params = {}
 
-    # Opamp: gain and unity-gain frequency with its loads
-    params["opamp_gain"] = float(np.abs(gain[0]))
-    params["opamp_gbw_hz"] = analysis.unity_crossing(freq, np.abs(gain), "the opamp gain")
-
     # lpf_net alone
     admittance = 1.0 / waves["v(refin)"]
     band = (freq >= 1e4) & (freq <= 3e8)
     r, c1, c2 = analysis.lpf_values(freq[band], admittance[band])
     params.update({"filter_r_ohm": r, "filter_c1_f": c1, "filter_c2_f": c2})
 
-    # Summing node of the differential half circuit: i = jw Cin x + (x - o)/Zf
-    # with i = 2 A, taken where the opamp still has gain
+    # Opamp with its loads, and a first guess of the summing node from
+    # i = jw Cin x + (x - o)/Zf with i = 2 A, where the opamp still has gain
+    loaded_gain = float(np.abs(gain[0]))
+    crossing = analysis.unity_crossing(freq, np.abs(gain), "the opamp gain")
     w = 2 * np.pi * freq
     cin = ((2.0 - (x - o) * admittance) / (1j * w * x)).real
     near = (freq >= 2e7) & (freq <= 1e8)
-    params["filter_cin_f"] = float(np.median(cin[near]))
+    margin = 180.0 + float(np.degrees(np.angle(np.interp(crossing, freq, gain))))
+    notes = [f"opamp with its loads: gain {loaded_gain:.0f}, unity at {crossing * 1e-6:.0f} MHz "
+             f"with {margin:.1f} deg left"]
+
+    # Two-pole opamp behind an output resistance, fitted to the transimpedance
+    # from the pump to the control and to the summing node. The single pole at
+    # the unity crossing misses the feedforward through C2 and the ringing
+    # after each pump pulse.
+    fitted = (freq >= FILTER_FIT_LOW_HZ) & (freq <= FILTER_FIT_HIGH_HZ)
+    guess = (loaded_gain, crossing, 2 * crossing, 500.0, 0.5e-12, float(np.median(cin[near])))
+    values, misfit = analysis.fit_filter(freq[fitted], o[fitted] / 2, x[fitted] / 2, r, c1, c2,
+                                         guess)
+    if misfit > FILTER_FIT_MISFIT:
+        raise BenchError(f"the two-pole opamp fits the filter only within {misfit:.3f} Np rms")
+    params.update(dict(zip(analysis.FILTER_FIT_NAMES, (float(v) for v in values))))
+    notes.append("opamp fit: " + ", ".join(f"{name} {params[name]:.4g}"
+                                           for name in analysis.FILTER_FIT_NAMES)
+                 + f", within {misfit:.3f} Np rms")
 
     # Common-mode loop, closed while idle: its crossover sets the time constant,
     # with the PFD enabled and in the start mode
@@ -466,7 +622,7 @@ def measure_filter(corner, ports, vrep):
     current = np.interp(time_s, times, levels)
     out = held["v(ctlp)"] - held["v(ctln)"]
     params["filter_rhold_ohm"], params["opamp_swing_v"] = hold_and_swing(time_s, current, out, r)
-    return params
+    return params, notes
 
 
 def hold_and_swing(time_s, current, out, r):
@@ -515,13 +671,9 @@ def measure_divider(corner, ports):
     lines.append("cfb fb 0 15f")
     release = (release_ns + 0.025) * 1e-9
     stop = release * 1e9 + (DIV_RESTART_COUNT + 10) / fin * 1e9
-    raw = corner.work / "divider.raw"
-    lines += control_block(["set filetype=binary", "save v(fb) v(fbp) v(fbn)",
-                            f"tran 10p {stop:.4f}n 0 10p", f"write {raw}"])
-    run_deck(corner, "divider", lines)
+    waves = transient(corner, "divider", lines, "v(fb) v(fbp) v(fbn)", "10p", stop)
 
     # The feedback edge, and the rising CML crossing that made it
-    waves = rawfile.read_raw(raw)
     t = waves["time"]
     fb = edges.crossings(t, waves["v(fb)"], corner.vdd / 2, "rising", 0.1 * corner.vdd)
     fb = fb[fb > release]
@@ -585,8 +737,49 @@ def lock_times(result):
     return times
 
 
-def step_figures(result, n):
-    start = result.mark(f"step_{n}")
+START_STEPS = (("bias", ("S_OFF", "S_BIAS")), ("cm", ("S_SETTLE",)),
+               ("band", ("S_RING", "S_SEARCH", "S_NEIGHBOUR")),
+               ("trim", ("S_TRIM_UP", "S_TRIM_DN", "S_DIVIDE")),
+               ("lock", ("S_PRELOCK", "S_LOCK", "S_LOCKED")))
+
+
+def sequencer_steps():
+    """Start-up step of each sequencer state code, from the state names of
+    the RTL, and the code of the off state."""
+    text = (ROOT / "rtl" / "hoatileclock_seq.sv").read_text()
+    codes = {name: int(value) for name, value in
+             re.findall(r"localparam\s+logic\s*\[4:0\]\s*(S_\w+)\s*=\s*5'd(\d+)", text)}
+    steps = {}
+    for step, names in START_STEPS:
+        for name in names:
+            if name not in codes:
+                raise BenchError(f"sequencer state {name} is not in the RTL")
+            steps[codes[name]] = step
+    return steps, codes["S_OFF"]
+
+
+def start_steps(result, locks):
+    """Time of each cold start spent in each start-up step, up to lock. A
+    state outside the start-up steps (a failure) counts against none of them,
+    so the steps then do not add up to the cold start."""
+    steps, off = sequencer_steps()
+    changes = [(0.0, off)] + result.states
+    found = {}
+    for n, lock in locks.items():
+        start = result.mark(f"cold_{n}")
+        stop = start + lock
+        spent = {step: 0.0 for step, _ in START_STEPS}
+        for k, (at, state) in enumerate(changes):
+            until = changes[k + 1][0] if k + 1 < len(changes) else math.inf
+            begin, end = max(at, start), min(until, stop)
+            if end > begin and state in steps:
+                spent[steps[state]] += end - begin
+        found[n] = spent
+    return found
+
+
+def step_figures(result, n, mark=None):
+    start = result.mark(mark or f"step_{n}")
     before = [e for t, e in result.compares if t < start]
     after = [e for t, e in result.compares if t > start]
     if len(before) < 5:
@@ -618,6 +811,52 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# LOOP-GAIN SWEEP
+
+def gain_label(gain):
+    return f"g{round(gain * 100):03d}"
+
+
+def gain_scenario(gains):
+    """Cold start at N = 16 and 31 for each gain, then the phase step with
+    both pump currents scaled by the gain. The trim runs at the measured
+    currents, so the scale acts on the loop gain it set."""
+    script = ["trace off"]
+    shift = 0.0
+    for gain in gains:
+        for n in STEP_SETTINGS:
+            shift += STEP_PS
+            script += [f"write 1 {n - 16}", "write 0 1", f"until locked 1 {LOCK_WAIT_US}",
+                       f"knob pump_scale {gain}", "wait 3", "trace on", "wait 1",
+                       f"mark step_{n}_{gain_label(gain)}", f"shift {shift}",
+                       f"wait {STEP_CYCLES / FREF * 1e6}", "trace off", "knob pump_scale 1",
+                       "write 0 0", "wait 0.5"]
+    script += [f"read {n}" for n in STEP_SETTINGS]
+    return script
+
+
+def run_gains(work, params_path, simulator, gains, out):
+    model = model_run.Model(work / "model", simulator)
+    result = model.run("loop_gain", gain_scenario(gains), params_path, max_us=2000.0)
+    for line in result.failures:
+        print(f"# {line}")
+    for n, value, _ in result.reads:
+        print(f"# N = {n}: band {value & 15}, code {(value >> 4) & 31}")
+    rows = []
+    for gain in gains:
+        for n in STEP_SETTINGS:
+            try:
+                bandwidth, peaking = step_figures(result, n, f"step_{n}_{gain_label(gain)}")
+            except (analysis.AnalysisError, model_run.ModelError) as error:
+                print(f"# step at N = {n}, loop gain {gain}: {error}")
+                bandwidth, peaking = 0.0, 99.0
+            show(f"bw_n{n}_{gain_label(gain)}_mhz", bandwidth * 1e-6)
+            show(f"peak_n{n}_{gain_label(gain)}_db", peaking)
+            rows.append(f"{os.environ.get('SIGNOFF_CORNER', '-')} {gain:g} {n} "
+                        f"{bandwidth * 1e-6:.3f} {peaking:.3f}")
+    Path(out).write_text("# corner loop_gain n bandwidth_mhz peaking_db\n" + "\n".join(rows) + "\n")
+
+
 def run_model(work, params_path, simulator):
     started = model_run.cpu_seconds()
     model = model_run.Model(work / "model", simulator)
@@ -641,6 +880,19 @@ def run_model(work, params_path, simulator):
         print(f"# cold start at N = {n}: {locks[n]:.3f} us")
     show("coldstart_us", locks[worst] if math.isfinite(locks[worst]) else 999.0)
 
+    # Start-up steps of the slowest cold start
+    if math.isfinite(locks[worst]):
+        spent = start_steps(result, locks)
+        for n in sorted(spent):
+            print(f"# start-up at N = {n}: " + ", ".join(f"{step} {spent[n][step]:.3f}"
+                                                        for step, _ in START_STEPS) + " us")
+        for step, _ in START_STEPS:
+            show(f"start_{step}_us", spent[worst][step])
+    else:
+        print(f"# cold start at N = {worst} never locked, so no start-up steps")
+        for step, _ in START_STEPS:
+            show(f"start_{step}_us", 999.0)
+
     # Closed-loop response after the trim
     for n in STEP_SETTINGS:
         try:
@@ -662,6 +914,10 @@ def run_model(work, params_path, simulator):
     return result
 
 
+def pump_icp(params):
+    return (params[f"pump_up_ua_{CHARGE_CODE}"] + params[f"pump_dn_ua_{CHARGE_CODE}"]) / 2
+
+
 def measure_blocks(corner):
     ports = subckt_ports(corner.netlist)
     vrep = replica_vrep(corner)
@@ -669,7 +925,8 @@ def measure_blocks(corner):
     steps = [("ring", lambda: fit_ring(corner, ports, vrep)),
              ("pump", lambda: measure_pump(corner, ports, vrep)),
              ("pfd", lambda: (measure_pfd(corner, ports), [])),
-             ("filter", lambda: (measure_filter(corner, ports, vrep), [])),
+             ("charge", lambda: measure_charge(corner, ports, vrep, pump_icp(params))),
+             ("filter", lambda: measure_filter(corner, ports, vrep)),
              ("divider", lambda: (measure_divider(corner, ports), []))]
     for name, step in steps:
         started = model_run.cpu_seconds()
@@ -685,6 +942,11 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--params", help="use this parameter file instead of measuring the blocks")
     parser.add_argument("--simulator", default="verilator", choices=("verilator", "icarus"))
+    parser.add_argument("--loop-gain", type=float, nargs="+", metavar="GAIN",
+                        help="only the phase steps at N = 16 and 31, with the pump currents "
+                             "scaled by each GAIN after the trim")
+    parser.add_argument("--out", help="table of the loop-gain sweep (default loop_gain.txt in "
+                                      "the run folder)")
     args = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     started = model_run.cpu_seconds()
@@ -697,11 +959,17 @@ def main():
         params_path = work / "model_params.txt"
         model_run.write_params(params_path, params)
         for name in ("filter_r_ohm", "filter_c1_f", "filter_c2_f", "filter_cin_f",
-                     "filter_rhold_ohm", "opamp_gain", "opamp_gbw_hz", "opamp_swing_v",
+                     "filter_cout_f", "filter_rhold_ohm", "opamp_gain", "opamp_gbw_hz",
+                     "opamp_pole2_hz", "opamp_rout_ohm", "opamp_swing_v",
                      "cmfb_tau_s", "pfd_overlap_ps", "pfd_delay_up_ps", "pfd_delay_dn_ps",
                      "pump_up_ua_16", "pump_dn_ua_16", "div_delay_ps", "c2c_delay_ps", "vrep_v"):
-            print(f"# {name} {params[name]:.5g}")
-        run_model(work, params_path, args.simulator)
+            if name in params:
+                print(f"# {name} {params[name]:.5g}")
+        if args.loop_gain:
+            run_gains(work, params_path, args.simulator, args.loop_gain,
+                      args.out or work / "loop_gain.txt")
+        else:
+            run_model(work, params_path, args.simulator)
     except (BenchError, analysis.AnalysisError, model_run.ModelError,
             rawfile.RawFileError, edges.MeasureError) as error:
         sys.exit(f"bench model: {error}")

@@ -54,6 +54,15 @@ FIT_SUPPLY_NS = 10.0              # two self-heating time constants after the su
 BIAS_POINTS = 16
 LINE_STEP = 2e-3                  # bias line step for the pull, V
 NOISE_SWEEP = "dec 4 1e4 1e9"
+# Device groups of the ring's bias network, for its noise shares at 1 MHz.
+BIAS_GROUPS = {
+    "steering_npn": r"\.xring\.xq(s1|s2|t1|t2)\.",
+    "splitter_npn": r"\.xring\.xq(da|db|m1|m2|mt)\.",
+    "line_npn": r"\.xring\.xq(ds|dx)\.",
+    "reference_npn": r"\.xring\.xq(ptat|flat)\.",
+    "pmos": r"\.xring\.xm(a|b|a2|b2|s|x|s2|x2)\.",
+    "resistor": r"\.xring\.xr",
+}
 OP_OPTIONS = [OPTIONS, "method=trap gmin=1e-12 rshunt=1e8 itl1=1000",
               "method=trap gmin=1e-12 itl1=200 noopiter"]
 
@@ -542,18 +551,26 @@ def line_noise(corner, fit, vrep, isf, pull_hz_v):
     """Noise of the ring's bias network (steering pair, mirrors, splitter, line diodes)
     referred to the differential control, with the ring nodes held at their cycle means. The
     lines are weighted by their frequency pulls, and the gain from the control to the same
-    sum is the oscillator gain that the ISF predicts."""
+    sum is the oscillator gain that the ISF predicts. Its -3 dB point is the bandwidth of the
+    control path through the steering."""
     control = [f"vdiff dp 0 dc {fit['vc']:.6f} ac 1",
                f"bcp ctlp 0 v = {vrep:.6f} + v(dp)/2", f"bcn ctln 0 v = {vrep:.6f} - v(dp)/2"]
     lines = held_ring(corner, fit, vrep, isf, "ring bias network noise", RING_NODES, control)
     terms = " + ".join(f"({k:.6e})*v({node(line)})" for k, line in zip(pull_hz_v, LINES))
     lines.append(f"bfm fm 0 v = {terms}")
-    control = [".control", "set num_threads=1", "set wr_singlescale",
-               f"noise v(fm) vdiff {NOISE_SWEEP}", "setplot previous",
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set filetype=binary",
+               f"noise v(fm) vdiff {NOISE_SWEEP} 1", "setplot previous", "write lines_noise.raw",
                "wrdata lines_noise.txt onoise_spectrum inoise_spectrum", "quit", ".endc", ".end"]
     table = read_columns(op_retry(corner, "lines", lines, control, "lines_noise.txt"), 3)
     kvco = float(table[0, 1] / table[0, 2])
-    return table[:, 0], table[:, 2] ** 2, kvco
+    gain = table[:, 1] / table[:, 2] / kvco
+    bandwidth = first_fall(table[:, 0], gain, 1.0 / math.sqrt(2.0))
+    waves = rawfile.read_raw(corner.work / "lines_noise.raw")
+    groups = group_noise(waves, BIAS_GROUPS)
+    shares = {name: float(log_interp(1e6, np.real(waves["frequency"]), power)
+                          / log_interp(1e6, np.real(waves["frequency"]), sum(groups.values())))
+              for name, power in groups.items()}
+    return table[:, 0], table[:, 2] ** 2, kvco, shares, bandwidth
 
 
 # FILTER
@@ -764,9 +781,12 @@ def main():
         show(f"isf_{name}_peak_rad_fc", float(np.max(np.abs(values))) * 1e-15)
     ring_freq, spectra = frozen_noise(corner, fit, vrep, isf)
     pull_hz_v = np.mean(line_pulls(corner, fit, vrep, isf), axis=0) / (2 * np.pi)
-    line_freq, line_s, kvco_isf = line_noise(corner, fit, vrep, isf, pull_hz_v)
+    line_freq, line_s, kvco_isf, shares, control_bw = line_noise(corner, fit, vrep, isf, pull_hz_v)
     show("kvco_ghz_v", kvco * 1e-9)
     show("kvco_isf_ratio", kvco_isf / abs(kvco))
+    show("control_bw_mhz", control_bw * 1e-6)
+    for name, share in shares.items():
+        show(f"bias_{name}_pct", 100 * share)
     core = np.mean(spectra, axis=0) / (2 * np.pi * ring_freq) ** 2
     # The bias network's noise, referred to the control, goes through the measured gain.
     lines = log_interp(ring_freq, line_freq, line_s) * kvco ** 2 / ring_freq ** 2

@@ -98,9 +98,9 @@ echo "cin_ref_ff = $&cin_ref_ff"
 echo "cin_fb_ff = $&cin_fb_ff"
 
 * SMALL PHASE ERRORS
-* Both outputs must rise in every case, and the time both stay high together is read as well,
-* because it moves a little with the phase error. The peak of each output in the second cycle is read
-* first, so a pulse that never rises reads as a failing figure rather than a failed measure.
+* Both outputs must rise in every case. The time both stay high together is read as well,
+* because it moves a little with the phase error. The peak of each output in the second cycle
+* is read first, so a pulse that never rises reads as a failing figure, not a failed measure.
 set both_rise = 1
 set lag_min = 1
 set overlap_min = $&pulse_ps

@@ -13,9 +13,9 @@ vrep vrep 0 {vrep_v}
 
 * REF AND FB THROUGH TWO INVERTERS EACH
 * ref rises every 8 ns from 4 ns, and fb follows with the phase error of each cycle. The
-* small sequence has two cycles at zero to settle, then 0, +10, -10, +20, -20 ... -100 ps.
-* The large one has one cycle to settle, then +-150, 200, 250, 300, 500, 1000, 1500 and
-* 2000 ps. The signs alternate so that the filter stays near its centre.
+* small sequence has one cycle at zero to settle, then 0, +10, -10, +20, -20 ... -100 ps. The
+* large one has one cycle to settle, then +-200, 300, 500, 1000 and 2000 ps. The signs alternate
+* so that the filter stays near its centre.
 vref rsrc 0 pulse(0 {vdd} 4n 40p 40p 3.96n 8n)
 vfbs fsmall 0 pwl(
 + 0p 0 4000p 0 4040p {vdd} 7700p {vdd} 7740p 0 12000p 0 12040p {vdd} 15700p {vdd} 15740p 0

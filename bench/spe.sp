@@ -1,7 +1,9 @@
 static phase error of pfd and pump into the loop filter, one mismatch sample a run
 
 .param vrep_v=1.5
-.options method=trap
+* Nodes between off devices float in some static states, and one sample in 30 found no
+* operating point. The shunt moves the measured charge by under 1 aC a cycle.
+.options method=trap rshunt=1e10
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -57,9 +59,12 @@ bcm 0 cmc i = 1u*tanh(10*((v(ctlp) + v(ctln))/2 - v(vrep)))
 rcm cmc cmc_mid 1meg
 vcm cmc_mid 0 1.3
 ccm cmc 0 3.3p
-* The filter is an integrator, so a 1 Gohm path across it fixes its DC point.
-rdcp ip ctlp 1g
-rdcn in ctln 1g
+* The filter is an integrator, so a 1 Mohm path across it fixes its DC point. A mismatched
+* pump carries a standing current of a few nA, which a 1 Gohm path turns into volts at the
+* filter output, and several samples then ran with the filter at a rail. Across C1 the
+* 1 Mohm path is a time constant of 28 us, and its current moves by under 1 nA over the run.
+rdcp ip ctlp 1meg
+rdcn in ctln 1meg
 
 * WIRES OF THE TOP LEVEL AND THE OSCILLATOR INPUT
 cwup up 0 8f
@@ -97,5 +102,34 @@ echo "q_a_fc = $&q_a_fc"
 echo "q_b_fc = $&q_b_fc"
 echo "slope_fc_ps = $&slope_fc_ps"
 echo "offset_ps = $&offset_ps"
+
+* STANDING CURRENT AND OUTPUT SPLIT
+* Read between events of the first measured cycle. The split is the opamp offset, a few mV.
+* Tens of mV or more mean the filter has left its linear range, and the offset above is then
+* not a phase error.
+meas tran i_quiet avg idiff from=9n to=11.8n
+let split = v(ip) - v(in)
+meas tran v_split avg split from=9n to=11.8n
+let i_quiet_na = 1e9*i_quiet
+let v_split_mv = 1e3*v_split
+echo "i_quiet_na = $&i_quiet_na"
+echo "v_split_mv = $&v_split_mv"
+
+* DETECTOR SHARE
+* The same straight line through the width difference of up and dn at the detector outputs
+* gives the detector's own share of the offset.
+let h = 0.5*v(vdd)[0]
+meas tran ua_r when v(up)=$&h rise=1 td=9n
+meas tran ua_f when v(up)=$&h fall=1 td=9n
+meas tran da_r when v(dn)=$&h rise=1 td=9n
+meas tran da_f when v(dn)=$&h fall=1 td=9n
+meas tran ub_r when v(up)=$&h rise=1 td=17n
+meas tran ub_f when v(up)=$&h fall=1 td=17n
+meas tran db_r when v(dn)=$&h rise=1 td=17n
+meas tran db_f when v(dn)=$&h fall=1 td=17n
+let net_a_ps = 1e12*((ua_f - ua_r) - (da_f - da_r))
+let net_b_ps = 1e12*((ub_f - ub_r) - (db_f - db_r))
+let pfd_offset_ps = phase_a_ps - net_a_ps*(phase_b_ps - phase_a_ps)/(net_b_ps - net_a_ps)
+echo "pfd_offset_ps = $&pfd_offset_ps"
 .endc
 .end

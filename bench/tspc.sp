@@ -56,9 +56,18 @@ echo "cin_clk_ff = $&cin_clk_ff"
 meas tran q_in_reset max v(q) from=0 to=5n
 meas tran q_after_reset max v(q) from=291n to=300n
 meas tran rst_fall when v(rst_n)=0.6 fall=1 from=280n
-meas tran q_fall when v(q)=0.6 fall=last
 let reset_mv = 1000*max(q_in_reset, q_after_reset)
-let reset_delay_ps = 1e12*(q_fall - rst_fall)
+
+* A divider stuck with q low has no falling edge to time, so the edges are counted first
+* and the delay prints as 1 us instead of voiding the divide figure.
+let q_late = mean(((b[0,n-2] - b[1,n-1]) gt 0.5) * (tm gt rst_fall)) * (n - 1)
+let reset_delay_ps = 1e6
+if q_late > 0.5
+  meas tran q_fall when v(q)=0.6 fall=last
+  let reset_delay_ps = 1e12*(q_fall - rst_fall)
+else
+  echo "note: q has no falling edge after reset"
+end
 echo "reset_q_mv = $&reset_mv"
 echo "reset_delay_ps = $&reset_delay_ps"
 

@@ -84,8 +84,8 @@ Registers hold N and, for each of the 16 settings, a band, a pump code and a val
 setting loads the codes, pulses hold for one reference cycle, restarts the divider on a reference edge and
 enables the PFD, with no search.
 
-The logic (``rtl/``) and its registers are described in ``doc/registers.md``, and the real-number model
-around it in ``doc/model.md``.
+The logic (``rtl/``) and its registers are described in the note Control logic and registers, and the
+real-number model around it in the note Loop model.
 
 Loop bench
 ----------
@@ -97,18 +97,23 @@ The loop bench (``bench/loop.py``) runs at N = 31 at each corner in three steps.
    The bench starts from the corner's preset band and moves to the neighbour that needs less control, as the
    band search would. The same run gives the power of the ring, the divider and clkout.
 2. The settling run powers the rest of the loop up from zero on transistors, with the ring, the divider and
-   clkout replaced by a phase-domain oscillator with the fitted f(Vc), an exact divide by N and a load. C1
-   stays shorted and the PFD disabled for 0.6 µs, as in the common-mode settle step, then a forced pump pulse
-   puts the fitted control on C1. Short passes measure the frequency with the PFD still off and trim the
-   pulse until the error is under 0.05 %. The PFD is then enabled with the reference 300 ps ahead of the
-   feedback edge, and the run continues 0.5 µs after the step. The model, fitted to the corner's blocks, runs
+   clkout replaced by a phase-domain oscillator with the fitted f(Vc), an exact divide by N and a load. The
+   reference runs from the start of the run. C1 stays shorted and the PFD disabled until the filter output
+   common mode has stayed within 10 mV of vrep for 30 ns, at most for the 1 µs of the common-mode settle
+   step. A train of forced pump pulses, each at most 3 ns and 25 ns apart, then puts the fitted control on
+   C1. With the PFD still off, the run measures the frequency over 40 ns and adds trimming trains, sized by a
+   secant on the measured errors, until the error is under 0.05 %. The divider phase is then moved so that a
+   feedback edge falls 300 ps after a reference edge, the PFD is enabled, and the run continues 0.5 µs after
+   the step. The model, fitted to the corner's blocks, runs
    the same step from the same band and code, and the largest gap between the two phase errors at each
    reference edge is step_match_pct.
-3. The ten-cycle run (bench loop_ten, the same script with ``--ten``) powers the whole transistor deck up
-   from zero in one transient with a 100 ns supply ramp, ring_en low and the divider in reset, presets C1,
-   raises ring_en, places the reference 300 ps ahead of the second feedback edge and runs ten reference
-   cycles. Its rows are the output cycles counted in each feedback period against N and the sign of the
-   pump's correction. Each run logs its CPU time and steps for each phase.
+3. The ten-cycle run (bench loop_ten, ``bench/loop_ten.py``) powers the whole transistor deck up from zero
+   in one transient with a 100 ns supply ramp, ring_en low and the divider in reset, presets C1 and raises
+   ring_en. A start kick follows 40 ns after ring_en and the divider is released 10 ns later. The run stops
+   after two feedback edges, times the next one at least 2.5 ns ahead, moves the reference 250 ps ahead of
+   it and the PFD enable with alter, and resumes for ten reference cycles at reltol 1e-4. Its rows are the
+   output cycles counted in each feedback period against N and the sign of the pump's correction. Each run
+   logs its CPU time and steps for each phase.
 
 Lock, phase error, its largest cycle-to-cycle change, the control ripple, spur, the filter's output common
 mode against vrep and the CMFB switch's share of each reference period come from the last 10 (spur 16)

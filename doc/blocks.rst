@@ -62,7 +62,7 @@ Notes
 
 - The ring stage is a signal pair and a cross-coupled pair on shared rppd loads. A fixed PTAT share of about
   0.7 mA runs the signal pair, and a further 0.48 mA is split between the two pairs by a degenerated npn
-  steering pair (15 kΩ, two 100 µA flat tails) through sg13_hv_pmos mirrors and a translinear splitter. The
+  steering pair (7.4 kΩ, two 200 µA flat tails) through sg13_hv_pmos mirrors and a translinear splitter. The
   steering pair is not stacked under the stage, so its common mode is free and set by vrep. Each ring node
   carries four binary cmim units of 9 fF switched by sg13_lv NMOS from the band bits. Band 0 is the fastest.
 - tune_replica puts vrep one steering VBE above a 0.65 V rppd drop, so it tracks the steering pair.

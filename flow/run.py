@@ -13,6 +13,7 @@ CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "hoatileclock_ctrl"
 SEED = 7
+THREADS = 2
 SLACK = r"(-?\d+(?:\.\d+)?)"
 
 
@@ -46,19 +47,18 @@ def main():
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
-    cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
     logs = work / "logs" / PLATFORM / DESIGN / "base"
 
     # RUN TO THE FINAL REPORT
     # The run stops before the GDS merge. The flow's LVS target fails as installed and is not called.
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={work}", f"NUM_CORES={cores}", f"OR_SEED={SEED}",
+               f"WORK_HOME={work}", f"NUM_CORES={THREADS}", f"OR_SEED={SEED}",
                str(logs / "6_report.log")]
     start = time.monotonic()
     with open(work / "make.log", "w") as log:
         made = subprocess.run(command, cwd=work, env=dict(os.environ, TMPDIR="/tmp"),
                               stdout=log, stderr=subprocess.STDOUT)
-    print(f"flow: {(time.monotonic() - start) / 60:.1f} min on {cores} cores, log in {work / 'make.log'}")
+    print(f"flow: {(time.monotonic() - start) / 60:.1f} min on {THREADS} threads, log in {work / 'make.log'}")
     if made.returncode != 0:
         sys.stderr.write("".join(read(work / "make.log").splitlines(True)[-30:]))
         fail(f"make exited with {made.returncode}")

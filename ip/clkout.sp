@@ -47,7 +47,7 @@ XM14 sampleclk clkn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1  $ same
 XM15 sample1a en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1         $ TSPC input stage, minimum clock load
 XM16 sample1b sampleclk sample1a vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ same
 XM17 sample1b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ same
-XM18 sample1c sampleclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1     $ precharge
+XM18 sample1c sampleclk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1     $ precharge, full level within a 120 ps low phase at slow
 XM19 sample1c sample1b sample1d vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ evaluate stack
 XM20 sample1d sampleclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ same
 XM21 sample1e sample1c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   $ output stage
@@ -59,7 +59,7 @@ XM25 sync1 sample1e vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1    $ same
 XM26 sample2a sync1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1      $ second flop, one more cycle to resolve
 XM27 sample2b sampleclk sample2a vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ same as the first flop
 XM28 sample2b sync1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1    $ same
-XM29 sample2c sampleclk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1     $ same
+XM29 sample2c sampleclk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1     $ same as XM18
 XM30 sample2c sample2b sample2d vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1  $ same
 XM31 sample2d sampleclk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1       $ same
 XM32 enableb sample2c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1    $ same

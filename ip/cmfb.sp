@@ -40,12 +40,14 @@ XM16 holdbot startb vss vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1   $ about 40 ohm
 
 * START AMPLIFIER
 * A second error amplifier drives cmc continuously while the PFD is disabled, idle or not.
+* Its slew is kept low on purpose. With a 20 uA tail cmc wound up while the outputs sat at the
+* top after power-up and overshot, and the outputs fell below the range of the opamp's input pair.
 * It has its own divider, because the channel charge its pair gives up at turn-off would
 * otherwise hold the sampled amplifier's input off by 0.1 V for tens of ns.
 XR5 outp startsense vss rppd w=0.5u l=460u b=0 m=1             $ matches XR1
 XR6 outn startsense vss rppd w=0.5u l=460u b=0 m=1             $ matches XR1
-XM17 starttails ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=20 $ 20 uA tail, slews XC1 at about 5 V/us
-XM18 starttailr ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=20 $ matches XM17
+XM17 starttails ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=8  $ 8 uA tail, slews XC1 at about 2.4 V/us
+XM18 starttailr ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=8  $ matches XM17
 XM19 startsrcs startbuf starttails vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   $ its source near 0.3 V makes it open after XM25 on the same edge
 XM20 startsrcr startbuf starttailr vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   $ matches XM19
 XM21 startmirror startsense startsrcs vss sg13_hv_nmos w=4u l=4u ng=1 m=1   $ same pair as XM4 for matching

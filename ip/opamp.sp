@@ -9,6 +9,13 @@ XM2 tail ibias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=10        $ 200 uA tail, ke
 XM3 firstn inp tail vss sg13_hv_nmos w=40u l=1u ng=4 m=1       $ twice minimum length for flicker, gm near 1.2 mS
 XM4 firstp inn tail vss sg13_hv_nmos w=40u l=1u ng=4 m=1       $ matches XM3
 
+* START-UP BLEED
+* The bleeds keep the loads, the output devices and the sinks on when the input common mode
+* falls below the range of the pair. The outputs then climb back at one fifth of the output
+* current instead of staying near ground for microseconds.
+XM15 firstn ibias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1       $ 10 uA, half a tail unit
+XM16 firstp ibias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1       $ matches XM15
+
 * FIRST STAGE LOADS
 * The load gates sit at the midpoint of two large resistors, which fixes the first-stage
 * common mode locally while the differential gain stays high.
@@ -32,8 +39,13 @@ XM14 sinkbias sinkbias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1          $ unit o
 
 * COMMON-MODE CONTROL
 * cmc sets the last fifth of the sink current, so a higher cmc lowers the output common mode.
-XM11 outn cmc vss vss sg13_hv_nmos w=6u l=2u ng=1 m=1          $ 100 uA at cmc near 1.5 V, which leaves the cmfb amplifier its headroom
-XM12 outp cmc vss vss sg13_hv_nmos w=6u l=2u ng=1 m=1          $ matches XM11
+* XM17 and XM18 copy the sink bias and cap that share at 2.5 times its nominal value. A cmc
+* that overshoots at power-up then pulls the outputs down at a bounded rate, and the cap falls
+* with the first-stage current when the input pair starves.
+XM11 outn cmc limitn vss sg13_hv_nmos w=6u l=2u ng=1 m=1       $ 100 uA at cmc near 1.5 V, which leaves the cmfb amplifier its headroom
+XM12 outp cmc limitp vss sg13_hv_nmos w=6u l=2u ng=1 m=1       $ matches XM11
+XM17 limitn sinkbias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=25   $ caps XM11 at 2.5 times its share
+XM18 limitp sinkbias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=25   $ matches XM17
 
 * MILLER COMPENSATION
 XC1 outn compn cap_cmim w=12.5u l=12.5u m=1                    $ 0.24 pF sets the unity-gain frequency
@@ -50,4 +62,6 @@ cwoutp outp vss 12f
 cwoutn outn vss 12f
 cwcmc cmc vss 6f
 cwsinkbias sinkbias vss 4f
+cwlimitn limitn vss 2f
+cwlimitp limitp vss 2f
 .ends opamp

@@ -3,11 +3,14 @@
 * REF FLOP MASTER
 * The master arms while ref is low and the flop is clear, and clears as soon as the flop is set.
 * It is therefore empty whenever the reset starts, so the slave never sets again at release, and
-* it arms again during the reset, so an edge 1 ns after the reset is not missed.
-XMU1 mu1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ three-high arming stack, must arm within 0.5 ns of the reset
-XMU2 mu2 enb mu1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ three-high arming stack, must arm within 0.5 ns of the reset
-XMU3 au qu mu2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1          $ three-high arming stack, must arm within 0.5 ns of the reset
-XMU4 au qu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1        $ clears the master once set
+* it arms again during the reset, so an edge 1 ns after the reset is not missed. The clear must
+* finish before the reset, because the reset turns XMU3 on and mu2 then shares its charge with
+* au. With a 0.5 um clear, a mismatch sample at slow held au at 0.56 V, and the slave set again
+* 700 ps after the reset with ref still high.
+XMU1 mu1 ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ arming stack, arms within 0.5 ns
+XMU2 mu2 enb mu1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ arming stack, arms within 0.5 ns
+XMU3 au qu mu2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1          $ arming stack, arms within 0.5 ns
+XMU4 au qu vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1        $ clears the master within 150 ps at slow
 XMU5 au enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ en low keeps the master clear, static
 XMU6 abu au vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1       $ keeper sense, minimum
 XMU7 abu au vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       $ keeper sense, minimum
@@ -15,11 +18,11 @@ XMU8 au abu vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1        $ weak keeper, lo
 XMU9 au abu vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ weak keeper, loses to the stacks
 
 * REF FLOP SLAVE
-XSU1 qbu ref su1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1        $ two-high set stack, wide for a sharp edge on qbu
-XSU2 su1 au vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1         $ two-high set stack, wide for a sharp edge on qbu
+XSU1 qbu ref su1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1        $ set stack, sharp edge on qbu
+XSU2 su1 au vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1         $ set stack, sharp edge on qbu
 XSU3 qbu rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1       $ reset edge, part of the pulse loop
-XSU4 qu qbu vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       $ drives the master and the keeper only
-XSU5 qu qbu vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       $ drives the master and the keeper only
+XSU4 qu qbu vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1       $ master and keeper only, fast enough for XMU4
+XSU5 qu qbu vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1       $ master and keeper only
 XSU6 qbu qu vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1        $ weak keeper, loses to the set stack
 XSU7 qbu qu vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ weak keeper, loses to XSU3
 
@@ -27,7 +30,7 @@ XSU7 qbu qu vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ weak keeper, lo
 XMD1 md1 fb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1         $ as XMU1
 XMD2 md2 enb md1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ as XMU2
 XMD3 ad qd md2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1          $ as XMU3
-XMD4 ad qd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1        $ as XMU4
+XMD4 ad qd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1        $ as XMU4
 XMD5 ad enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1       $ as XMU5
 XMD6 abd ad vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1       $ as XMU6
 XMD7 abd ad vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       $ as XMU7
@@ -38,8 +41,8 @@ XMD9 ad abd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ as XMU9
 XSD1 qbd fb sd1 vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1         $ as XSU1
 XSD2 sd1 ad vss vss sg13_lv_nmos w=6u l=0.13u ng=1 m=1         $ as XSU2
 XSD3 qbd rstb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 m=1       $ as XSU3
-XSD4 qd qbd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       $ as XSU4
-XSD5 qd qbd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       $ as XSU5
+XSD4 qd qbd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1       $ as XSU4
+XSD5 qd qbd vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1       $ as XSU5
 XSD6 qbd qd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1        $ as XSU6
 XSD7 qbd qd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ as XSU7
 
@@ -48,8 +51,8 @@ XSD7 qbd qd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ as XSU7
 * clears, so the delay acts on the start of the reset only and the pulse is the same on both
 * outputs. Each series stack is split in two with the inputs in opposite order, so qbu and qbd
 * see the same load.
-XBP1 b1 qbu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1         $ half of the split stack, small next to the rppd
-XBP2 bj qbd b1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          $ half of the split stack, small next to the rppd
+XBP1 b1 qbu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1         $ split stack, small next to the rppd
+XBP2 bj qbd b1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          $ split stack, small next to the rppd
 XBP3 b2 qbd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1         $ other half, inputs swapped
 XBP4 bj qbu b2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          $ other half, inputs swapped
 XDR bj dly vss rppd w=0.5u l=8.6u b=0 m=1                      $ about 4.7 kohm, sets most of the pulse width
@@ -81,8 +84,8 @@ XOU3 preu qbu ou1 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1       $ two-high stack,
 XOU4 ou1 fbu vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1        $ two-high stack, widened
 XOU5 tu preu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ inverting branch, drives up
 XOU6 tu preu vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ inverting branch, drives up
-XOU7 cu vdd preu vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ pass gate, about one inverter delay, drives upb
-XOU8 cu vss preu vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ pass gate, about one inverter delay, drives upb
+XOU7 cu vdd preu vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1        $ pass gate, one inverter delay
+XOU8 cu vss preu vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1        $ pass gate, one inverter delay
 XOU9 tu cu vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1        $ weak cross-coupling aligns tu and cu
 XOU10 tu cu vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1       $ weak cross-coupling aligns tu and cu
 XOU11 cu tu vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1       $ weak cross-coupling aligns tu and cu

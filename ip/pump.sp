@@ -295,6 +295,7 @@ XDCB dn_gn vcas dn_cb vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ 
 XDRC vddhv dn_x vss rppd w=4u l=8.8u b=0 m=1                                $ common resistor, sets the high level
 XDRA dn_x dn_gp vss rppd w=2u l=13.2u b=0 m=1                               $ with the gate load, about 70 ps
 XDRB dn_x dn_gn vss rppd w=2u l=13.2u b=0 m=1                               $ matched to XDRA
+XDL1 idle dn_gn dn_late vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ late idle leg, as XUL1
 XDL2 dn_late dn_gn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                 $ in series, so the drive's low level leaves the leg off
 XDM1 vss dn_gp dn_lated vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XDL1
 XDM2 dn_lated dn_gp vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XDL2

@@ -10,34 +10,46 @@ XQflat iflat iflat vss vss npn13G2 Nx=1  $ 20 uA input diode
 cwiflat iflat vss 20f
 
 * STEERING PAIR
-XQs1 ca ctlp e1 vss npn13G2 Nx=1  $ 100 uA, low density keeps VBE and the headroom need low
-XQs2 cb ctln e2 vss npn13G2 Nx=1  $ matches XQs1
-XRe e1 e2 vss rppd w=1u l=57.42u b=0 m=1  $ 15 kohm sets Krel near 0.23 /V
-XQt1 e1 iflat vss vss npn13G2 Nx=5  $ 100 uA, same density as XQflat
-XQt2 e2 iflat vss vss npn13G2 Nx=5  $ 100 uA, same density as XQflat
+* The steering chain runs at twice the current it needs for Krel, with the degeneration halved,
+* because the shot noise of these devices sets the relative noise of the steered tails.
+XQs1 ca ctlp e1 vss npn13G2 Nx=2  $ 200 uA, same density as the replica device, so vrep still holds
+XQs2 cb ctln e2 vss npn13G2 Nx=2  $ matches XQs1
+XRe e1 e2 vss rppd w=1u l=57.42u b=0 m=2  $ 7.4 kohm, the same drop at 200 uA as 15 kohm at 100 uA, so Krel is unchanged
+XQt1 e1 iflat vss vss npn13G2 Nx=10  $ 200 uA, same density as XQflat
+XQt2 e2 iflat vss vss npn13G2 Nx=10  $ 200 uA, same density as XQflat
 cwctlp ctlp vss 10f
 cwctln ctln vss 10f
 
 * STEERING TURNAROUND
-XMa ca ca vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ wide, so the diode drops only about 0.9 V
-XMb cb cb vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ matches XMa
-XMa2 va ca vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ 1:1 copy of the steering current
-XMb2 vb cb vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ 1:1 copy of the steering current
+XMa ca ca vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ wide, so the diode drops only about 0.9 V
+XMb cb cb vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ matches XMa
+XMa2 va ca vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ 1:1 copy of the steering current
+XMb2 vb cb vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ 1:1 copy of the steering current
 
 * CURRENT SPLITTER
-XQda va va ec vss npn13G2 Nx=1  $ translinear diode, matches XQm1
-XQdb vb vb ec vss npn13G2 Nx=1  $ translinear diode, matches XQm2
-XRc ec vss vss rppd w=1u l=9.35u b=0 m=1  $ lifts the splitter 0.5 V so its tail has headroom
-XQm1 ds va em vss npn13G2 Nx=1  $ copies the steering ratio onto the PTAT current
-XQm2 dx vb em vss npn13G2 Nx=1  $ matches XQm1
-XQmt em iptat emt vss npn13G2 Nx=6  $ PTAT steered current, 0.52 mA a stage after the x4 tails
-XRmt emt vss vss rppd w=1u l=4.3u b=0 m=1  $ 0.15 V, 125 uA at typical, in step with the stage tails
-XMs ds ds vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ turnaround of the signal share
-XMx dx dx vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ turnaround of the cross share
-XMs2 vbs ds vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ 1:1
-XMx2 vbx dx vddhv vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=1  $ 1:1
-XQds vbs vbs vss vss npn13G2 Nx=1  $ 60 uA line diode for the signal tails
-XQdx vbx vbx vss vss npn13G2 Nx=1  $ 60 uA line diode for the cross tails
+XQda va va ec vss npn13G2 Nx=2  $ translinear diode, matches XQm1
+XQdb vb vb ec vss npn13G2 Nx=2  $ translinear diode, matches XQm2
+XRc ec vss vss rppd w=1u l=9.35u b=0 m=2  $ lifts the splitter 0.5 V so its tail has headroom
+XQm1 ds va em vss npn13G2 Nx=2  $ copies the steering ratio onto the PTAT current
+XQm2 dx vb em vss npn13G2 Nx=2  $ matches XQm1
+XQmt em iptat emt vss npn13G2 Nx=12  $ PTAT steered current, 0.5 mA a stage after the x2 tails
+XRmt emt vss vss rppd w=1u l=4.3u b=0 m=2  $ 0.15 V, 250 uA at typical, in step with the stage tails
+XMs ds ds sds vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ turnaround of the signal share
+XRsd vddhv sds vss rppd w=1u l=9.07u b=0 m=2  $ 1.2 kohm, 0.15 V cuts the channel noise and keeps XQm1 out of saturation
+XMx dx dx sdx vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ turnaround of the cross share
+XRxd vddhv sdx vss rppd w=1u l=9.07u b=0 m=2  $ matches XRsd
+XMs2 vbs ds scs vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ 1:1
+XRsc vddhv scs vss rppd w=1u l=9.07u b=0 m=2  $ matches XRsd
+XMx2 vbx dx scx vddhv sg13_hv_pmos w=40u l=0.5u ng=4 m=2  $ 1:1
+XRxc vddhv scx vss rppd w=1u l=9.07u b=0 m=2  $ matches XRsd
+
+* TAIL LINES
+* Each line diode carries half the current of one stage tail, because its noise reaches all four
+* tails of its line.
+* Emitter degeneration of the tails would also cut this noise, but it lowered Krel by 4 to 6 % at
+* slow and put a pole near 100 MHz into the control path.
+XQds vbs vbs vss vss npn13G2 Nx=2  $ 125 uA line diode for the signal tails
+XQdx vbx vbx vss vss npn13G2 Nx=2  $ 125 uA line diode for the cross tails
 XCbs vbs vss cap_cmim w=15u l=15u m=1  $ 0.34 pF keeps ring kicks off the tail line
 XCbx vbx vss cap_cmim w=15u l=15u m=1  $ 0.34 pF keeps ring kicks off the tail line
 XCbf iptat vss cap_cmim w=15u l=15u m=1  $ 0.34 pF keeps ring kicks off the tail line
@@ -53,8 +65,8 @@ XQ1c s1n s1p t1x vss npn13G2 Nx=1  $ cross pair, same device as the signal pair
 XQ1d s1p s1n t1x vss npn13G2 Nx=1  $ matches the other cross device
 XQ1f t1s iptat t1e vss npn13G2 Nx=8  $ fixed PTAT share of the signal tail, about 0.7 mA
 XR1f t1e vss vss rppd w=2u l=0.95u b=0 m=1  $ 0.11 V degeneration sets the ratio to XQptat, sized for 0.3 V swing at the top band at slow
-XQ1s t1s vbs vss vss npn13G2 Nx=4  $ steered share, 4 times the line diode
-XQ1x t1x vbx vss vss npn13G2 Nx=4  $ cross tail, 4 times the line diode
+XQ1s t1s vbs vss vss npn13G2 Nx=4  $ steered share, twice the line diode
+XQ1x t1x vbx vss vss npn13G2 Nx=4  $ cross tail, twice the line diode
 XCd1 s1p s1n cap_cmim w=2.5u l=2.5u m=1  $ 10 fF across the pair, sets the top band
 cws1p s1p vss 6f
 cws1n s1n vss 6f

@@ -275,6 +275,29 @@ def measure_loop(waves, n, fref_hz, window_cycles=10, spur_cycles=16, vdd_v=1.2,
     return figures
 
 
+def next_preset_width(trials, slope, limit, largest_step):
+    """Signed force width for the next preset pass from the (width, error) pairs of the
+    passes so far. The step follows the secant through the last two passes, or the
+    nominal slope after a single pass or when the secant is off the nominal slope by more
+    than a factor of two. The step is clamped to largest_step and the width to +-limit."""
+    if not trials:
+        raise MeasureError("the preset needs at least one pass")
+    if not (slope > 0 and limit > 0 and largest_step > 0):
+        raise MeasureError("the preset slope, width limit and step limit must be positive")
+    width, error = trials[-1]
+    if not (math.isfinite(width) and math.isfinite(error)):
+        raise MeasureError(f"preset pass gave width {width} and error {error}")
+    used = slope
+    if len(trials) > 1:
+        before, error_before = trials[-2]
+        if width != before:
+            secant = (error - error_before) / (width - before)
+            if 0.5 * slope <= secant <= 2.0 * slope:
+                used = secant
+    move = min(max(-error / used, -largest_step), largest_step)
+    return min(max(width + move, -limit), limit)
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():

@@ -114,3 +114,56 @@ def unity_crossing(freq, magnitude, what):
     k = cross[0]
     return float(np.exp(np.interp(0.0, [np.log(magnitude[k + 1]), np.log(magnitude[k])],
                                   [np.log(freq[k + 1]), np.log(freq[k])])))
+
+
+# FILTER AND OPAMP
+
+FILTER_FIT_NAMES = ("opamp_gain", "opamp_gbw_hz", "opamp_pole2_hz", "opamp_rout_ohm",
+                    "filter_cout_f", "filter_cin_f")
+
+
+def filter_response(values, r, c1, c2, frequency):
+    """(o/i, x/i) of the differential half circuit for a differential pump
+    current i. The opamp is a gain a0/((1 + s/p1)(1 + s/p2)) behind rout,
+    its output loaded by cout and fed from x through C2 and R with C1."""
+    a0, gbw, pole2, rout, cout, cin = values
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    gain = a0 / (1 + s * a0 / (2 * np.pi * gbw)) / (1 + s / (2 * np.pi * pole2))
+    feedback = s * c2 + 1 / (r + 1 / (s * c1))
+    through = (feedback - gain / rout) / (1 / rout + s * cout + feedback)
+    x = 1 / (s * cin + (1 - through) * feedback)
+    return x * through, x
+
+
+def fit_filter(frequency, out, summing, r, c1, c2, guess, iterations=200):
+    """Levenberg-Marquardt fit of filter_response to the measured o/i and
+    x/i, on log magnitude and phase. Returns the values in the order of
+    FILTER_FIT_NAMES and the rms misfit in nepers."""
+    def misfit(log_values):
+        model_out, model_x = filter_response(np.exp(log_values), r, c1, c2, frequency)
+        error = np.concatenate((np.log(model_out / out), np.log(model_x / summing)))
+        return np.concatenate((error.real, error.imag))
+
+    values = np.log(np.asarray(guess, dtype=float))
+    damping = 1e-3
+    error = misfit(values)
+    for _ in range(iterations):
+        jacobian = np.empty((error.size, values.size))
+        for k in range(values.size):
+            nudge = np.zeros_like(values)
+            nudge[k] = 1e-6
+            jacobian[:, k] = (misfit(values + nudge) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12),
+                               -jacobian.T @ error)
+        trial = misfit(values + step)
+        if np.sum(trial ** 2) < np.sum(error ** 2):
+            values, error = values + step, trial
+            damping *= 0.3
+        else:
+            damping *= 10.0
+        if damping > 1e8:
+            break
+    if not np.all(np.isfinite(values)):
+        raise AnalysisError("the filter fit diverged")
+    return np.exp(values), float(np.sqrt(np.mean(error ** 2)))

@@ -82,6 +82,8 @@ module hoatileclock_tb;
       dut.u_divider.slip_cycles = int'(value);
       dut.u_divider.slip_at = now_us() * 1e-6;
       dut.u_divider.slipped = 0;
+    end else if (name == "pump_scale") begin
+      dut.u_pfd_pump.pump_scale = value;
     end else begin
       dut.u_ring.knob_at = now_us() * 1e-6;
       if (name == "ring_offset_pct") dut.u_ring.offset_pct = value;
@@ -139,6 +141,18 @@ module hoatileclock_tb;
   always @(compares)
     if (tracing)
       $display("C %.6f %.3f", $realtime * 1e-9, phase_error_ps);
+
+  // SEQUENCER STATE
+  // Printed at every change, traced or not. STATUS is only on the bus
+  // between commands, so a change during a register access shows one cycle
+  // late.
+  logic [4:0] state_seen;
+  initial state_seen = 5'd0;
+  always @(posedge ref_clk)
+    if (reg_addr == STATUS && reg_rdata[10:6] !== state_seen) begin
+      state_seen = reg_rdata[10:6];
+      $display("S %.4f %0d", $realtime * 1e-9, state_seen);
+    end
 
   // SCRIPT
   initial begin

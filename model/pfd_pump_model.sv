@@ -23,11 +23,18 @@ module pfd_pump_model (
   real idle_lag;                    // ps
   real i_up [32];                   // A per code
   real i_dn [32];
+  int  short_points;                // shortening table, none when 0
+  real short_x [16];                // pulse width over the lock width, ps
+  real short_up [16];               // ps
+  real short_dn [16];
+  real pump_scale;                  // both currents, for loop-gain sweeps
 
   logic up_ff, dn_ff;
   logic clearing;
   real  ref_edge, fb_edge;          // s
   int   pulses;
+  logic up_was, dn_was;
+  real  up_rise, dn_rise;           // s
 
   initial begin
     delay_up = model_params::get("pfd_delay_up_ps");
@@ -40,8 +47,21 @@ module pfd_pump_model (
       i_up[k] = model_params::get($sformatf("pump_up_ua_%0d", k)) * 1e-6;
       i_dn[k] = model_params::get($sformatf("pump_dn_ua_%0d", k)) * 1e-6;
     end
+    pump_scale = model_params::plusarg("pump_scale", 1.0);
+    short_points = int'(model_params::get_or("pump_short_points", 0.0));
+    if (short_points > 16)
+      $fatal(1, "model: at most 16 pump shortening points");
+    for (int k = 0; k < short_points; k++) begin
+      short_x[k]  = model_params::get($sformatf("pump_short_x_ps_%0d", k));
+      short_up[k] = model_params::get($sformatf("pump_short_up_ps_%0d", k));
+      short_dn[k] = model_params::get($sformatf("pump_short_dn_ps_%0d", k));
+    end
     up_ff = 0;
     dn_ff = 0;
+    up_was = 0;
+    dn_was = 0;
+    up_rise = 0.0;
+    dn_rise = 0.0;
     clearing = 0;
     ref_edge = 0.0;
     fb_edge = 0.0;
@@ -117,6 +137,29 @@ module pfd_pump_model (
     if (pulse == pulses) idle = 1;
   endtask
 
+  // PUMP SHORTENING
+  // The transistor pump loses a part of each pulse that depends on the
+  // pulse's width. It is taken from the charge when the pulse ends, by linear
+  // interpolation in the width over the lock width, held beyond the table.
+  function automatic real shortening(input real excess_ps, input bit up_side);
+    real value;
+    value = 0.0;
+    if (short_points > 0)
+      value = up_side ? short_up[short_points - 1] : short_dn[short_points - 1];
+    for (int k = short_points - 1; k >= 1; k--)
+      if (excess_ps < short_x[k]) begin
+        if (up_side)
+          value = short_up[k - 1] + (short_up[k] - short_up[k - 1]) *
+                  (excess_ps - short_x[k - 1]) / (short_x[k] - short_x[k - 1]);
+        else
+          value = short_dn[k - 1] + (short_dn[k] - short_dn[k - 1]) *
+                  (excess_ps - short_x[k - 1]) / (short_x[k] - short_x[k - 1]);
+      end
+    if (short_points > 0 && excess_ps <= short_x[0])
+      value = up_side ? short_up[0] : short_dn[0];
+    return value;
+  endfunction
+
   // PUMP
   // The charge is kept exactly at every switching instant, so the filter can
   // take the charge of any step whatever its length.
@@ -124,8 +167,18 @@ module pfd_pump_model (
     real now;
     now = $realtime * 1e-15;
     pump_charge = pump_charge + pump_current * (now - pump_time);
+    if (up_was && !up)
+      pump_charge = pump_charge - pump_scale * i_up[code] * 1e-12 *
+                    shortening((now - up_rise) * 1e12 - overlap, 1'b1);
+    if (dn_was && !dn)
+      pump_charge = pump_charge + pump_scale * i_dn[code] * 1e-12 *
+                    shortening((now - dn_rise) * 1e12 - overlap, 1'b0);
+    if (up && !up_was) up_rise = now;
+    if (dn && !dn_was) dn_rise = now;
+    up_was = up;
+    dn_was = dn;
     pump_time = now;
-    pump_current = (up ? i_up[code] : 0.0) - (dn ? i_dn[code] : 0.0);
+    pump_current = pump_scale * ((up ? i_up[code] : 0.0) - (dn ? i_dn[code] : 0.0));
   end
 
 endmodule

@@ -44,6 +44,7 @@ class Result:
         self.marks = []           # (name, t_us)
         self.untils = []          # (signal, value, t_us, waited_us)
         self.reads = []           # (address, value, t_us)
+        self.states = []          # (t_us, sequencer state) at each change
         self.checks = []          # PASS and FAIL lines
         self.done = None          # failure count of the script, None if it never ended
         for line in self.lines:
@@ -56,6 +57,8 @@ class Result:
                     self.trace.append(tuple(float(w) for w in words[1:]))
                 elif kind == "C":
                     self.compares.append((float(words[1]), float(words[2])))
+                elif kind == "S":
+                    self.states.append((float(words[1]), int(words[2])))
                 elif kind == "mark":
                     self.marks.append((words[1], float(words[2])))
                 elif kind == "until":

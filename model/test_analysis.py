@@ -132,6 +132,39 @@ def test_unity_crossing():
         analysis.unity_crossing(freq, np.full(200, 2.0), "gain")
 
 
+def test_filter_fit_recovers_the_opamp():
+    r, c1, c2 = 6000.0, 27.7e-12, 1.1e-12
+    truth = (2300.0, 390e6, 960e6, 500.0, 0.6e-12, 73e-15)
+    freq = np.logspace(4, np.log10(3e9), 120)
+    out, summing = analysis.filter_response(truth, r, c1, c2, freq)
+    guess = (2400.0, 430e6, 860e6, 300.0, 0.4e-12, 200e-15)
+    found, misfit = analysis.fit_filter(freq, out, summing, r, c1, c2, guess)
+    assert misfit < 1e-4
+    assert found == pytest.approx(truth, rel=1e-3)
+
+
+def test_filter_response_limits():
+    r, c1, c2 = 6000.0, 27.7e-12, 1.1e-12
+    values = (2300.0, 390e6, 960e6, 500.0, 0.6e-12, 73e-15)
+    out, summing = analysis.filter_response(values, r, c1, c2, np.array([10.0, 1e11]))
+
+    # Well inside the loop the output is the pump current through C1 and C2;
+    # far above it C2 drives the output the wrong way, against cout.
+    assert out[0] == pytest.approx(-1 / (2j * np.pi * 10.0 * (c1 + c2)), rel=1e-3)
+    assert (out[1] / summing[1]).real == pytest.approx(c2 / (c2 + values[4]), rel=1e-2)
+
+
+def test_gain_scenario_steps_each_gain():
+    bench = load_bench("model")
+    script = bench.gain_scenario([0.8, 1.2])
+    marks = [line.split()[1] for line in script if line.startswith("mark ")]
+    assert marks == ["step_16_g080", "step_31_g080", "step_16_g120", "step_31_g120"]
+    knobs = [line for line in script if line.startswith("knob ")]
+    assert knobs[:2] == ["knob pump_scale 0.8", "knob pump_scale 1"]
+    first_knob = script.index("knob pump_scale 0.8")
+    assert script.index("until locked 1 80.0") < first_knob < script.index("mark step_16_g080")
+
+
 def test_hold_and_swing():
     bench = load_bench("model")
     r = 6000.0
@@ -141,6 +174,56 @@ def test_hold_and_swing():
     switch, swing = bench.hold_and_swing(time_s, current, out, r)
     assert switch == pytest.approx(60.0, abs=1.0)
     assert swing == pytest.approx(1.5, abs=0.05)
+
+
+def test_charge_fit_recovers_shortening():
+    bench = load_bench("model")
+    icp = 100e-6
+    lock = -0.5e-15
+
+    # Each side loses 30 ps at the lock width and 30 ps less at every width
+    # beyond 100 ps longer, so the gain near lock is 1.3 Icp.
+    def loss_ps(x):
+        return 30.0 - 30.0 * min(x, 100.0) / 100.0
+
+    phases, charges = [], []
+    for p in (0.0,) + tuple(float(v) for v in bench.CHARGE_PHASES_PS):
+        for sign in ((1.0,) if p == 0 else (1.0, -1.0)):
+            extra = p - loss_ps(p) + loss_ps(0.0)
+            phases.append(sign * p)
+            charges.append(sign * icp * extra * 1e-12 + lock)
+    params, notes = bench.charge_fit(phases, charges, icp)
+    points = int(params["pump_short_points"])
+    assert points == len(bench.CHARGE_PHASES_PS) + 1
+    for k in range(points):
+        x = params[f"pump_short_x_ps_{k}"]
+        relative = loss_ps(x) - loss_ps(0.0)
+        assert params[f"pump_short_up_ps_{k}"] == pytest.approx(relative + 2.5, abs=1e-6)
+        assert params[f"pump_short_dn_ps_{k}"] == pytest.approx(relative - 2.5, abs=1e-6)
+    assert "gain 1.300" in notes[0]
+
+
+def test_charge_fit_needs_every_phase():
+    bench = load_bench("model")
+    with pytest.raises(bench.BenchError):
+        bench.charge_fit([0.0, 20.0], [0.0, 2e-15], 100e-6)
+
+
+def test_start_steps_split_a_cold_start():
+    bench = load_bench("model")
+    steps, off = bench.sequencer_steps()
+    code = {step: max(c for c, s in steps.items() if s == step) for step in steps.values()}
+    text = "\n".join(["mark cold_16 1.0", f"S 1.1 {code['bias']}", f"S 2.1 {code['cm']}",
+                      f"S 3.1 {code['band']}", f"S 5.0 {code['trim']}", f"S 20.0 {code['lock']}",
+                      "mark warm 40.0", "done failures 0"])
+    result = run.Result(text)
+    spent = bench.start_steps(result, {16: 21.5})[16]
+    assert spent["bias"] == pytest.approx(1.1)
+    assert spent["cm"] == pytest.approx(1.0)
+    assert spent["band"] == pytest.approx(1.9)
+    assert spent["trim"] == pytest.approx(15.0)
+    assert spent["lock"] == pytest.approx(2.5)
+    assert off in steps
 
 
 # MODEL OUTPUT

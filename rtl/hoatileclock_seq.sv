@@ -104,6 +104,14 @@ module hoatileclock_seq #(
   logic [11:0] count_up;
   logic [11:0] prelock_last;
   logic [1:0]  sum;               // running sum of counted minus expected edges
+  logic [2:0]  judge;             // window result pipeline, one bit a cycle
+  logic [16:0] band_err;
+  logic        too_fast;
+  logic signed [12:0] d_value;
+  logic        d_bad;
+  logic        band_better;
+  logic        band_outside;
+  logic        best_outside;
   logic [11:0] qual;
   logic        fresh;
   logic        cal_req;
@@ -156,6 +164,7 @@ module hoatileclock_seq #(
   logic [11:0] width;
   logic        counting;
   logic        window_last;
+  logic        window_done;
   logic [12:0] acc_sum;
   logic [11:0] count_now;
   logic        trim_wide;
@@ -175,8 +184,11 @@ module hoatileclock_seq #(
     endcase
   end
 
-  assign counting    = timer >= {7'b0, guard};
+  // The count is judged over the three cycles after the window, with acc frozen,
+  // because the comparisons do not fit one reference cycle at the slow corner.
+  assign counting    = timer >= {7'b0, guard} && judge == 3'b000;
   assign window_last = timer == {7'b0, guard} + width - 12'd1;
+  assign window_done = judge[2];
   assign acc_sum     = {1'b0, acc} + {8'b0, edges};
   assign count_now   = acc_sum[12] ? 12'hfff : acc_sum[11:0];
 
@@ -184,27 +196,29 @@ module hoatileclock_seq #(
   logic [17:0] count_x31;
   logic [17:0] search_goal;
   logic [17:0] band_goal;
-  logic [16:0] band_err;
-  logic        too_fast;
-  logic        band_better;
-  logic [16:0] kept_err;
+  logic [16:0] band_err_n;
+  logic        too_fast_n;
+  logic        band_better_n;
+  logic        band_outside_n;
+  logic        best_outside_n;
   logic        outside_fine;
 
-  assign count_x31   = ({6'b0, count_now} << 5) - {6'b0, count_now};
-  assign search_goal = (18'(SEARCH_W) * {13'b0, n_target}) << (2'd3 - bit_index);
-  assign band_goal   = 18'(NEIGHBOUR_W) * {13'b0, n_target};
-  assign band_err    = count_x31 >= band_goal ? 17'(count_x31 - band_goal)
-                                              : 17'(band_goal - count_x31);
-  assign too_fast    = count_x31 > search_goal;
-  assign band_better = band_err < best_err;
-  assign kept_err    = band_better ? band_err : best_err;
-  assign outside_fine = 25'(kept_err) * 25'd100 > 25'(FINE_PCT) * 25'(band_goal);
+  assign count_x31      = ({6'b0, acc} << 5) - {6'b0, acc};
+  assign search_goal    = (18'(SEARCH_W) * {13'b0, n_target}) << (2'd3 - bit_index);
+  assign band_goal      = 18'(NEIGHBOUR_W) * {13'b0, n_target};
+  assign band_err_n     = count_x31 >= band_goal ? 17'(count_x31 - band_goal)
+                                                 : 17'(band_goal - count_x31);
+  assign too_fast_n     = count_x31 > search_goal;
+  assign band_better_n  = band_err < best_err;
+  assign band_outside_n = 25'(band_err) * 25'd100 > 25'(FINE_PCT) * 25'(band_goal);
+  assign best_outside_n = 25'(best_err) * 25'd100 > 25'(FINE_PCT) * 25'(band_goal);
+  assign outside_fine   = band_better ? band_outside : best_outside;
 
   // Gain trim difference, counted up minus counted down
-  logic signed [12:0] d_value;
-  logic               d_bad;
-  assign d_value = $signed({1'b0, count_up}) - $signed({1'b0, count_now});
-  assign d_bad   = d_value < D_MIN_V || d_value > D_MAX_V;
+  logic signed [12:0] d_value_n;
+  logic               d_bad_n;
+  assign d_value_n = $signed({1'b0, count_up}) - $signed({1'b0, acc});
+  assign d_bad_n   = d_value_n < D_MIN_V || d_value_n > D_MAX_V;
 
   // Running sum of the lock detector
   logic signed [6:0] sum_wide;
@@ -343,7 +357,7 @@ module hoatileclock_seq #(
         end
 
         S_SEARCH: begin
-          if (window_last) begin
+          if (window_done) begin
             restart = 1'b1;
             sar_n   = too_fast ? band_set : sar;
             if (bit_index == 2'd0) begin
@@ -367,7 +381,7 @@ module hoatileclock_seq #(
         end
 
         S_NEIGHBOUR: begin
-          if (window_last) begin
+          if (window_done) begin
             restart = 1'b1;
             if (band_better) begin
               best_band_n = band_set;
@@ -392,15 +406,15 @@ module hoatileclock_seq #(
         end
 
         S_TRIM_UP: begin
-          if (window_last) begin
+          if (window_done) begin
             state_n    = S_TRIM_DN;
             restart    = 1'b1;
-            count_up_n = count_now;
+            count_up_n = acc;
           end
         end
 
         S_TRIM_DN: begin
-          if (window_last) begin
+          if (window_done) begin
             restart  = 1'b1;
             trim_d_n = 16'($signed(d_value));
             if (d_bad) begin
@@ -533,6 +547,14 @@ module hoatileclock_seq #(
       table_data   <= '0;
       slip_event   <= 1'b0;
       div_start    <= 1'b0;
+      judge        <= '0;
+      band_err     <= '0;
+      too_fast     <= 1'b0;
+      d_value      <= '0;
+      d_bad        <= 1'b0;
+      band_better  <= 1'b0;
+      band_outside <= 1'b0;
+      best_outside <= 1'b0;
     end else begin
       state        <= state_n;
       target       <= target_n;
@@ -559,11 +581,27 @@ module hoatileclock_seq #(
       slip_event   <= slip_event_n;
       div_start    <= div_start_n;
 
+      // Window result, from the frozen count in the first cycle and from the
+      // band error in the second
+      if (judge[0]) begin
+        band_err <= band_err_n;
+        too_fast <= too_fast_n;
+        d_value  <= d_value_n;
+        d_bad    <= d_bad_n;
+      end
+      if (judge[1]) begin
+        band_better  <= band_better_n;
+        band_outside <= band_outside_n;
+        best_outside <= best_outside_n;
+      end
+
       if (restart) begin
         timer       <= '0;
         acc         <= '0;
         force_phase <= '0;
+        judge       <= '0;
       end else begin
+        judge <= {judge[1:0], window_last};
         if (timer != 12'hfff) begin
           timer <= timer + 12'd1;
         end

@@ -22,10 +22,19 @@ module hoatileclock_trim_divider (
   logic [17:0] trial;
 
   // Rounding is done by dividing 2*A*N*W/512 + D by 2*D.
-  assign product     = trim_a * n;
+  // A*N is registered to keep the multiplier out of the start cycle, and is
+  // settled by then because n and trim_a are steady through the trim windows.
   assign numerator   = (wide ? {1'b0, product, 2'b00} : {2'b00, product, 1'b0}) + {6'b0, d};
   assign denominator = {d, 1'b0, 5'b00000};
   assign trial       = {5'b0, divisor} << step;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      product <= '0;
+    end else begin
+      product <= trim_a * n;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -642,3 +642,44 @@ def test_phase_edges_reversing_phase_fails():
     t = np.linspace(0.0, 1e-9, 101)
     with pytest.raises(MeasureError):
         edges.phase_edges(t, -2.0 * 3.875e9 * t, 3.875e9)
+
+
+# C1 PRESET PASSES
+
+def preset_passes(error_of, slope, passes=6, limit=60.0, largest_step=25.0):
+    trials = [(10.0, error_of(10.0))]
+    for _ in range(passes):
+        width = loop.next_preset_width(trials, slope, limit, largest_step)
+        trials.append((width, error_of(width)))
+    return trials
+
+
+@pytest.mark.parametrize("gain, offset", [(1.0, 0.0), (0.6, 0.3), (1.8, -0.5), (1.0, 2.0)])
+def test_preset_converges(gain, offset):
+    # True response of the error (%) to the signed force width (ns); nominal slope 0.08 %/ns.
+    trials = preset_passes(lambda w: gain * 0.08 * (w - 12.0) + offset, 0.08)
+    assert abs(trials[-1][1]) < 1e-3
+
+
+def test_preset_step_clamped():
+    # A large error moves the width by no more than the step limit in one pass.
+    trials = preset_passes(lambda w: 0.08 * (w - 500.0), 0.08, passes=1, largest_step=5.0)
+    assert abs(trials[1][0] - trials[0][0]) == pytest.approx(5.0)
+
+
+def test_preset_width_limit():
+    trials = preset_passes(lambda w: 0.08 * (w - 500.0), 0.08, passes=8)
+    assert max(abs(w) for w, _ in trials) == pytest.approx(60.0)
+
+
+def test_preset_untrusted_secant_uses_nominal():
+    # The secant between these passes has the wrong sign; the nominal slope is used instead.
+    width = loop.next_preset_width([(10.0, 1.0), (12.0, 2.0)], 0.5, 60.0, 25.0)
+    assert width == pytest.approx(12.0 - 2.0 / 0.5)
+
+
+def test_preset_needs_a_pass():
+    with pytest.raises(MeasureError):
+        loop.next_preset_width([], 0.08, 60.0, 25.0)
+    with pytest.raises(MeasureError):
+        loop.next_preset_width([(1.0, float("nan"))], 0.08, 60.0, 25.0)

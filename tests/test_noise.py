@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ from measure.edges import MeasureError
 from measure.rawfile import Waveforms
 
 PERIOD = 258e-12
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # EDGE TRAINS
@@ -171,6 +174,22 @@ def test_group_noise_adds_device_totals_by_group():
     waves["onoise_spectrum"] = np.array([10.0, 10.0])
     with pytest.raises(MeasureError):
         noise.group_noise(waves, {"opamp": r"\.xop\."})
+
+
+def test_bias_groups_cover_the_ring_bias_network_once():
+    ring = (ROOT / "ip" / "ring.sp").read_text()
+    network = ring[:ring.index("* STAGE 1")]
+    kinds = {"npn13G2": "q", "sg13_hv_pmos": "n", "rppd": "n"}
+    names = []
+    for line in network.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[0].startswith("X") and not words[0].startswith("XC"):
+            model = next(w for w in words[1:] if w in kinds)
+            names.append(f"onoise_{kinds[model]}.xring.{words[0].lower()}.x")
+    assert len(names) > 20
+    for name in names:
+        hits = [g for g, pattern in noise.BIAS_GROUPS.items() if re.search(pattern, name)]
+        assert len(hits) == 1, name
 
 
 def test_read_columns_rejects_garbled_and_missing_files(tmp_path):

@@ -164,7 +164,12 @@ rin2 ib2 vss 40k
 rin3 ib3 vss 40k
 * The edge is slowed to about 200 ps so that the loop run's 100 ps step limit resolves it. A 30 ps
 * edge put up to 25 ps of timing error on single feedback edges.
-bsq sq vss v = tanh(6*sin(6.283185307*(v(inp)+{fnom}*time)/{n}))
+bsq sq vss v = tanh(6*sin(6.283185307*(v(inp)+v(shift)+{fnom}*time)/{n}))
+* The loop bench moves the divider phase (in output cycles) with alter on vshift while the
+* PFD is off, to place the feedback edge against the reference.
+vshift shiftsrc vss 0
+rshift shiftsrc shift 1k
+cshift shift vss 0.2p
 bfp fbp vss v = {high}-{swing}/2+{swing}/2*v(sq)
 bfn fbn vss v = {high}-{swing}/2-{swing}/2*v(sq)
 .ends divider_phase_behav

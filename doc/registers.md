@@ -48,8 +48,8 @@ Writing run = 1 starts the sequence below. Every control output is decoded from 
 
 1. Bias. bias_en rises and the sequencer waits 1 µs.
 2. Common-mode settle. The ring stays off with hold high and the PFD disabled for 1 µs, so the cmfb runs in its start mode. ring_en then rises, and the divider (p = 15) and tspc_div2 are released. After 8 cycles for the ring to start, a valid TABLE entry for the setting goes straight to step 5 with its stored codes, and otherwise steps 3 to 5 run.
-3. Band search. With p = 15 and hold high the search sets one band bit per step, MSB first, with windows of 32, 64, 128 and 256 reference cycles. Each window's count C is compared with W·N/31 as 31·C > W·N, and a count above the target means the band is too fast, so the bit is kept (band 0 is the fastest). The two neighbours of the band counted in the last step are then counted for 256 cycles each, and the band whose count lies nearest 256·N/31 is kept. Each window opens 4 cycles after its step begins, which covers the output register and the synchroniser delay. The search takes 1,016 cycles (8.1 µs).
-4. Gain trim. With the kept band, hold high, p = 15 and code 5, frc_up is high for 7 of every 8 reference cycles, then frc_dn the same way. The idle cycle lets the cmfb sample once every 64 ns. Each direction settles for 16 cycles and is then counted for W cycles, W = 1,024 below N = 24 and 512 from N = 24. D = C(up) - C(down) and the code is round(A·N·W/(512·D)), clamped to 1..31, worked out by a five-step restoring divider.
+3. Band search. With p = 15 and hold high the search sets one band bit per step, MSB first, with windows of 32, 64, 128 and 256 reference cycles. Each window's count C is compared with W·N/31 as 31·C > W·N, and a count above the target means the band is too fast, so the bit is kept (band 0 is the fastest). The two neighbours of the band counted in the last step are then counted for 256 cycles each, and the band whose count lies nearest 256·N/31 is kept. Each window opens 4 cycles after its step begins, which covers the output register and the synchroniser delay. The count is frozen when the window closes and judged over the next 3 cycles, because the comparisons do not fit one reference cycle at the slow corner, so the band changes 3 cycles after the window. The search takes 1,034 cycles (8.3 µs).
+4. Gain trim. With the kept band, hold high, p = 15 and code 5, frc_up is high for 7 of every 8 reference cycles, then frc_dn the same way. The idle cycle lets the cmfb sample once every 64 ns. Each direction settles for 16 cycles, is counted for W cycles (W = 1,024 below N = 24 and 512 from N = 24) and is judged in 3 more. D = C(up) - C(down) and the code is round(A·N·W/(512·D)), clamped to 1..31, worked out by a five-step restoring divider.
 5. Lock. The new codes and p = N - 16 are loaded with hold and div_rst high for 8 cycles, which brings the control back to zero after the trim. div_rst falls and pfd_en rises on the same reference edge, and hold falls with them.
 
 Cold start takes about 20 µs from N = 24 to 31 and about 28 µs below N = 24, where the trim windows are twice as long. Most of it is spent in the search and the trim.

@@ -34,6 +34,10 @@ buffer follower on each side (`loads.sp`).
   weighted by their frequency pull, and it goes through the measured oscillator gain. The gain
   that the ISF predicts through the same weighting is printed against the measured one
   (`noise.kvco_isf_ratio`) as a check of the ISF scale.
+- The same `.noise` run is split by device group, and each group's share of the network's noise
+  at 1 MHz is printed (`noise.bias_*_pct`). The groups are the steering pair and its tails, the
+  splitter, the line diodes, the PTAT and flat reference diodes, the PMOS turnarounds, the
+  resistors and the rest.
 
 `.noise` runs on the sparse solver, because KLU gives wrong noise results.
 
@@ -62,26 +66,43 @@ only, and the ripple row is a stretch row.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| Band, control for 3.875 GHz | 3, -47 mV | 0, +10 mV | 6, +100 mV |
-| Krel (/V) | 0.273 | 0.198 | 0.331 |
-| ISF gain against measured KVCO | 1.00 | 1.06 | 0.99 |
-| Free-running ring at 1 MHz (dBc/Hz) | -75.2 | -75.6 | -75.2 |
-| Trimmed code, crossover (MHz) | 12, 4.8 | 14, 4.8 | 11, 4.9 |
-| Ring stages (ps rms) | 2.33 | 2.63 | 2.13 |
-| Ring bias and steering (ps rms) | 5.75 | 5.61 | 5.69 |
-| Pump (ps rms) | 0.23 | 0.21 | 0.24 |
-| Opamp, filter resistors (ps rms) | 0.25, 0.35 | 0.25, 0.32 | 0.25, 0.35 |
-| Converter, divider, PFD, reference (ps rms) | 0.02, 0.04, 0.08, 0.18 | 0.02, 0.04, 0.07, 0.17 | 0.02, 0.04, 0.08, 0.18 |
-| Integrated jitter, `noise.rj_ps` (limit 6) | **6.23** | 6.22 | 6.10 |
-| Ring supply sensitivity (MHz/V) | 180 | 390 | 186 |
-| Supply ripple, `noise.ripple_ps` (stretch, 3) | **7.6** | **19.7** | **6.7** |
+| Band, control for 3.875 GHz | 3, -108 mV | 0, -60 mV | 6, +58 mV |
+| Krel (/V) | 0.287 | 0.216 | 0.337 |
+| ISF gain against measured KVCO | 0.98 | 1.05 | 0.90 |
+| Control path -3 dB, `noise.control_bw_mhz` (MHz) | 275 | 211 | 324 |
+| Free-running ring at 1 MHz (dBc/Hz) | -77.6 | -77.4 | -78.3 |
+| Trimmed code, crossover (MHz) | 11, 4.6 | 13, 4.5 | 11, 4.9 |
+| Closed-loop bandwidth (MHz) | 6.6 | 6.7 | 7.0 |
+| Ring stages (ps rms) | 2.23 | 2.53 | 1.88 |
+| Ring bias and steering (ps rms) | 4.30 | 4.34 | 3.90 |
+| Pump (ps rms) | 0.27 | 0.25 | 0.27 |
+| Opamp, filter resistors (ps rms) | 0.27, 0.37 | 0.27, 0.35 | 0.25, 0.36 |
+| Converter, divider, PFD, reference (ps rms) | 0.02, 0.04, 0.08, 0.17 | 0.02, 0.04, 0.07, 0.17 | 0.02, 0.04, 0.08, 0.18 |
+| Integrated jitter, `noise.rj_ps` (limit 6) | **4.88** | 5.06 | 4.36 |
+| Ring supply sensitivity (MHz/V) | 164 | 433 | 166 |
+| Supply ripple, `noise.ripple_ps` (stretch, 3) | **7.3** | **21.8** | **6.1** |
 
-The ring's bias and steering network sets the jitter. Its noise reaches the stage tails through
-the vbs and vbx lines as white frequency noise, about 200 Hz/√Hz at typical, and the loop passes
-it above the crossover. At 1 MHz about 70 % of it comes from the bipolar devices of the
-splitter and the steering tails (collector shot noise and base resistance), a quarter from the
-PMOS turnarounds and the rest from the PTAT resistor. At 100 kHz the PMOS flicker noise brings
-the turnarounds to half.
+The ring's bias and steering network still sets most of the jitter. Its noise reaches the stage
+tails through the vbs and vbx lines as white frequency noise, about 160 Hz/√Hz at typical, and
+the loop passes it above the crossover. The network is sized for this noise:
+
+- The steering pair, its tails and turnarounds and the splitter run at twice the current that
+  Krel needs, with the steering degeneration halved. The relative shot noise of the steered
+  current falls with the square root of the current, while Krel depends only on the drop across
+  the degeneration.
+- Each line diode carries half the current of one stage tail.
+- The splitter turnarounds have 0.15 V of source degeneration.
+
+At 1 MHz and typical, the splitter gives a third of the network's noise, the line diodes a fifth,
+the resistors 15 % (mostly the PTAT reference resistor), and the steering devices and the PMOS
+turnarounds about 10 % each. At slow the fixed PTAT tails of the stages take a quarter, through
+the base noise they put on the iptat line. Only the fixed bias can be filtered, because the
+steering signal itself passes through the splitter and the line diodes, and the control path must
+stay far above the loop bandwidth.
+
+The budget is taken at the bandwidth that the gain trim sets. With the pump code raised from 11
+to 14 at typical, which gives 8.5 MHz, the estimate falls from 4.88 ps to 4.40 ps, and the ring
+bias and steering part from 4.30 ps to 3.87 ps.
 
 ## Stated figures
 
