@@ -59,10 +59,10 @@ gave no model comparison there. The filter-bench figures come from the filter be
 tree. Every unmet row, and every part of the specification not built yet, is listed with its reason in
 `signoff/pending`, which `make test` prints.
 
-The loop bench takes the two-run form. The settling run is built. The ten-cycle run on transistors alone
-(bench loop_ten) powers the whole deck up cleanly with the ring still in a hand run, but ngspice stops within
-0.4 ns of ring_en rising, so its rows are pending (see doc/failures.md). The ring does not start by itself from
-its balanced point, so the run adds a 1 mA, 40 ps kick on oscp 5 ns after ring_en.
+The loop bench takes the two-run form. The settling run holds the ring, the divider and clkout as phase-domain
+stand-ins fitted to the transistor ring at the corner. The ten-cycle run (bench loop_ten) holds every block on
+transistors, powers the whole deck up from zero, starts the ring with a kick once its currents are on, places the
+reference 250 ps ahead of a feedback edge and counts ten reference cycles.
 
 ## Loop model
 
@@ -89,7 +89,8 @@ stopped at ring start. The whole run needs about 30 minutes on an idle 8-core ma
 
 The project needs these tools on the path: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 kit
 under `$PDK_ROOT`, GNU make, Python 3 with numpy and pytest, Verilator 5 (the model) and Icarus Verilog 13
-(the reset test, and the model as an alternative). Only a `signoff run` whose last line is
+(the reset test, the sequencer self-check, and the model as an alternative), and the OpenROAD flow scripts
+with Yosys for the logic flow. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`,
 which `make test` prints.
 
@@ -103,7 +104,10 @@ make test     # unit tests of the measurement code, signoff run on each configur
 `.ci/run` installs the Python packages and runs `make test`. Each block bench runs alone with
 `make BENCH CORNER=typ|slow|fast` (vco, pump, divider, bias, pfd, tspc, cml2cmos, clkout, filter, noise,
 model), `make loop-ten` runs the ten-cycle run, `make logic` and `make reset` run the logic's benches, and
-`make loop-behav` closes the loop on the behavioural stand-ins in `bench/behav`.
+`make loop-behav` closes the loop on the behavioural stand-ins in `bench/behav`. `make flow` runs the control
+logic through the stock OpenROAD flow. Two sweeps run outside CI and record their results: `make model-gain`
+(the model at loop gain 0.8 and 1.2 at the slow and fast corners) and `make crossings` (each block's shortest
+bench at the corner crossings, about two hours on one thread).
 
 ## Layout of the repository
 
