@@ -23,7 +23,7 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - The pump DAC and the steering pairs take a temperature-flat current. Ring stage tails stay PTAT.
        Trim at code 5.
      - vco bench rows at every corner, the vco bench's fine_range project row, the bias bench's
-       bias_flat project row. The model's trim is pending.
+       bias_flat project row, and the model's trim at every corner (bench model).
    * - 2
      - A four-step binary band search only learns the side of the target, so at N = 29 it can keep a band
        9 % away, and the sequencer then recalibrates to the same band for ever.
@@ -60,7 +60,8 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Loop gain 1.33 with a 100 MHz opamp and the kit's asymmetric R·C1 spread gives 10.04 MHz and 1.88 dB.
      - Breaks the bandwidth rows at the edge of the tolerance
      - Trim to loop gain 0.8 to 1.2, opamp GBW at least 200 MHz, D at least 70 counts.
-     - filter bench opamp_gbw project row. Model bandwidth rows and the loop-gain sweep are pending.
+     - filter bench opamp_gbw project row, the model's bandwidth and peaking rows at every corner, and
+       ``make model-gain`` (the model at loop gain 0.8 and 1.2 at the slow and fast corners).
    * - 8
      - Bias, settle, search and lock leave about 140 reference cycles for the trim inside 8 µs.
      - Stretch row only
@@ -135,7 +136,8 @@ or run that covers it now. Where the part is not built yet, the run is named as 
        a 1 µs sequencer step.
      - Breaks start-up timing and the CI time
      - cmfb start mode with larger tails while the PFD is disabled
-     - filter bench row cm_settle, within 5 mV of vrep in at most 0.5 µs at every corner
+     - filter bench row cm_settle, within 5 mV of vrep in at most 0.5 µs at every corner, and the same in the
+       closed-loop power-up with the bias cell and tune_replica (bench filter_up, row cm_settle_loop)
    * - 18
      - With the NMOS switches driven straight from up and dn, idle reached the cmfb switch 125 to 225 ps after
        the switches conducted at slow, and a forced pulse would have left idle high.

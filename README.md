@@ -26,38 +26,44 @@ figures come from the settling run of the loop bench, in which every block is on
 the divider and the output buffer, which are phase-domain stand-ins with the ring fitted at that corner. The
 model figures come from the real-number model around the real control logic, with its block parameters
 measured at that corner. The jitter figures are estimates from simulated sensitivities and device noise,
-because ngspice has no periodic noise analysis. Unless noted, the figures are from the whole `signoff run`
-of the clean-clone CI run of 2026-12-20 recorded under Run time.
+because ngspice has no periodic noise analysis. All figures are from the whole `signoff run` of the clean-clone
+CI run of commit 85fcb82 on 2026-12-20 (see Run time).
 
 | Row | Specification | typ | slow | fast | Source |
 |---|---|---|---|---|---|
-| Lock error, last 10 reference cycles | at most 100 ppm | 16.9 | **2494** | **1.0e6** | loop bench, settling run |
-| Largest PFD phase error, last 10 cycles | at most 100 ps | 12.0 | **572** | **522** | loop bench, settling run |
-| Largest cycle-to-cycle phase change (project) | at most 10 ps | 2.0 | **23.7** | **15.6** | loop bench, settling run |
-| Control ripple, last 10 cycles (project) | at most 20 mV | 2.3 | **150** | **139** | loop bench, settling run |
-| Frequency error at the step (project) | within ±0.1 % | -0.023 | **-37** | **+99** | loop bench, settling run |
-| Reference spur | at most -32 dBc | -61.2 | **-20.3** | **-13.1** | loop bench, settling run |
-| Power at 3.875 GHz | at most 60 mW (typ) | 48.9 | 39.3 | 58.0 | loop bench, settling run plus ring fit run |
-| Model against transistors, 300 ps step | at most 20 % | **34.7** | no run | | loop bench, model and settling run |
-| Closed-loop bandwidth, N = 16 / 31 | 5 to 10 MHz | 6.84 / 6.99 | | 7.25 / 7.09 | model |
-| Peaking, N = 16 / 31 | at most 2 dB | 1.34 / 1.32 | | 1.53 / 1.55 | model |
-| Worst of 240 hops to 100 ppm | at most 1.5 µs | 0.72 | | 0.68 | model |
-| Cold start (stretch) | 8 µs | **28.0** | | **28.0** | model |
-| Random jitter, 100 kHz to 62.5 MHz | at most 6 ps (typ) | **6.38** | 6.30 | 6.22 | noise bench, estimate |
-| Jitter from 20 mV at 800 kHz on 2.5 V (stretch) | 3 ps | **8.6** | **20.6** | **9.5** | noise bench, estimate |
-| Pump current at code 16 (project) | 90 to 110 µA | 100.3 | 100.1 | 100.7 | pump bench |
-| Pump window against its input pulse (project) | at most 20 ps | 8.8 | 12.7 | 6.1 | pump bench |
-| Filter CM within 5 mV after power-up (project) | at most 0.5 µs | 0.25 | 0.32 | 0.19 | filter bench (work tree) |
+| Lowest and highest output frequency (GHz) | 2.0 and 3.875 covered | 1.54 / 5.73 | 1.25 / 4.48 | 1.86 / 7.01 | vco bench |
+| Adjacent band overlap | at least 15 % | 62.4 | 62.1 | 66.4 | vco bench |
+| Lock error, last 10 reference cycles | at most 100 ppm | 3.6 | no run | 10.0 | loop bench, settling run |
+| Largest PFD phase error, last 10 cycles | at most 100 ps | 14.4 | no run | 6.9 | loop bench, settling run |
+| Largest cycle-to-cycle phase change (project) | at most 10 ps | 2.7 | no run | 1.2 | loop bench, settling run |
+| Control ripple, last 10 cycles (project) | at most 20 mV | 2.3 | no run | 1.0 | loop bench, settling run |
+| Frequency error at the step (project) | within ±0.1 % | +0.029 | **+0.18** | -0.028 | loop bench, settling run |
+| Reference spur | at most -32 dBc | -58.4 | no run | -64.1 | loop bench, settling run |
+| Power at 3.875 GHz | at most 60 mW (typ) | 49.7 | no run | 59.4 | loop bench, settling run plus ring fit run |
+| Model against transistors, 300 ps step | at most 20 % | **24.6** | no run | 8.8 | loop bench, model and settling run |
+| Closed-loop bandwidth, N = 16 / 31 (MHz) | 5 to 10 | 8.82 / 8.99 | **11.18 / 10.35** | 7.85 / 7.68 | model |
+| Peaking, N = 16 / 31 (dB) | at most 2 | 1.15 / 1.14 | 0.90 / 0.93 | 1.47 / 1.49 | model |
+| Worst of 240 hops to 100 ppm (µs) | at most 1.5 | 0.69 | 0.81 | 0.69 | model |
+| Cold start (stretch, µs) | 8 | **28.2** | **28.2** | **28.2** | model |
+| Random jitter, 100 kHz to 62.5 MHz (ps) | at most 6 (typ) | 4.88 | 5.06 | 4.36 | noise bench, estimate |
+| Jitter from 20 mV at 800 kHz on 2.5 V (stretch, ps) | 3 | **7.3** | **21.8** | **6.1** | noise bench, estimate |
+| Static phase error, 3σ of 30 samples (ps) | within ±80 | -18.5 / +16.5 | | | mismatch bench |
+| Detector and pump gain error (project) | at most 10 % | **26.1** | **26.2** | **23.7** | pfd_pump bench |
+| Pump current at code 16 (project, µA) | 90 to 110 | 100.3 | 100.1 | 100.7 | pump bench |
+| Pump window against its input pulse (project, ps) | at most 20 | 8.8 | 12.7 | 6.1 | pump bench |
+| Filter CM within 5 mV, bench power-up (project, µs) | at most 0.5 | 0.40 | 0.48 | 0.33 | filter bench |
+| Filter CM within 5 mV, closed-loop power-up (project, µs) | at most 0.5 | **0.52** | **not reached** | 0.37 | filter_up bench |
+| Output duty cycle (project) | 45 to 55 % | 49.7 | 47.1 | 50.8 | clkout bench |
 | Logic bench failures | 0 | 0 | | | logic bench around the model |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
+| Routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, +0.64, +0.10 | | | stock OpenROAD flow, slow and fast corners with 5 % derate |
 
-Bold figures miss their limit. At typical the loop now settles linearly after the 300 ps step to a static
-phase error near -10 ps, where the first transistor loop sat in a period-2 limit cycle. At slow and fast the
-bench's C1 preset passes diverged and the loop ran from a railed control, so those figures say nothing about the
-loop yet (doc/failures.md). At slow the loop bench stopped when the model's ring measurement failed, so it
-gave no model comparison there. The filter-bench figures come from the filter bench's own runs in the work
-tree. Every unmet row, and every part of the specification not built yet, is listed with its reason in
-`signoff/pending`, which `make test` prints.
+Bold figures miss their limit. At slow the loop bench stops before the phase step, because the C1 preset trims
+do not bring the frequency error under 0.1 % (the errors move between -0.54 and +0.37 % from trim to trim),
+so the slow loop rows have no figure. The bandwidth at slow and the model's match at typical follow from the
+detector and pump gain near lock, 1.2 to 1.45 times Icp, which the trim does not see. Every unmet row, and
+every part of the specification not built yet, is listed with its reason in `signoff/pending`, which
+`make test` prints.
 
 The loop bench takes the two-run form. The settling run holds the ring, the divider and clkout as phase-domain
 stand-ins fitted to the transistor ring at the corner. The ten-cycle run (bench loop_ten) holds every block on
@@ -77,13 +83,13 @@ python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step resp
 
 ## Run time
 
-`.ci/run` on a clean clone of the commit before the last took 40 min 22 s of wall time on this 8-core machine
-on 2026-12-20, with four other simulation jobs running beside it, and ended in `SIGNOFF FAIL` only because
-`signoff/pending` did not yet list six rows that failed (the vco rows of an unfinished oscillator bench and the
-slow-corner clkout rows). The last commit brings the finished oscillator bench and lists the clkout rows; it
-was not run through CI again. The loop bench took 29 min of wall time at typical and fast in that run (settling
-run 9.4 to 9.5 min of CPU, ring fit and model fit the rest), over the 15 minute target, and the ten-cycle run
-stopped at ring start. The whole run needs about 30 minutes on an idle 8-core machine, and about 90 on 2 cores.
+The clean-clone `.ci/run` of commit 85fcb82 started at 23:11 on 2026-12-20 on this 8-core machine, with one
+other simulation job beside it for its first 25 minutes. Its block, loop, model, noise, logic and flow benches
+had all finished by 00:20, and the ten-cycle run (started at 23:39, behind the block benches) was then still
+running at typical and fast. The slow ten-cycle run took 29 min of wall time. The settling run of the loop
+bench took 21 min of wall time at typical, the flow about 8 min on two threads, and the whole run takes over
+70 minutes, against the 30 minute aim. The benches are now listed with the long runs first, so that the
+ten-cycle runs start at once.
 
 ## Tools
 

@@ -108,6 +108,9 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The dn side's late idle leg had only its lower device (XDL2), so nothing held idle low from dn_gn and the dn drive carried less load than the up drive. XDL1 is added, as XUL1 on the up side. The pump bench's up/dn edge skew fell from 1.36 to 0.02 ps at typical, and idle lags the switches by 820 ps.
 - Open: the detector and pump gain near lock is 1.25 to 1.27 times Icp. Both switches of each pair are off through the crossing of their gates, and the NMOS conducts only within its overdrive of the 2 V high level, which the drive reaches late in a 200 ps pulse. A 200 ps pulse in lock delivers 60 % of its charge through the PMOS switch and 40 % through the NMOS. The rest drains from top_up and bot_up to the dump over about 1 ns, so short pulses lose more than long ones. hv inverters, two-stage buffers, latches and NOR/NAND non-overlap gates between shifter and switches were each too slow or ratioed on the 0.44 to 1.98 V, 150 ps shifter edges. An NMOS gate tap at 55 % of the load raised the NMOS share to 62 % but left the gain error at 25 %.
 
+- Linearity, second attempt (run on a copy of the pump, not yet taken into ip/pump.sp). On the full 0.44 to 1.98 V swing both NMOS switches of a pair were off from mid-swing until the rising gate came within its overdrive of the high level, because each NMOS switch works as a follower and bot_up cannot follow the falling gate. Taking the NMOS switch gates from taps 45 % of the way down the rppd loads (each 13.2 µm load split 5.94 + 7.26 µm) makes them cross near 1.64 V, where both conduct. The NMOS half of a lone 200 ps up pulse then delivered 142 ps of charge instead of 85 ps, and the detector and pump gain error fell from 26.8, 26.0 and 24.9 % to 22.1, 18.7 and 24.3 % (typical, slow, fast), with every pump row and the static phase error still met. The off NMOS leaks 45 nA at slow on this tap, and a 40 % tap let it leak about 1.3 µA.
+- The PMOS pair has the same fault, and its gates could not be moved far enough. Dividers to 0.7 of up_gp and up_gn gave a gain error of 14.6 % at typical, but the off PMOS then leaked 0.64 µA at slow (code 5 charge error 9 %), and at an output of 1.8 V the dump switch took 12 % of the current. A separate PMOS shifter with twice the load resistance improved the PMOS half only from 1.23 to 1.17 Icp, and switches three times as wide slowed the shifter so much that a 200 ps pulse delivered 33 ps of charge. The PMOS pair needs timing-based make-before-break, with the falling gate about 50 ps ahead of the rising gate at both edges.
+
 ## cmfb start mode
 - After power-up the CMFB's 1 µA tails took 1.7 to 2.8 µs to bring the output common mode to vrep. A start mode with a second amplifier on 20 µA tails now does it in 0.19 to 0.32 µs while pfd_en is low.
 - Raising the CMFB's own tails to 20 µA in start mode kicked cmc by 18 mV and the output common mode by 55 mV when they fell back to 1 µA, because the mirror's gate charge flowed into cmc. Start mode now has its own amplifier, which a switch disconnects before its tails turn off.
