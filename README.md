@@ -85,8 +85,9 @@ python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step resp
 
 The clean-clone `.ci/run` of commit 85fcb82 started at 23:11 on 2026-12-20 on this 8-core machine, with one
 other simulation job beside it for its first 25 minutes. Its block, loop, model, noise, logic and flow benches
-had all finished by 00:20, and the ten-cycle run (started at 23:39, behind the block benches) was then still
-running at typical and fast. The slow ten-cycle run took 29 min of wall time. The settling run of the loop
+had all finished by 00:20. The ten-cycle run started at 23:39, behind the block benches, and took 29 min of
+wall time at slow and 50 min at typical (count error 0, a correction of the right sign), and at fast it did not
+finish within its 50 minute limit. The settling run of the loop
 bench took 21 min of wall time at typical, the flow about 8 min on two threads, and the whole run takes over
 70 minutes, against the 30 minute aim. The benches are now listed with the long runs first, so that the
 ten-cycle runs start at once.
