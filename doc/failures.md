@@ -180,3 +180,7 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 ## Static phase error bench
 - The first 30-sample run gave 3σ of 528 ps at typical, read as up and dn charge differing by 10 fC a pump event. Most of it came from the bench. Its 1 GΩ path across the integrator turned each sample's standing pump current (up to ±32 nA) into volts at the filter output, so several samples ran with the filter at a rail and the pump out of compliance. The path is now 1 MΩ (28 µs with C1). Thirty samples give -17 to +25 ps at 3σ, and the detector's own share is σ 5.8 ps.
 - One sample in 30 found no operating point. The bench now has the pump bench's 10 GΩ shunt.
+- Open: in the clean-clone CI run of 85fcb82 the filter common mode at slow settled (1.352 V against vrep 1.344 V when hold fell at 801 ns), but the C1 preset trims did not converge. The frequency error moved between -0.54 and +0.37 % from trim to trim and ended at +0.18 % after two runs of four trims, so the loop bench stopped before the step. The cause is not found yet.
+
+## Planted faults
+- A first circuit fault for the model halved the zero resistors. It moved no row, because the gain trim forces the pump through R alone and so measures R with the ring's gain: the code doubled and the bandwidth stayed at 9.1 MHz. The fault now drops the multiplier of C1, which the trim cannot see (peaking 4.15 dB at typical on the schematic).
