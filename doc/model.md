@@ -121,7 +121,7 @@ RTL by name.
 | Lock | PRELOCK, LOCK | `start_lock_us` |
 
 The slowest cold start is at N = 16 to 23, where the trim windows are 1,024 reference cycles long. Results of
-bench model on the schematic, in µs:
+bench model on the schematic (`signoff sim` of the working tree on 2026-12-20, before commit 38a20e1), in µs:
 
 | Step | typ | slow | fast |
 |---|---|---|---|
@@ -146,7 +146,8 @@ runs at the measured currents. The option skips the hops and the other cold star
 `make model-gain` runs it as bench model_gain at the slow and fast corners, which carry the slow and fast
 passives, and collects both tables in build/model_gain.txt.
 
-Results on the schematic, bandwidth in MHz and peaking in dB. The loop gain of 1 is bench model itself.
+Results on the schematic (`make model-gain` on the working tree on 2026-12-20, before commit 38a20e1),
+bandwidth in MHz and peaking in dB. The loop gain of 1 is bench model itself.
 
 | Corner | Loop gain | Bandwidth, N = 16 | Peaking, N = 16 | Bandwidth, N = 31 | Peaking, N = 31 |
 |---|---|---|---|---|---|
@@ -167,7 +168,8 @@ everywhere, with 1.71 dB at fast and a loop gain of 0.8 the highest.
 
 The loop bench runs the model on the same 300 ps reference step as its settling run at N = 31, from the
 same band and code 16, and compares the detector error at each reference edge (row model_match, at most
-20 % of the step). We evaluated the model's step run offline against the typical settling run, with the
+20 % of the step). We evaluated the model's step run offline against a typical settling run of the working tree on
+2026-12-20 (schematic), with the
 typical parameters of this bench. The last three rows are what-if runs that show how much each remaining
 cause explains.
 
