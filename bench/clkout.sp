@@ -1,17 +1,8 @@
 clkout duty, edges, power and enable retiming
 .param f1=3.875e9 f2=2.0e9 f3=4.48e9
 .param hi=0.05 sw1=0.4 sw2=0.3 sw3=0.3
-.param rsrc=300
+.param rsrc=300 part=1
 .options method=trap
-
-* SUPPLIES
-vdd0 vdd0 0 {vdd}
-vhv0 vhv0 0 {vddhv}
-vdd1 vdd1 0 {vdd}
-vhv1 vhv1 0 {vddhv}
-vdd4 vdd4 0 {vdd}
-vhv4 vhv4 0 {vddhv}
-vss vss 0 0
 
 * CML SOURCES
 * Each side is a trapezoid with CML levels through the ring's load resistance. It
@@ -31,12 +22,6 @@ rsn3 sn3 inn3 {rsrc}
 rsp4 sp1 inp4 {rsrc}
 rsn4 sn1 inn4 {rsrc}
 
-* BIAS
-ib1 0 ib1 20u
-ib2 0 ib2 20u
-ib3 0 ib3 20u
-ib4 0 ib4 20u
-
 * ENABLE
 * Successive toggles move 37 ps against the 258 ps output period, so the gate
 * is opened and closed at seven phases.
@@ -45,16 +30,28 @@ ven4 ensrc 0 pwl(0 0 8.000n 0 8.030n {vdd} 10.037n {vdd} 10.067n 0
 + 12.074n 0 12.104n {vdd} 14.111n {vdd} 14.141n 0 16.148n 0 16.178n {vdd}
 + 18.185n {vdd} 18.215n 0 20.222n 0 20.252n {vdd} 22.259n {vdd} 22.289n 0)
 ren4 ensrc en4 1k
+vss vss 0 0
+
+* The enable copy runs alone in a second, longer transient, because the other copies are read by
+* 14 ns. Every source stays in both circuits, which then take the same breakpoints.
+.if (part == 1)
+
+* SUPPLIES
+vdd0 vdd0 0 {vdd}
+vhv0 vhv0 0 {vddhv}
+vdd1 vdd1 0 {vdd}
+vhv1 vhv1 0 {vddhv}
 
 * DEVICES UNDER TEST
+ib1 0 ib1 20u
+ib2 0 ib2 20u
+ib3 0 ib3 20u
 X1 inp1 inn1 en1 ib1 out1 vdd1 vhv1 vss clkout
 X2 inp2 inn2 en1 ib2 out2 vdd0 vhv0 vss clkout
 X3 inp3 inn3 en1 ib3 out3 vdd0 vhv0 vss clkout
-X4 inp4 inn4 en4 ib4 out4 vdd4 vhv4 vss clkout
 cl1 out1 0 150f
 cl2 out2 0 150f
 cl3 out3 0 150f
-cl4 out4 0 150f
 
 * BIAS TOLERANCE
 rsp6 sp1 inp6 {rsrc}
@@ -76,9 +73,22 @@ ib5 0 ib5 20u
 X5 inp5 inn5 en1 ib5 out5 vdd0 vhv0 vss clkout
 cl5 out5 0 150f
 
+.else
+
+* ENABLE COPY
+vdd4 vdd4 0 {vdd}
+vhv4 vhv4 0 {vddhv}
+ib4 0 ib4 20u
+X4 inp4 inn4 en4 ib4 out4 vdd4 vhv4 vss clkout
+cl4 out4 0 150f
+
+.endif
+
 .control
 set num_threads=1
-tran 2p 26n 0 4p
+
+* DUTY, EDGES AND POWER
+tran 2p 14n 0 4p
 
 * THRESHOLDS
 meas tran vdd_v find v(vdd1) at=1n
@@ -87,7 +97,7 @@ let low = 0.2*vdd_v
 let high = 0.8*vdd_v
 let per1 = 1/3.875e9
 let per2 = 1/2.0e9
-let start = 12n
+let start = 8n
 
 * DUTY AT 3.875 GHZ
 let k = 1
@@ -207,6 +217,41 @@ meas tran ihv avg i(vhv1) from=$&start to=$&stop
 let iclk_lv_ma = -1e3*ilv
 let iclk_hv_ma = -1e3*ihv
 let pclk_mw = vdd_v*iclk_lv_ma + v(vhv1)[0]*iclk_hv_ma
+
+* HIGHEST LV GATE VOLTAGE
+* The AC-coupled gates are the only sg13_lv gates not driven from vdd.
+meas tran gmax1 max v(x1.gatep)
+meas tran gmax2 max v(x1.gaten)
+meas tran gmax3 max v(x2.gatep)
+meas tran gmax4 max v(x3.gatep)
+let gate_max_v = max(max(gmax1, gmax2), max(gmax3, gmax4))
+
+echo "duty_pct = $&duty_pct"
+echo "duty2g_pct = $&duty2g_pct"
+echo "duty_top_pct = $&duty_top_pct"
+echo "duty_ib18_pct = $&duty_ib18_pct"
+echo "duty_ib22_pct = $&duty_ib22_pct"
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "delay_ps = $&delay_ps"
+echo "iclk_lv_ma = $&iclk_lv_ma"
+echo "iclk_hv_ma = $&iclk_hv_ma"
+echo "pclk_mw = $&pclk_mw"
+echo "gate_max_v = $&gate_max_v"
+
+* INPUT CAPACITANCE
+ac lin 1 3.875e9 3.875e9
+let cin_ff = 1e15*abs(imag(i(vcin)))/(2*pi*3.875e9)
+echo "cin_ff = $&cin_ff"
+
+* ENABLE COPY
+alterparam part = 2
+reset
+tran 2p 26n 0 4p
+meas tran vdd_v find v(vdd4) at=1n
+let low = 0.2*vdd_v
+let high = 0.8*vdd_v
+let per1 = 1/3.875e9
 let stop = 11.4n + 3*per1
 meas tran ioff avg i(vdd4) from=11.4n to=$&stop
 let ioff_lv_ma = -1e3*ioff
@@ -262,13 +307,6 @@ while more > 0
 end
 meas tran off_max max v(out4) from=11.4n to=12.3n
 
-* HIGHEST LV GATE VOLTAGE
-* The AC-coupled gates are the only sg13_lv gates not driven from vdd.
-meas tran gmax1 max v(x1.gatep)
-meas tran gmax2 max v(x1.gaten)
-meas tran gmax3 max v(x2.gatep)
-meas tran gmax4 max v(x3.gatep)
-let gate_max_v = max(max(gmax1, gmax2), max(gmax3, gmax4))
 let min_pulse_ps = 1e12*min(min_high, min_low)
 let min_high_ps = 1e12*min_high
 let min_low_ps = 1e12*min_low
@@ -276,34 +314,15 @@ if pulses < 10
   echo "error: the enable test saw only $&pulses pulses"
   let min_pulse_ps = 0
 end
-
-echo "duty_pct = $&duty_pct"
-echo "duty2g_pct = $&duty2g_pct"
-echo "duty_top_pct = $&duty_top_pct"
-echo "duty_ib18_pct = $&duty_ib18_pct"
-echo "duty_ib22_pct = $&duty_ib22_pct"
-echo "rise_ps = $&rise_ps"
-echo "fall_ps = $&fall_ps"
-echo "delay_ps = $&delay_ps"
-echo "iclk_lv_ma = $&iclk_lv_ma"
-echo "iclk_hv_ma = $&iclk_hv_ma"
-echo "pclk_mw = $&pclk_mw"
+let min_high_at_ns = 1e9*min_high_at
+let min_low_at_ns = 1e9*min_low_at
 echo "ioff_lv_ma = $&ioff_lv_ma"
 echo "enable_pulses = $&pulses"
 echo "min_high_ps = $&min_high_ps"
 echo "min_low_ps = $&min_low_ps"
 echo "min_pulse_ps = $&min_pulse_ps"
-let min_high_at_ns = 1e9*min_high_at
-let min_low_at_ns = 1e9*min_low_at
 echo "min_high_at_ns = $&min_high_at_ns"
 echo "min_low_at_ns = $&min_low_at_ns"
 echo "off_max_v = $&off_max"
-echo "gate_max_v = $&gate_max_v"
-
-* INPUT CAPACITANCE
-ac lin 1 3.875e9 3.875e9
-let cin_ff = 1e15*abs(imag(i(vcin)))/(2*pi*3.875e9)
-
-echo "cin_ff = $&cin_ff"
 .endc
 .end

@@ -16,6 +16,12 @@ vn sn 0 pulse({vddhv-0.05} {vddhv-0.05-swing} 1n {edge} {edge} {0.5/fin-edge} {1
 rp sp inp 800
 rn sn inn 800
 
+* TIME GRID
+* The control section gives this source a breakpoint every 10 ps over each edge that is timed,
+* which holds the time step there near 4 ps. Elsewhere the step may grow to 40 ps.
+vgrid grid 0 pwl(0 0 1n 0)
+rgrid grid 0 1meg
+
 * BIAS FROM THE BIAS BLOCK
 ibias vddhv ibias 20u
 
@@ -29,7 +35,15 @@ XTSPC out en q qb vddl vss tspc_div2
 
 .control
 set num_threads=1
-tran 4p 60n 0 4p uic
+
+* 125 MHZ
+* Windows of 0.8 ns over the input edges at 21, 25 and 33 ns.
+let index = vector(480)
+let k = floor(index/2)
+let w = floor(k/80)
+let grid = (20.9n + 4n*(w + (w eq 2)) + 10p*(k - 80*w))*(index eq 2*k)
+alter @vgrid[pwl] = grid
+tran 4p 60n 0 40p uic
 let vd = v(inp) - v(inn)
 meas tran tin_r when vd=0 rise=1 td=20n
 meas tran tout_r when v(out)=0.6 rise=1 td=20n
@@ -71,7 +85,9 @@ echo "gate_max_v = $&gate_max_v"
 alterparam fin = 200e6
 alterparam swing = 0.3
 reset
-tran 2.5p 40n 0 2.5p uic
+let grid = (20.9n + 2.5n*w + 10p*(k - 80*w))*(index eq 2*k)
+alter @vgrid[pwl] = grid
+tran 2.5p 40n 0 40p uic
 meas tran a_r when v(out)=0.6 rise=1 td=20n
 meas tran a_f when v(out)=0.6 fall=1 td=20n
 meas tran a_r2 when v(out)=0.6 rise=2 td=20n

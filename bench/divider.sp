@@ -2,7 +2,7 @@ divider chain, every modulus from reset at the top ring frequency
 .include $ROOT/ip/divider.sp
 .param fin=6g tin={1/fin} ib=20u ramp=1n tpre=2.5n tup=4n wr=2n
 .csparam tup={tup} wr={wr}
-.options method=trap reltol=1e-4 gmin=1e-15 rshunt=1e10 itl1=1000
+.options method=trap gmin=1e-15 rshunt=1e10 itl1=1000
 
 * SUPPLIES
 * The chain has no operating point at the slow corner, because the npn13G2 self-heating gives NaN
@@ -108,7 +108,11 @@ set num_threads=1
 let fin = 6e9
 let tin = 1/fin
 let tstop = tup + 1021.92*tin + 16*wr
+* The step stays at a 24th of the input period. At a 12th the slow corner stopped at 6.8 ns with a
+* time step too small in the last cell unless reltol was 1e-4, and at an 18th the first feedback
+* edge after power-up came two input cycles earlier.
 let tmax = tin/24
+save v(fb) v(vdd) i(vdiv)
 tran $&tmax $&tstop 0 $&tmax uic
 
 let errmax = 0

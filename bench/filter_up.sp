@@ -49,14 +49,14 @@ Cwvrep vrep 0 15f
 .control
 set num_threads=1
 save v(ctlp) v(ctln) v(vrep) v(cmc)
-tran 100p 1.2u 0 100p uic
+tran 100p 0.9u 0 100p uic
 let deviation = (v(ctlp)+v(ctln))/2 - v(vrep)
 let offset = abs(deviation)
 let t_inside = 1
 let t_inside_10mv = 1
-meas tran t_inside when offset=5m fall=last from=10n to=1.2u
-meas tran t_inside_10mv when offset=10m fall=last from=10n to=1.2u
-meas tran worst_end max offset from=1.1u to=1.2u
+meas tran t_inside when offset=5m fall=last from=10n to=0.9u
+meas tran t_inside_10mv when offset=10m fall=last from=10n to=0.9u
+meas tran worst_end max offset from=0.8u to=0.9u
 let cm_settle_us = (t_inside - 10n)*1e6
 let cm_settle_10mv_us = (t_inside_10mv - 10n)*1e6
 if worst_end > 5m
@@ -67,7 +67,7 @@ if worst_end > 10m
 end
 echo "cm_settle_us = $&cm_settle_us"
 echo "cm_settle_10mv_us = $&cm_settle_10mv_us"
-foreach moment 0.2u 0.3u 0.4u 0.5u 0.6u 0.8u 1u 1.2u
+foreach moment 0.2u 0.3u 0.4u 0.5u 0.6u 0.7u 0.8u 0.9u
   meas tran level find deviation at=$moment
   let level_mv = level*1e3
   echo "common mode against vrep at $moment: $&level_mv mV"

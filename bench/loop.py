@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 import argparse
+import atexit
 import importlib.util
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -37,22 +40,34 @@ SETTLE_OPTIONS = "trtol=1"
 C1_NOMINAL = 27.6e-12
 
 PRESET_PASSES = 2
-PRESET_TRIMS = 4              # trimming pulse trains within one run
+PRESET_TRIMS = 4              # trimming pulses within one run
 PRESET_TOLERANCE_PCT = 0.05   # frequency error at which trimming stops and the loop starts
 PRESET_LIMIT_PCT = 0.1        # the same after the last trim of the last pass, the loop_preset limit
-PRESET_LIMIT_V = 0.5          # largest control set by the first train
+PRESET_LIMIT_V = 0.5          # largest control set by the first pulse
 PRESET_STEP_V = 0.2           # largest change made by one trim or pass
-FORCE_DELAY_NS = 20.0         # hold release to the first forced pulse
-# The preset charge goes in as a train of short pulses. One long pulse put 2 Icp R on the
-# opamp outputs for its whole length, and the common mode, pushed up by 0.3 V and more,
-# rang down into the opamp's stuck state near 0 V.
+FORCE_DELAY_NS = 20.0         # hold release to the first preset pulse
+# The preset charge goes into the summing nodes from an ideal differential source, not from
+# the pump. Forced pump pulses put 2 Icp R (1.2 V) across the opamp outputs and lifted the
+# common mode by 30 mV a pulse. At slow the common mode then swung below 1.2 V, where the
+# opamp's input tail runs out of headroom, and fell to 0 V with the preset charge.
+PRESET_CURRENT_A = 25e-6      # 2 I R near 0.3 V keeps the opamp linear
+PRESET_EDGE_NS = 0.2
+PRESET_MIN_NS = 0.25
+# Forced pump pulses, as the ten-cycle run still applies them
 PULSE_MAX_NS = 3.0
 PULSE_PERIOD_NS = 25.0
-PULSE_MIN_NS = 0.15
-PULSE_GAP_NS = 5.0            # last pulse end to parking the train
-WINDOW_NS = (60.0, 100.0)     # preset window after the last forced pulse
+EXERCISE_NS = 2.0             # forced pump pulse each way under hold before the preset
+# The control settles from the 2 I R step of each pulse with about 7 ns at slow, and is
+# within 0.3 mV of its final value 50 ns after the pulse.
+WINDOW_NS = (50.0, 70.0)      # preset window after the preset pulse
 REF_FIRST_NS = 4.0            # first reference edge of the settling run
 CM_FIRST_NS = 300.0           # first look at the filter common mode under hold
+# The loop's response to the step still changed with the time from power-up when hold fell
+# early. At typical, steps 0.76, 0.86 and 1.02 us after power-up gave step_match_pct of 28.8,
+# 24.6 and 9.1 %, and the phase error at the third edge rose from 65 to 121 ps, close to the
+# model's 143 ps. The settling run therefore looks at the common mode from 0.7 us on, so the
+# step comes about 1 us after power-up, as it comes long after the sequencer's settle.
+SETTLE_FIRST_NS = 700.0
 CM_STEP_NS = 25.0
 CM_SPAN_NS = 30.0
 CM_TOLERANCE_MV = 10.0
@@ -90,14 +105,26 @@ def top_level(replace):
     return text
 
 
-def includes(corner, replace, name):
+def bench_ports(text):
+    """The top level with the cmfb mode input on a port of its own, cm_mode, instead of
+    pfd_en, and with the opamp summing nodes ip and in on ports for the preset source."""
+    text, ports = re.subn(r"^(\.subckt hoatileclock\b.*(?:\n\+.*)*)$", r"\1 cm_mode ip in", text,
+                          count=1, flags=re.M)
+    text, pins = re.subn(r"^(xcmfb(?:\s+\S+){4}\s+)pfd_en\b", r"\1cm_mode", text, count=1,
+                         flags=re.M)
+    if ports != 1 or pins != 1:
+        sys.exit("the top level has no cmfb mode input on pfd_en to separate")
+    return text
+
+
+def includes(corner, replace, name, ports=False):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     if replace:
         lines.append(f".include {ROOT / 'bench' / 'behav' / 'stand_ins.sp'}")
     if "divider" not in replace:
         lines.append(f".include {ROOT / 'ip' / 'divider.sp'}")
     top = corner.work / f"{name}_top.sp"
-    top.write_text(top_level(replace))
+    top.write_text(bench_ports(top_level(replace)) if ports else top_level(replace))
     lines.append(f".include {top}")
     return lines
 
@@ -246,16 +273,16 @@ def step_source(name, corner, low_until=None, high_until=None, start_high=False)
 
 class LoopStart:
     """Events of a run that settles the common mode, presets C1 and starts the loop, placed
-    by the control script as the run goes. hold falls once the filter output common mode
-    has stayed within CM_TOLERANCE_MV of vrep for CM_SPAN_NS, or at hold_limit_ns. A train
-    of forced pulses follows, and the frequency error is measured in a window after it.
-    Up to PRESET_TRIMS further trains trim the error, each sized by a secant on the
-    measured errors. Within tolerance, the PFD is enabled with a reference edge step_ps
-    ahead of a feedback edge and the run goes on for run_ns, otherwise it ends."""
+    by the control script as the run goes. Once the filter output common mode has stayed
+    within CM_TOLERANCE_MV of vrep for CM_SPAN_NS, the pump is forced each way, and hold falls
+    when the common mode has settled again, or at hold_limit_ns. A preset pulse follows, and the frequency error is measured in a window after it. Up to
+    PRESET_TRIMS further pulses trim the error, each sized by a secant on the measured
+    errors. Within tolerance, the PFD is enabled with a reference edge step_ps ahead of a
+    feedback edge and the run goes on for run_ns, otherwise it ends."""
 
     def __init__(self, force, slope, largest_step_ns, tolerance_pct, step_ps, run_ns,
                  hold_limit_ns):
-        self.force = force            # (total width in ns, "up" or "dn"), or None
+        self.force = force            # (width in ns, "up" or "dn"), or None
         self.slope = slope            # nominal frequency error per ns of up pulse, %
         self.largest_step_ns = largest_step_ns
         self.tolerance_pct = tolerance_pct   # (to stop trimming, to start the loop), or None
@@ -263,21 +290,13 @@ class LoopStart:
         self.run_ns = run_ns
         self.hold_limit_ns = hold_limit_ns
 
-    def pulses(self):
-        """Count and width of the first forced pulses."""
-        if self.force is None:
-            return 0, 0.0
-        count = math.ceil(self.force[0] / PULSE_MAX_NS)
-        return count, self.force[0] / count
-
     def force_span_ns(self):
-        count, width = self.pulses()
-        return (count - 1) * PULSE_PERIOD_NS + width if count else 0.0
+        return self.force[0] if self.force is not None else 0.0
 
     def stop_ns(self, fref_mhz):
-        trim = (math.ceil(self.largest_step_ns / PULSE_MAX_NS) * PULSE_PERIOD_NS + 2.0
-                + WINDOW_NS[1])
-        return (self.hold_limit_ns + FORCE_DELAY_NS + self.force_span_ns() + WINDOW_NS[1]
+        trim = self.largest_step_ns + 2.0 + WINDOW_NS[1]
+        return (self.hold_limit_ns + PULSE_PERIOD_NS + 2 * EXERCISE_NS + CM_SPAN_NS
+                + FORCE_DELAY_NS + self.force_span_ns() + WINDOW_NS[1]
                 + PRESET_TRIMS * trim + 3.0 + 2e3 / fref_mhz + self.run_ns + 10.0)
 
 
@@ -289,7 +308,8 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
     if fit is not None:
         instances["ring"] = "ring_phase_behav fnom={fit_fnom} f0={fit_f0} k1={fit_k1} k2={fit_k2}"
         instances["divider"] = f"divider_phase_behav n={args.n} fnom={{fit_fnom}}"
-    lines += includes(corner, instances, path.stem)
+    bench_ports = start is not None and fit is not None
+    lines += includes(corner, instances, path.stem, bench_ports)
 
     lines += ["", "* SUPPLIES, RAMPED FROM ZERO"]
     lines += [f"vdd vdd 0 pwl(0 0 {schedule.ramp}n {corner.vdd})",
@@ -333,11 +353,15 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
         lines += [f"vholdsrc holdsrc 0 pulse({corner.vdd} 0 1 50p 50p 1 2)", "rhold holdsrc hold 1k",
                   f"vpfd_ensrc pfd_ensrc 0 pulse(0 {corner.vdd} 1 50p 50p 1 2)",
                   "rpfd_en pfd_ensrc pfd_en 1k"]
+        if bench_ports:
+            lines += [f"vcm_modesrc cm_modesrc 0 pulse(0 {corner.vdd} 1 50p 50p 1 2)",
+                      "rcm_mode cm_modesrc cm_mode 1k",
+                      f"ipresetp sump 0 pulse(0 0 1 {PRESET_EDGE_NS}n {PRESET_EDGE_NS}n 1n 2)",
+                      f"ipresetn 0 sumn pulse(0 0 1 {PRESET_EDGE_NS}n {PRESET_EDGE_NS}n 1n 2)"]
         force = None
     for name in ("up", "dn"):
-        if start is not None:
-            lines.append(f"vfrc_{name}src frc_{name}src 0 pulse(0 {corner.vdd} 1 50p 50p 1n "
-                         f"{PULSE_PERIOD_NS}n)")
+        if bench_ports:
+            lines.append(f"vfrc_{name}src frc_{name}src 0 pulse(0 {corner.vdd} 1 50p 50p 1n 2)")
             lines.append(f"rfrc_{name} frc_{name}src frc_{name} 1k")
         elif force is not None and force[2] == name:
             begin, width, _ = force
@@ -350,7 +374,7 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
     lines += ["", "* PLL"]
     lines.append("xpll ref en ring_en pfd_en frc_up frc_dn code0 code1 code2 code3 code4 hold "
                  "band0 band1 band2 band3 p0 p1 p2 p3 div_rst tspc_rst_n clk_en clk_out fb q qb "
-                 "vdd vddhv 0 hoatileclock")
+                 "vdd vddhv 0 " + ("cm_mode sump sumn " if bench_ports else "") + "hoatileclock")
     lines.append("cload clk_out 0 150f")
     lines += list(extra)
     if fit is not None:
@@ -359,7 +383,10 @@ def write_loop_deck(path, corner, args, replace, band, schedule, tmax_ps, raw, f
         lines.append(f".param fit_f0={f0:.9e} fit_k1={k1:.9e} fit_k2={k2:.9e} fit_fnom={fnom:.9e}")
 
     lines += ["", f".options {options}", ".control", "set num_threads=1", "set filetype=binary"]
-    lines.append("save " + " ".join(f"v({n})" for n in PROBES) + " i(vdd) i(vddhv)")
+    probes = PROBES
+    if bench_ports:
+        probes = [{"xpll.ip": "sump", "xpll.in": "sumn"}.get(name, name) for name in PROBES]
+    lines.append("save " + " ".join(f"v({n})" for n in probes) + " i(vdd) i(vddhv)")
     if start is not None:
         lines += start_control(corner, args, start, tstep_ps, tmax_ps, fit is not None)
         lines += [f"write {raw}", "quit", ".endc", ".end"]
@@ -382,13 +409,12 @@ def start_control(corner, args, start, tstep_ps, tmax_ps, phase_domain):
     fnom = args.n * args.fref_mhz * 1e6
     period = 1e3 / args.fref_mhz
     vdd = corner.vdd
-    first = min(CM_FIRST_NS, start.hold_limit_ns)
-    train = f"{PULSE_PERIOD_NS * 1e-9:.6e}"
+    first = min(SETTLE_FIRST_NS if phase_domain else CM_FIRST_NS, start.hold_limit_ns)
     lines = [f"let check = {first * 1e-9:.6e}", "stop when time > $&check",
              f"tran {tstep_ps:.3f}p {start.stop_ns(args.fref_mhz):.3f}n 0 {tmax_ps:.3f}p uic"]
 
     # COMMON-MODE SETTLE
-    lines += ["let settled = 0",
+    settle = ["let settled = 0",
               f"while check < {(start.hold_limit_ns - 1.0) * 1e-9:.6e}",
               "  let deviation = (v(xpll.ctlp) + v(xpll.ctln)) / 2 - v(xpll.vrep)",
               f"  let since = check - {CM_SPAN_NS * 1e-9:.6e}",
@@ -404,18 +430,42 @@ def start_control(corner, args, start, tstep_ps, tmax_ps, phase_domain):
               "  stop when time > $&check",
               "  resume",
               "end"]
+    lines += settle
 
-    # HOLD RELEASE AND FIRST PRESET PULSES
+    # PUMP EXERCISE UNDER HOLD
+    if phase_domain:
+        # The sequencer's gain trim runs the pump under hold just before lock, so one forced
+        # pulse each way runs here too, and the common mode settles again before hold falls.
+        # Without it the pump met the step idle since power-up.
+        width = f"{(EXERCISE_NS - 0.05) * 1e-9:.6e}"
+        lines += ["let exercise_at = time[length(time) - 1] + 2n",
+                  f"let exercise_dn = exercise_at + {PULSE_PERIOD_NS * 1e-9:.6e}",
+                  f"alter @vfrc_upsrc[pulse] = [ 0 {vdd} $&exercise_at 50p 50p {width} 2 ]",
+                  f"alter @vfrc_dnsrc[pulse] = [ 0 {vdd} $&exercise_dn 50p 50p {width} 2 ]",
+                  f"let check = exercise_dn + {(EXERCISE_NS + CM_SPAN_NS) * 1e-9:.6e}",
+                  "delete all",
+                  "stop when time > $&check",
+                  "resume"]
+        lines += settle
+
+    # HOLD RELEASE AND FIRST PRESET PULSE
     lines += ["let hold_at = time[length(time) - 1] + 1n",
               f"let force_at = hold_at + {FORCE_DELAY_NS * 1e-9:.6e}",
-              f"let force_end = force_at + {start.force_span_ns() * 1e-9:.6e}",
+              f"let force_end = force_at + {(start.force_span_ns() + PRESET_EDGE_NS) * 1e-9:.6e}",
               'echo "hold_off $&hold_at"', 'echo "cm_settled $&settled"',
               f"alter @vholdsrc[pulse] = [ {vdd} 0 $&hold_at 50p 50p 1 2 ]"]
+    if phase_domain:
+        # The sequencer enables the PFD as hold falls, which puts cmfb in its sampled mode. The
+        # preset needs the PFD off, so cmfb gets its mode on cm_mode, raised here. Left in start
+        # mode with hold open, a state the sequencer never enters, the filter common mode fell
+        # to 0 V within 80 ns of hold at slow, took 0.5 us to recover and lost the preset charge.
+        lines.append(f"alter @vcm_modesrc[pulse] = [ 0 {vdd} $&hold_at 50p 50p 1 2 ]")
     if start.force is not None:
-        _, name = start.force
-        lines += [f"alter @vfrc_{name}src[pulse] = [ 0 {vdd} $&force_at 50p 50p "
-                  f"{(start.pulses()[1] - 0.05) * 1e-9:.6e} {train} ]"]
-    lines += window_check(start, fnom, "window", vdd)
+        width, name = start.force
+        amplitude = PRESET_CURRENT_A if name == "up" else -PRESET_CURRENT_A
+        plateau = (max(width, PRESET_MIN_NS) - PRESET_EDGE_NS) * 1e-9
+        lines += preset_pulse(f"{amplitude:.6e}", f"{plateau:.6e}")
+    lines += window_check(start, fnom, "window")
     if start.tolerance_pct is None:
         lines += ["if 1"]
     else:
@@ -430,21 +480,17 @@ def start_control(corner, args, start, tstep_ps, tmax_ps, phase_domain):
                   f"  if abs(delta) > {largest:.6e}",
                   f"    let delta = {largest:.6e} * delta / abs(delta)",
                   "  end",
-                  f"  let count = ceil(abs(delta) / {PULSE_MAX_NS * 1e-9:.6e})",
-                  "  let width = abs(delta) / count",
-                  f"  if width < {PULSE_MIN_NS * 1e-9:.6e}",
-                  f"    let width = {PULSE_MIN_NS * 1e-9:.6e}",
+                  "  let width = abs(delta)",
+                  f"  if width < {PRESET_MIN_NS * 1e-9:.6e}",
+                  f"    let width = {PRESET_MIN_NS * 1e-9:.6e}",
                   "  end",
-                  "  let plateau = width - 50p",
+                  f"  let plateau = width - {PRESET_EDGE_NS * 1e-9:.6e}",
+                  f"  let amplitude = {PRESET_CURRENT_A:.6e} * delta / abs(delta)",
                   "  let force_at = time[length(time) - 1] + 2n",
-                  f"  let force_end = force_at + (count - 1) * {train} + width",
-                  "  if delta > 0",
-                  f"    alter @vfrc_upsrc[pulse] = [ 0 {vdd} $&force_at 50p 50p $&plateau {train} ]",
-                  "  else",
-                  f"    alter @vfrc_dnsrc[pulse] = [ 0 {vdd} $&force_at 50p 50p $&plateau {train} ]",
-                  "  end",
-                  "  let before = error"]
-        lines += ["  " + line for line in window_check(start, fnom, "trim", vdd)]
+                  f"  let force_end = force_at + width + {PRESET_EDGE_NS * 1e-9:.6e}"]
+        lines += ["  " + line for line in preset_pulse("$&amplitude", "$&plateau")]
+        lines += ["  let before = error"]
+        lines += ["  " + line for line in window_check(start, fnom, "trim")]
         lines += ["  let secant = (error - before) / delta",
                   f"  if secant > {0.5 * slope:.6e} & secant < {2.0 * slope:.6e}",
                   "    let slope = secant",
@@ -498,18 +544,20 @@ def start_control(corner, args, start, tstep_ps, tmax_ps, phase_domain):
     return lines
 
 
-def window_check(start, fnom, mark, vdd):
-    """Control lines that park the pulse trains in the gap after force_end, run to the end
-    of the preset window and measure the frequency error there."""
-    train = f"{PULSE_PERIOD_NS * 1e-9:.6e}"
-    lines = [f"let park_at = force_end + {PULSE_GAP_NS * 1e-9:.6e}",
-             f"let window_begin = force_end + {WINDOW_NS[0] * 1e-9:.6e}",
+def preset_pulse(amplitude, plateau):
+    """Control lines that fire one preset pulse at force_at, positive amplitude for up."""
+    edge = f"{PRESET_EDGE_NS * 1e-9:.6e}"
+    return [f"alter @ipreset{side}[pulse] = [ 0 {amplitude} $&force_at {edge} {edge} {plateau} 2 ]"
+            for side in ("p", "n")]
+
+
+def window_check(start, fnom, mark):
+    """Control lines that run to the end of the preset window after force_end and measure
+    the frequency error there."""
+    lines = [f"let window_begin = force_end + {WINDOW_NS[0] * 1e-9:.6e}",
              f"let window_end = force_end + {WINDOW_NS[1] * 1e-9:.6e}",
-             "delete all", "stop when time > $&park_at", "resume"]
-    for name in ("up", "dn"):
-        lines.append(f"alter @vfrc_{name}src[pulse] = [ 0 {vdd} 1 50p 50p 1n {train} ]")
-    lines += ["delete all", "stop when time > $&window_end", "resume",
-              f"echo mark {mark}", "rusage trantime tranpoints"]
+             "delete all", "stop when time > $&window_end", "resume",
+             f"echo mark {mark}", "rusage trantime tranpoints"]
     if start.tolerance_pct is None:
         return lines + ["let error = 0"]
     return lines + ["meas tran phase_begin find v(xpll.oscp) at=$&window_begin",
@@ -550,7 +598,8 @@ def show_phases(prefix, phases):
 
 
 def preset(icp, vc):
-    """Forced pulse width in ns that moves the differential control by vc through C1."""
+    """Width in ns of a pulse of icp into each summing node, as from the pump or the preset
+    source, that moves the differential control by vc through C1."""
     return abs(vc) * C1_NOMINAL / (2 * icp) * 1e9
 
 
@@ -564,21 +613,20 @@ def output_edges(waves, fnom, phase_domain):
 
 def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
     """Power-up with C1 shorted until the filter common mode settles, and the control preset
-    by trains of forced pump pulses, trimmed within the run. The run starts the loop once
-    the frequency error is within tolerance, with the reference step_ps ahead of the
-    feedback edge. A run that misses ends after its last trim, and the next pass starts
-    again with a first train sized from the first errors of the passes so far."""
-    icp = 6.25e-6 * args.code
-    longest = preset(icp, PRESET_LIMIT_V)
-    largest_step = preset(icp, PRESET_STEP_V)
+    by pulses of charge into the summing nodes, trimmed within the run. The run starts the
+    loop once the frequency error is within tolerance, with the reference step_ps ahead of
+    the feedback edge. A run that misses ends after its last trim, and the next pass starts
+    again with a first pulse sized from the first errors of the passes so far."""
+    longest = preset(PRESET_CURRENT_A, PRESET_LIMIT_V)
+    largest_step = preset(PRESET_CURRENT_A, PRESET_STEP_V)
     fnom = args.n * args.fref_mhz * 1e6
     started = time.time()
 
     # Error per ns of up pulse, from C1 and the fitted gain at the preset control
-    slope = 2 * icp / C1_NOMINAL * 1e-9 * 100.0
+    slope = 2 * PRESET_CURRENT_A / C1_NOMINAL * 1e-9 * 100.0
     if fit is not None:
         slope *= (fit[1] + 2 * fit[2] * vc) / fnom
-    width = math.copysign(preset(icp, vc), vc)
+    width = math.copysign(preset(PRESET_CURRENT_A, vc), vc)
     trials = []
     for attempt in range(1, PRESET_PASSES + 1):
         last = attempt == PRESET_PASSES
@@ -606,7 +654,7 @@ def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
             print(f"# the filter common mode was {common[0]:.3f} V against vrep {common[1]:.3f} V "
                   f"when hold fell at the {args.power_up_ns:.0f} ns limit", flush=True)
         if fit is None:
-            span = start.force_span_ns()
+            span = start.force_span_ns() + PRESET_EDGE_NS
             window = (hold_off + FORCE_DELAY_NS + span + WINDOW_NS[0],
                       hold_off + FORCE_DELAY_NS + span + WINDOW_NS[1])
             error = None
@@ -614,8 +662,8 @@ def settle_run(corner, args, band, vc, fit, replace, tmax_ps):
             window = (checks[-1][0] * 1e9, checks[-1][1] * 1e9)
             error = checks[-1][2]
         reached = window_control(waves, window)
-        print(f"# preset pass {attempt}: hold off at {hold_off:.1f} ns, first train {width:+.3f} ns "
-              f"in {start.pulses()[0]} pulses, errors "
+        print(f"# preset pass {attempt}: hold off at {hold_off:.1f} ns, first pulse "
+              f"{width:+.3f} ns, errors "
               + (" ".join(f"{check[2]:+.4f}" for check in checks) or "unchecked")
               + f" %, control {reached * 1e3:+.1f} mV against {vc * 1e3:+.1f} mV", flush=True)
         if "ref_at" in found:
@@ -707,6 +755,12 @@ def show(name, value):
     print(figures.format_figures({name: value}), flush=True)
 
 
+def cpu_seconds():
+    """CPU time of this process and its finished children, the block measurements included."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 # MODEL AGAINST THE SETTLING RUN
 
 def model_bench():
@@ -717,35 +771,91 @@ def model_bench():
     return module
 
 
-def step_match(corner, args, band, waves, ref_at):
+class Blocks:
+    """The model's block measurements at this corner and its step run, in processes of their
+    own beside the settling run, which neither of them needs."""
+
+    def __init__(self, corner):
+        self.work = corner.work / "blocks"
+        self.work.mkdir(exist_ok=True)
+        self.params = self.work / "model_params.txt"
+        self.log = self.work / "blocks.log"
+        self.step_log = corner.work / "model_step.log"
+        self.started = time.time()
+        self.running = []
+        self.step_status = None
+        self.thread = None
+        with open(self.log, "w") as out:
+            self.process = self.launch([sys.executable, str(Path(__file__).resolve()), "--blocks"],
+                                       out, dict(os.environ, SIGNOFF_DIR=str(self.work)))
+        atexit.register(self.stop)
+
+    def launch(self, command, out, env=None):
+        process = subprocess.Popen(command, cwd=ROOT, env=env, stdout=out,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+        self.running.append(process)
+        return process
+
+    def step(self, args, band):
+        """Run the model on the phase step once the blocks are measured. It runs a few cycles
+        past the settling run, and step_match compares the cycles both have."""
+        cycles = math.ceil(args.run_ns * args.fref_mhz * 1e-3) + 4
+        command = [sys.executable, "-m", "model.step", "--params", str(self.params),
+                   "--step-ps", f"{args.step_ps}", "--cycles", str(cycles), "--n", str(args.n),
+                   "--band", str(band), "--code", str(args.code),
+                   "--work", str(self.work.parent / "model_step")]
+        self.thread = threading.Thread(target=self.follow, args=(command,), daemon=True)
+        self.thread.start()
+
+    def follow(self, command):
+        if self.process.wait() != 0 or not self.params.exists():
+            return
+        self.measured = time.time()
+        with open(self.step_log, "w") as out:
+            self.step_status = self.launch(command, out).wait()
+        self.finished = time.time()
+
+    def model_errors(self, cycles):
+        """The model's phase error at each reference edge from the step, ps."""
+        self.thread.join()
+        for line in self.log.read_text(errors="replace").splitlines():
+            if line.startswith("#"):
+                print(line, flush=True)
+        if self.process.returncode != 0 or not self.params.exists():
+            sys.exit(f"the model's block measurements failed; see {self.log}")
+        print(f"# model block measurements: {self.measured - self.started:.0f} s, step run: "
+              f"{self.finished - self.measured:.0f} s", flush=True)
+        if self.step_status != 0:
+            sys.exit(f"the model's step run failed; see {self.step_log}")
+        rows = re.findall(r"^\d+ (\S+) (\S+)$", self.step_log.read_text(), flags=re.M)
+        if len(rows) < cycles:
+            sys.exit(f"the model gave {len(rows)} phase errors after the step, {cycles} expected")
+        return np.array([float(error) for _, error in rows[:cycles]])
+
+    def stop(self):
+        """End whatever still runs, with its ngspice, if the bench stops before it needs it."""
+        for process in self.running:
+            if process.poll() is None:
+                os.killpg(process.pid, signal.SIGTERM)
+                process.wait()
+
+
+def measure_blocks():
+    bench = model_bench()
+    corner = Corner()
+    bench.model_run.write_params(corner.work / "model_params.txt", bench.measure_blocks(corner))
+
+
+def step_match(corner, args, waves, ref_at, blocks):
     """Largest gap between the model's and the settling run's phase error at each reference
     edge after the step, in percent of the step. The model is fitted to this corner's blocks
     and started from the same band and pump code."""
-    bench = model_bench()
-    started = time.time()
-    params = bench.measure_blocks(corner)
-    path = corner.work / "model_params.txt"
-    bench.model_run.write_params(path, params)
     at, transistor = figures.phase_errors_s(waves["time"], waves["v(ref)"], waves["v(fb)"],
                                             corner.vdd, args.fref_mhz * 1e6)
     transistor = transistor[at >= (ref_at - 0.1) * 1e-9] * 1e12
-    cycles = transistor.size
-    log = corner.work / "model_step.log"
-    with open(log, "w") as out:
-        status = subprocess.run([sys.executable, "-m", "model.step", "--params", str(path),
-                                 "--step-ps", f"{args.step_ps}", "--cycles", str(cycles),
-                                 "--n", str(args.n), "--band", str(band), "--code", str(args.code),
-                                 "--work", str(corner.work / "model_step")],
-                                cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
-    if status.returncode != 0:
-        sys.exit(f"the model's step run failed; see {log}")
-    rows = re.findall(r"^\d+ (\S+) (\S+)$", log.read_text(), flags=re.M)
-    if len(rows) != cycles:
-        sys.exit(f"the model gave {len(rows)} phase errors after the step, {cycles} expected")
-    model = np.array([float(error) for _, error in rows])
+    model = blocks.model_errors(transistor.size)
     print("# model phase error at each reference edge, ps: "
           + " ".join(f"{e:.1f}" for e in model), flush=True)
-    print(f"# model fit and step run: {time.time() - started:.0f} s", flush=True)
     return float(np.max(np.abs(model - transistor)) / abs(args.step_ps) * 100)
 
 
@@ -802,7 +912,12 @@ def main():
     parser.add_argument("--spur-window", type=int, default=16)
     parser.add_argument("--behav", action="store_true",
                         help="every block as its behavioural stand-in")
+    parser.add_argument("--blocks", action="store_true",
+                        help="only the model's block measurements, into model_params.txt")
     args = parser.parse_args()
+    if args.blocks:
+        measure_blocks()
+        return
     if args.power_up_ns is None:
         args.power_up_ns = 1000.0
     corner = Corner()
@@ -821,8 +936,10 @@ def main():
         return
 
     # FIT OF THE TRANSISTOR RING AT THIS CORNER
+    blocks = Blocks(corner)
     vrep = replica_vrep(corner)
     band, vc, fit, ring_power = choose_band(corner, args, vrep)
+    blocks.step(args, band)
     show("band", band)
     show("preset_vc_mv", vc * 1e3)
     show("krel_per_v", (fit[1] + 2 * fit[2] * vc) / fnom)
@@ -841,8 +958,9 @@ def main():
     show("power_mw", core + ring_power * 1e3)
 
     # THE MODEL ON THE SAME STEP
-    show("step_match_pct", step_match(corner, args, band, waves, ref_at))
+    show("step_match_pct", step_match(corner, args, waves, ref_at, blocks))
     show("loop_wall_s", time.time() - wall)
+    show("loop_cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -18,10 +18,13 @@ from loop import Corner, bits, replica_vrep, run_ngspice  # noqa: E402
 from measure import edges, rawfile  # noqa: E402
 from model import analysis, run as model_run  # noqa: E402
 
-OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=1000"
+# Direct Newton gets the default 100 iterations before gmin stepping takes over. A
+# cold VBIC start rarely converges directly, and with 1000 each op spent most of its
+# time failing there.
+OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=100"
 # The filter's operating point with the hold switch closed converges only with
 # the default gmin and its stepping.
-FILTER_OPTIONS = "method=trap rshunt=1e10 itl1=1000 itl6=200"
+FILTER_OPTIONS = "method=trap rshunt=1e10 itl1=100 itl6=200"
 FILTER_RAMP_UA = 300.0        # hold ramp, differential current each way
 FILTER_FIT_LOW_HZ = 1e4
 FILTER_FIT_HIGH_HZ = 3e9
@@ -366,7 +369,7 @@ def measure_pfd(corner, ports):
                   f"c{pin} {pin} 0 10f"]
     half = corner.vdd / 2
     lines += control_block([
-        "tran 5p 20n 0 5p",
+        "tran 5p 12n 0 5p",
         f"meas tran ref_rise when v(ref)={half} rise=1 td=8.5n",
         f"meas tran fb_rise when v(fb)={half} rise=1 td=8.5n",
         f"meas tran up_rise when v(up)={half} rise=1 td=8.5n",
@@ -395,6 +398,7 @@ def measure_pfd(corner, ports):
 CHARGE_PHASES_PS = (20, 50, 100, 200, 300, 500, 1000, 2000)
 CHARGE_CODE = 16
 CHARGE_START_NS = 4.0
+CHARGE_AFTER_NS = 5.0         # each cycle's charge is counted up to this after its edge
 
 
 def charge_phases():
@@ -453,7 +457,7 @@ def measure_charge(corner, ports, vrep, current_ua):
               "rdcp ip ctlp 1g", "rdcn in ctln 1g",
               f".nodeset v(ctlp)={vrep} v(ctln)={vrep} v(ip)={vrep} v(in)={vrep} v(cmc)=1.3"]
 
-    stop = CHARGE_START_NS + (len(phases) + 0.6) * period
+    stop = CHARGE_START_NS + (len(phases) - 1) * period + CHARGE_AFTER_NS + 0.2
     waves = transient(corner, "charge", lines, "i(vip) i(vin) v(ctlp) v(ctln)", "20p", stop)
 
     # Charge a side of each cycle, from 3 ns before to 5 ns after its
@@ -462,8 +466,8 @@ def measure_charge(corner, ports, vrep, current_ua):
     current = (waves["i(vip)"] - waves["i(vin)"]) / 2
     charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (current[1:] + current[:-1]) / 2)))
     edge = [(CHARGE_START_NS + k * period) * 1e-9 for k in range(len(phases))]
-    cycle = [float(np.interp(e + 5e-9, t, charge) - np.interp(e - 3e-9, t, charge))
-             for e in edge]
+    cycle = [float(np.interp(e + CHARGE_AFTER_NS * 1e-9, t, charge)
+                   - np.interp(e - (period - CHARGE_AFTER_NS) * 1e-9, t, charge)) for e in edge]
     swing = np.max(np.abs(waves["v(ctlp)"] - waves["v(ctln)"]))
     if swing > 1.0:
         raise BenchError(f"the filter output reached {swing:.2f} V in the charge run")
@@ -698,7 +702,9 @@ STEP_PS = 30.0                # reference phase step for the closed-loop respons
 STEP_SETTINGS = (16, 31)
 STEP_CYCLES = 1000
 LOCK_WAIT_US = 80.0
-HOP_WINDOW_US = 3.0
+# The slowest hop settles in under 1 us at every corner. The window stays above the
+# 1.5 us limit, so that a hop that never settles still prints a failing value.
+HOP_WINDOW_US = 2.0
 HOP_PPM = 100.0
 
 

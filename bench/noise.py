@@ -24,7 +24,9 @@ BAND_HZ = (100e3, 62.5e6)
 CROSSOVER_HZ = 4.8e6
 UNIT_A = 6.25e-6
 CODE_NOMINAL = 16
-OPTIONS = loop.OPTIONS
+# Direct Newton gets the default 100 iterations before gmin stepping takes over. A cold
+# VBIC start rarely converges directly, and with 1000 it spent most of each op failing.
+OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=100"
 
 # STATED FIGURES
 # These are not simulated here. Each one is printed and labelled as stated.
@@ -674,7 +676,7 @@ def pump_run(corner, vrep, codes):
             if state == "up":
                 lines += ["op", "let icp = abs(i(vop) - i(von))/2", f'echo "pump_dc {code} $&icp"']
             else:
-                lines += ["op", f"noise v(sum) vnin {NOISE_SWEEP}", "setplot previous",
+                lines += [f"noise v(sum) vnin {NOISE_SWEEP}", "setplot previous",
                           f"wrdata pump{code}_{state}.txt onoise_spectrum", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     deck = corner.work / "pump.sp"
@@ -752,7 +754,7 @@ def write_table(path, freq, sources):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--band", type=int, help="skip the band search")
-    parser.add_argument("--kicks", type=int, default=25, help="kicks a node")
+    parser.add_argument("--kicks", type=int, default=20, help="kicks a node")
     parser.add_argument("--cycles", type=int, default=4, help="cycles between kicks")
     parser.add_argument("--step-ps", type=float, default=1.3, help="time step of the kick run")
     args = parser.parse_args()

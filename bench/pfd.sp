@@ -1,6 +1,6 @@
 pfd reset overlap, small phase errors, large phase errors, enable and force, into the pump inputs
 
-.param dphi=0 en_on=1n frc_on=1u edge=40p vrep_v=1.5
+.param gridon=10.9n dphi=0 en_on=1n frc_on=1u edge=40p vrep_v=1.5
 * Nodes between off pump devices float in some static states; the shunt lets the operating
 * point converge and moves no figure read here.
 .options method=trap rshunt=1e10
@@ -28,6 +28,12 @@ XFP2 f2 f1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XFN2 f2 f1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 vrefi r2 ref 0
 vfbi f2 fb 0
+
+* TIME GRID
+* From gridon on, a breakpoint every 10 ps keeps the time step under 5 ps through the cycle that is
+* read. Before that the step may grow to 40 ps, which is 200 steps a reference cycle.
+vgrid grid 0 pwl(0 0 10p 0) td={gridon} r=0
+rgrid grid 0 1meg
 
 * CONTROLS
 ven esrc 0 pwl(0 0 {en_on} 0 {en_on+50p} {vdd})
@@ -60,7 +66,7 @@ set num_threads=1
 
 * ALIGNED INPUTS
 * The second reference cycle is read. pulse_ps is the time both outputs stay high together.
-tran 5p 13n
+tran 5p 12n 0 40p
 let h = 0.5*v(vdd)[0]
 set half = "$&h"
 meas tran t_ref when v(ref)=$half rise=2
@@ -108,9 +114,9 @@ set overlap_max = $&pulse_ps
 foreach off -50 -10 10 50
   alterparam dphi = {$off*1e-12}
   reset
-  tran 5p 13n
-  meas tran pk_up max v(up) from=10.9n to=12.5n
-  meas tran pk_dn max v(dn) from=10.9n to=12.5n
+  tran 5p 12n 0 40p
+  meas tran pk_up max v(up) from=10.9n to=11.9n
+  meas tran pk_dn max v(dn) from=10.9n to=11.9n
   if (pk_up lt $half) | (pk_dn lt $half)
     set both_rise = 0
     set lag_min = 0
@@ -151,6 +157,7 @@ echo "gain_50ps = $&gain_50ps"
 * LARGE PHASE ERRORS
 * Three cycles after the first are read. Each output over vdd is integrated, so a missed edge
 * changes the mean lead by a whole period and cannot pass.
+alterparam gridon = 1u
 foreach off 7 -7
   alterparam dphi = {$off*1e-9}
   reset

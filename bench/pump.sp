@@ -285,6 +285,8 @@ let charge_worst = 0
 * Each code runs the first four events and reads the 2 ns ones (events 2 and 3). The top charge
 * of an up pulse leaves outn and its bottom charge enters outp, and the reverse for dn. Each
 * charge is compared with code x 6.25 uA over the input pulse, after the baseline is taken off.
+* The idle margins read the output switches' channel currents, so every switch is saved.
+save all @n.xdut.xspo.nsg13_hv_pmos[ids] @n.xdut.xsno.nsg13_hv_nmos[ids] @n.xdut.xsqo.nsg13_hv_pmos[ids] @n.xdut.xsmo.nsg13_hv_nmos[ids]
 compose code_list values 5 31 16
 let c = 0
 while c < 3
@@ -450,12 +452,14 @@ echo "drive_high_v = $&drive_high_v"
 echo "drive_low_v = $&drive_low_v"
 
 * IDLE MARGINS
-* An output switch counts as conducting once its gate is within 0.3 V of its own source,
-* well below threshold at every corner. A cmfb switch counts as closed by the same rule,
-* against the lower (NMOS) or higher (PMOS) of its two terminals.
+* An output switch counts as conducting once its channel carries 1 uA, 1 % of the code 16
+* current. The NMOS switches sit on taps of the drive loads, so a gate-voltage rule would read
+* their off state as on. A cmfb switch counts as closed once its gate is within 0.3 V of the
+* lower (NMOS) or higher (PMOS) of its two terminals, well below threshold at every corner.
+let ion = 1u
 let von = 0.3
-let c_up = ((v(xdut.top_up) - v(xdut.up_gp)) gt von) or ((v(xdut.up_gn) - v(xdut.bot_up)) gt von)
-let c_dn = ((v(xdut.top_dn) - v(xdut.dn_gp)) gt von) or ((v(xdut.dn_gn) - v(xdut.bot_dn)) gt von)
+let c_up = (abs(@n.xdut.xspo.nsg13_hv_pmos[ids]) gt ion) or (abs(@n.xdut.xsno.nsg13_hv_nmos[ids]) gt ion)
+let c_dn = (abs(@n.xdut.xsqo.nsg13_hv_pmos[ids]) gt ion) or (abs(@n.xdut.xsmo.nsg13_hv_nmos[ids]) gt ion)
 let conducting = c_up or c_dn
 let cm_lo = (v(cmc) lt v(xcmfb.error))*v(cmc) + (v(cmc) ge v(xcmfb.error))*v(xcmfb.error)
 let cm_hi = (v(cmc) gt v(xcmfb.error))*v(cmc) + (v(cmc) le v(xcmfb.error))*v(xcmfb.error)

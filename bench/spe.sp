@@ -15,12 +15,12 @@ vrep vrep 0 {vrep_v}
 
 * REF AND FB THROUGH TWO INVERTERS EACH
 * The drivers take no mismatch (mm_ok=0), so the offset read is that of the detector and pump
-* alone. ref rises every 8 ns from 4 ns. fb is aligned in the first cycle, which settles, then
+* alone. ref rises every 8 ns from 1 ns. fb is aligned in the first cycle, which settles, then
 * leads by 30 ps in the second cycle and lags by 30 ps in the third.
-vref rsrc 0 pulse(0 {vdd} 4n 40p 40p 3.96n 8n)
-vfb fsrc 0 pwl(0 0 4n 0 4.04n {vdd} 7.7n {vdd} 7.74n 0
-+ 11.97n 0 12.01n {vdd} 15.67n {vdd} 15.71n 0
-+ 20.03n 0 20.07n {vdd} 23.73n {vdd} 23.77n 0)
+vref rsrc 0 pulse(0 {vdd} 1n 40p 40p 3.96n 8n)
+vfb fsrc 0 pwl(0 0 1n 0 1.04n {vdd} 4.7n {vdd} 4.74n 0
++ 8.97n 0 9.01n {vdd} 12.67n {vdd} 12.71n 0
++ 17.03n 0 17.07n {vdd} 20.73n {vdd} 20.77n 0)
 XRP1 r1 rsrc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 mm_ok=0
 XRN1 r1 rsrc vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 mm_ok=0
 XRP2 ref r1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 mm_ok=0
@@ -88,10 +88,10 @@ set num_threads=1
 * CHARGE AT TWO PHASE ERRORS
 * The net charge of a reference cycle, standing currents included, is read at -30 and +30 ps.
 * The loop settles where that charge is zero, found between the two by a straight line.
-tran 10p 25n
+tran 10p 22n
 let idiff = (i(vip) - i(vin))/2
-meas tran q_a integ idiff from=9n to=17n
-meas tran q_b integ idiff from=17n to=25n
+meas tran q_a integ idiff from=6n to=14n
+meas tran q_b integ idiff from=14n to=22n
 let phase_a_ps = -30
 let phase_b_ps = 30
 let slope_fc_ps = 1e15*(q_b - q_a)/(phase_b_ps - phase_a_ps)
@@ -107,9 +107,9 @@ echo "offset_ps = $&offset_ps"
 * Read between events of the first measured cycle. The split is the opamp offset, a few mV.
 * Tens of mV or more mean the filter has left its linear range, and the offset above is then
 * not a phase error.
-meas tran i_quiet avg idiff from=9n to=11.8n
+meas tran i_quiet avg idiff from=6n to=8.8n
 let split = v(ip) - v(in)
-meas tran v_split avg split from=9n to=11.8n
+meas tran v_split avg split from=6n to=8.8n
 let i_quiet_na = 1e9*i_quiet
 let v_split_mv = 1e3*v_split
 echo "i_quiet_na = $&i_quiet_na"
@@ -119,14 +119,14 @@ echo "v_split_mv = $&v_split_mv"
 * The same straight line through the width difference of up and dn at the detector outputs
 * gives the detector's own share of the offset.
 let h = 0.5*v(vdd)[0]
-meas tran ua_r when v(up)=$&h rise=1 td=9n
-meas tran ua_f when v(up)=$&h fall=1 td=9n
-meas tran da_r when v(dn)=$&h rise=1 td=9n
-meas tran da_f when v(dn)=$&h fall=1 td=9n
-meas tran ub_r when v(up)=$&h rise=1 td=17n
-meas tran ub_f when v(up)=$&h fall=1 td=17n
-meas tran db_r when v(dn)=$&h rise=1 td=17n
-meas tran db_f when v(dn)=$&h fall=1 td=17n
+meas tran ua_r when v(up)=$&h rise=1 td=6n
+meas tran ua_f when v(up)=$&h fall=1 td=6n
+meas tran da_r when v(dn)=$&h rise=1 td=6n
+meas tran da_f when v(dn)=$&h fall=1 td=6n
+meas tran ub_r when v(up)=$&h rise=1 td=14n
+meas tran ub_f when v(up)=$&h fall=1 td=14n
+meas tran db_r when v(dn)=$&h rise=1 td=14n
+meas tran db_f when v(dn)=$&h fall=1 td=14n
 let net_a_ps = 1e12*((ua_f - ua_r) - (da_f - da_r))
 let net_b_ps = 1e12*((ub_f - ub_r) - (db_f - db_r))
 let pfd_offset_ps = phase_a_ps - net_a_ps*(phase_b_ps - phase_a_ps)/(net_b_ps - net_a_ps)

@@ -72,6 +72,7 @@ echo "reset_q_mv = $&reset_mv"
 echo "reset_delay_ps = $&reset_delay_ps"
 
 * FREQUENCY SWEEP
+* Each run stops at 30 ns, just after the counting window and before reset returns.
 set fmax = 0
 set fail = 0
 foreach f 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9 3.6e9 4e9
@@ -80,7 +81,7 @@ foreach f 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9 3.6e9 4e9
     alterparam tstop = 40n
     reset
     let tstep = 0.02/$f
-    tran $&tstep 40n 0 $&tstep
+    tran $&tstep 30n 0 $&tstep
     let half = 0.5*v(vdd)
     let n = length(time)
     let tm = time[1,n-1]

@@ -166,8 +166,9 @@ reset
 * Each band is read over one period, from tfrom in the first band and 1.2 periods after the change
 * in the others. The devices are still warming then, which leaves the frequency up to 0.3 % and the
 * swing 1 to 2 % above their values 10 ns later. The windows follow the lower frequencies of the
-* previous control point, and the time step gives 50 steps a cycle at the fastest band with 15 % to
-* spare. The first control point starts from low guesses.
+* previous control point. The time step gives 50 steps a cycle at the fastest band of the previous
+* control point raised by 5 %, which is about the rise of one control step. The first control point
+* starts from low guesses.
 let k = 0
 while k < nv
   let value = vrep_v + vcs[k]/2
@@ -199,7 +200,7 @@ while k < nv
     let fhigh = 7.5e9
     if k > 0
       if fr[(first - group + 1)*nv + k - 1] > 0
-        let fhigh = 1.15*fr[(first - group + 1)*nv + k - 1]
+        let fhigh = 1.05*fr[(first - group + 1)*nv + k - 1]
       end
     else
       if grp = 0

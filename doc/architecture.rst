@@ -99,21 +99,28 @@ The loop bench (``bench/loop.py``) runs at N = 31 at each corner in three steps.
 2. The settling run powers the rest of the loop up from zero on transistors, with the ring, the divider and
    clkout replaced by a phase-domain oscillator with the fitted f(Vc), an exact divide by N and a load. The
    reference runs from the start of the run. C1 stays shorted and the PFD disabled until the filter output
-   common mode has stayed within 10 mV of vrep for 30 ns, at most for the 1 µs of the common-mode settle
-   step. A train of forced pump pulses, each at most 3 ns and 25 ns apart, then puts the fitted control on
-   C1. With the PFD still off, the run measures the frequency over 40 ns and adds trimming trains, sized by a
-   secant on the measured errors, until the error is under 0.05 %. The divider phase is then moved so that a
+   common mode has stayed within 10 mV of vrep for 30 ns, looked at from 0.7 µs on. The pump is then forced
+   each way for 2 ns, as in the gain trim, and hold falls once the common mode has settled again, at most
+   after 1 µs. cmfb enters its sampled mode as hold falls, from a mode input the bench separates from
+   pfd_en. An ideal differential current of 25 µA into the opamp summing nodes then puts the fitted control
+   on C1 in one pulse. With the PFD still off, the run measures the frequency from 50 to 70 ns after the
+   pulse and adds trimming pulses, sized by a secant on the measured errors, until the error is under
+   0.05 %. The divider phase is then moved so that a
    feedback edge falls 300 ps after a reference edge, the PFD is enabled, and the run continues 0.5 µs after
    the step. The model, fitted to the corner's blocks, runs
    the same step from the same band and code, and the largest gap between the two phase errors at each
-   reference edge is step_match_pct.
+   reference edge is step_match_pct. The model's block measurements run in a process of their own beside
+   the settling run.
 3. The ten-cycle run (bench loop_ten, ``bench/loop_ten.py``) powers the whole transistor deck up from zero
-   in one transient with a 100 ns supply ramp, ring_en low and the divider in reset, presets C1 and raises
-   ring_en. A start kick follows 40 ns after ring_en and the divider is released 10 ns later. The run stops
-   after two feedback edges, times the next one at least 2.5 ns ahead, moves the reference 250 ps ahead of
-   it and the PFD enable with alter, and resumes for ten reference cycles at reltol 1e-4. Its rows are the
-   output cycles counted in each feedback period against N and the sign of the pump's correction. Each run
-   logs its CPU time and steps for each phase.
+   in one transient with a 100 ns supply ramp, ring_en low and the divider in reset. As in the settling run,
+   C1 stays shorted until the filter common mode has settled, and the fitted control goes onto C1 as a train
+   of forced pulses. ring_en rises once the common mode is back within 10 mV of vrep, the start kick follows
+   35 ns later and the divider is released 5 ns after that. The run times the first feedback period and,
+   beyond 0.1 %, trims C1 with one forced train. 15 ns later it moves the reference 250 ps ahead of a
+   feedback edge, and the PFD enable 2 ns ahead of it, with alter. It then runs ten reference cycles on trap
+   at reltol 1e-4 with KLU. Its rows are the output cycles counted in each feedback period against N and the
+   sign of the correction against the starting phase error. It also prints the free-running error, the
+   fit's error and the error after the trim, and logs its CPU time and steps for each phase.
 
 Lock, phase error, its largest cycle-to-cycle change, the control ripple, spur, the filter's output common
 mode against vrep and the CMFB switch's share of each reference period come from the last 10 (spur 16)

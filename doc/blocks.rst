@@ -66,9 +66,10 @@ Notes
   steering pair is not stacked under the stage, so its common mode is free and set by vrep. Each ring node
   carries four binary cmim units of 9 fF switched by sg13_lv NMOS from the band bits. Band 0 is the fastest.
 - tune_replica puts vrep one steering VBE above a 0.65 V rppd drop, so it tracks the steering pair.
-- The pump steers 6.25 µA units (codes 1 to 31) between the outputs and a dump path. Its level shifters
-  stretch each switch window by 0.9 to 1.6 ns beyond the detector pulse, equally for up and dn, so that
-  150 ps pulses are never lost at the slow corner. Its common-mode loop drives 2.5 µA keepers on each output,
+- The pump steers 6.25 µA units (codes 1 to 31) between the outputs and a dump path. Its sources and sinks
+  sit behind cascodes, so the switch nodes carry little capacitance, and a thin-oxide steering shifter with
+  rppd loads drives the switches behind a matched delay. The NMOS switches take their gates from taps of the
+  loads, so their pair crosses where both conduct. Its common-mode loop drives 2.5 µA keepers on each output,
   not the main sources, because the main sources only reach the outputs during pulses.
 - The opamp is a two-stage Miller amplifier with an NMOS input pair. cmc gates part of the output sinks, and
   a higher cmc lowers the output common mode.

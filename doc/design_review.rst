@@ -84,7 +84,8 @@ or run that covers it now. Where the part is not built yet, the run is named as 
      - Force the pump for only part of each reference cycle so that idle recurs, and scale the trim for
        that duty. cmfb keeps its droop small.
      - filter bench cmfb_droop project row (droop of cmc with idle held low). The logic forces the pump for
-       7 of every 8 reference cycles. A transistor trim window with the cmfb attached is not run yet.
+       7 of every 8 reference cycles. The trim bench runs that window on transistors (bias cell, replica,
+       PFD, pump at code 5, opamp, lpf_net and cmfb) with rows trim_cm and trim_idle.
    * - 11
      - A slow drift past the fine range trips loss of lock, the retry succeeds within the 1 µs window, and
        the retry count restarts, so the tile never recalibrates.

@@ -5,8 +5,8 @@ XMENP en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small inverter, driv
 XMENN en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1  $ small inverter, drives one gate
 XMLSN1 halt en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ wide so 1.14 V on the gate beats the load when cold
 XMLSN2 run en_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1  $ wide so 1.14 V on the gate beats the load when cold
-XMLSP1 halt run vddhv vddhv sg13_hv_pmos w=0.5u l=4u ng=1 m=1  $ weak cross-coupled load
-XMLSP2 run halt vddhv vddhv sg13_hv_pmos w=0.5u l=4u ng=1 m=1  $ weak cross-coupled load
+XMLSP1 halt run vddhv vddhv sg13_hv_pmos w=0.5u l=2u ng=1 m=1  $ weak cross-coupled load, sets how soon run reaches the rail
+XMLSP2 run halt vddhv vddhv sg13_hv_pmos w=0.5u l=2u ng=1 m=1  $ matches XMLSP1
 
 * RING ENABLE LEVEL SHIFTER
 XMRENP ring_en_b ring_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1  $ small inverter, drives one gate

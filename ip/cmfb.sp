@@ -35,28 +35,30 @@ XM15 cmc idlebuf cmc vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1     $ dummy for 
 * loop has settled no current flows in XR4, so grounding the plate at the mode change moves
 * cmc by almost nothing.
 XC1 cmc holdbot cap_cmim w=46.9u l=46.9u m=1                   $ 3.3 pF, sized with XR3 for the loop bandwidth and the charge step
-XR4 holdbot vss vss rppd w=0.5u l=20u b=0 m=1                  $ 10 kohm, zero near 5 MHz with XC1 for the start loop
+XR4 holdbot vss vss rppd w=0.5u l=25u b=0 m=1                  $ 12.5 kohm, zero near 4 MHz with XC1 for the start loop
 XM16 holdbot startb vss vss sg13_hv_nmos w=40u l=0.45u ng=8 m=1   $ about 40 ohm, so sampling kicks still land on XC1 at once
 
 * START AMPLIFIER
 * A second error amplifier drives cmc continuously while the PFD is disabled, idle or not.
-* Its slew is kept low on purpose. With a 20 uA tail cmc wound up while the outputs sat at the
-* top after power-up and overshot, and the outputs fell below the range of the opamp's input pair.
+* After power-up cmc must climb from ground to 1.2 to 1.7 V, and the slew of this amplifier sets
+* most of the settling time. The opamp's bleeds and its capped cmc sinks keep an overshoot of cmc
+* from pulling the outputs below the input range, so the tails are 24 uA. The IR drop on XR4
+* during the slew lowers cmc at once when the current reverses, which limits the overshoot.
 * It has its own divider, because the channel charge its pair gives up at turn-off would
 * otherwise hold the sampled amplifier's input off by 0.1 V for tens of ns.
 XR5 outp startsense vss rppd w=0.5u l=460u b=0 m=1             $ matches XR1
 XR6 outn startsense vss rppd w=0.5u l=460u b=0 m=1             $ matches XR1
-XM17 starttails ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=8  $ 8 uA tail, slews XC1 at about 2.4 V/us
-XM18 starttailr ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=8  $ matches XM17
-XM19 startsrcs startbuf starttails vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   $ its source near 0.3 V makes it open after XM25 on the same edge
-XM20 startsrcr startbuf starttailr vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1   $ matches XM19
+XM17 starttails ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=24  $ 24 uA tail, slews cmc near 10 V/us
+XM18 starttailr ibias vss vss sg13_hv_nmos w=2u l=2u ng=1 m=24  $ matches XM17
+XM19 startsrcs startbuf starttails vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1   $ its source near 0.3 V makes it open after XM25 on the same edge
+XM20 startsrcr startbuf starttailr vss sg13_hv_nmos w=1.5u l=0.45u ng=1 m=1   $ matches XM19
 XM21 startmirror startsense startsrcs vss sg13_hv_nmos w=4u l=4u ng=1 m=1   $ same pair as XM4 for matching
 XM22 starterror vrep startsrcr vss sg13_hv_nmos w=4u l=4u ng=1 m=1          $ matches XM21
-XR7 startsrcs startsrcr vss rppd w=0.5u l=20u b=0 m=1          $ 10 kohm, with the pair's own 1/gm sets about 20 uS
-XM23 startmirror startmirror vddhv vddhv sg13_hv_pmos w=2u l=2u ng=1 m=4    $ four units keep XM21 out of triode at 40 uA
-XM24 starterror startmirror vddhv vddhv sg13_hv_pmos w=2u l=2u ng=1 m=4     $ matches XM23
-XM25 starterror startbuf cmc vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1         $ drops under 0.2 V at full slew
-XM26 starterror startb cmc vddhv sg13_hv_pmos w=2u l=0.45u ng=1 m=1         $ same
+XR7 startsrcs startsrcr vss rppd w=0.5u l=20u b=0 m=1          $ 10 kohm, with the pair's own 1/gm sets about 40 uS
+XM23 startmirror startmirror vddhv vddhv sg13_hv_pmos w=2u l=2u ng=1 m=12   $ twelve units keep XM21 out of triode at 48 uA
+XM24 starterror startmirror vddhv vddhv sg13_hv_pmos w=2u l=2u ng=1 m=12    $ matches XM23
+XM25 starterror startbuf cmc vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1         $ drops under 0.2 V at full slew
+XM26 starterror startb cmc vddhv sg13_hv_pmos w=3u l=0.45u ng=1 m=1         $ same
 XM27 startmirror startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1  $ parks the start amplifier at vddhv in sampled mode
 XM28 starterror startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1   $ same
 XM29 startsrcs startbuf vddhv vddhv sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1    $ same, so the pair is off with no node left floating

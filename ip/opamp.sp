@@ -21,8 +21,10 @@ XM16 firstp ibias vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1       $ matches XM15
 * common mode locally while the differential gain stays high.
 XM5 firstn loadcm vddhv vddhv sg13_hv_pmos w=48u l=0.45u ng=6 m=1   $ 100 uA, one fifth of the output device it sets
 XM6 firstp loadcm vddhv vddhv sg13_hv_pmos w=48u l=0.45u ng=6 m=1   $ matches XM5
-XR1 firstn loadcm vss rppd w=0.5u l=290u b=0 m=1               $ 150 kohm, near the drain resistance
-XR2 firstp loadcm vss rppd w=0.5u l=290u b=0 m=1               $ matches XR1
+* The resistors and the load gates form a common-mode pole. At 150 kohm it sat near 7 MHz and
+* the cmfb start loop oscillated at 11 MHz at the slow corner, so they are 75 kohm.
+XR1 firstn loadcm vss rppd w=0.5u l=145u b=0 m=1               $ 75 kohm, costs about 2.5 dB of gain
+XR2 firstp loadcm vss rppd w=0.5u l=145u b=0 m=1               $ matches XR1
 
 * OUTPUT STAGE
 XM7 outn firstn vddhv vddhv sg13_hv_pmos w=48u l=0.45u ng=6 m=5    $ 500 uA, wide enough to stay saturated at 0.34 V Vsd, the top of the swing

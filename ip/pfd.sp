@@ -50,12 +50,14 @@ XSD7 qbd qd vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1        $ as XSU7
 * dly charges through the rppd once both slaves are set, and is emptied at once when either
 * clears, so the delay acts on the start of the reset only and the pulse is the same on both
 * outputs. Each series stack is split in two with the inputs in opposite order, so qbu and qbd
-* see the same load.
-XBP1 b1 qbu vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1         $ split stack, small next to the rppd
-XBP2 bj qbd b1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          $ split stack, small next to the rppd
-XBP3 b2 qbd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1         $ other half, inputs swapped
-XBP4 bj qbu b2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1          $ other half, inputs swapped
-XDR bj dly vss rppd w=0.5u l=8.6u b=0 m=1                      $ about 4.7 kohm, sets most of the pulse width
+* see the same load. The stacks are kept narrow because their load on qbu and qbd still depends
+* on which slave set first. At 4 um the later of two close outputs came up to 2 ps late at the
+* slow corner, which raised the detector and pump gain near lock by 3 %.
+XBP1 b1 qbu vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1         $ split stack, small next to the rppd
+XBP2 bj qbd b1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1          $ split stack, small next to the rppd
+XBP3 b2 qbd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1         $ other half, inputs swapped
+XBP4 bj qbu b2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1          $ other half, inputs swapped
+XDR bj dly vss rppd w=0.5u l=8u b=0 m=1                        $ about 4.4 kohm, sets most of the pulse width
 XBN1 dly qbu vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ empties dly at release, light load on qbu
 XBN2 dly qbd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1      $ equal to XBN1
 * The capacitance on dly is gate oxide (this PMOS and the reset gate). It moves by 4% over the

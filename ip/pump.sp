@@ -15,16 +15,23 @@ XMsel1 psum code_hv1 dac1 vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1              $ 
 XMsel2 psum code_hv2 dac2 vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1              $ same current density in every bit
 XMsel3 psum code_hv3 dac3 vss sg13_hv_nmos w=4u l=0.45u ng=1 m=1              $ same current density in every bit
 XMsel4 psum code_hv4 dac4 vss sg13_hv_nmos w=8u l=0.45u ng=1 m=1              $ same current density in every bit
-* XMprep stands in for an on switch, so XMpref works at the drain voltage of a top source. Without
-* it the top current read 1.4 % low at code 31 at the slow corner.
-XMpref pref psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6                 $ a fifth of the top source
+* XKpref and XMprep stand in for the cascode and an on switch, so XMpref works at the drain
+* voltage of a top source. The bottom copy repeats the same stack. At code 31 at the slow corner
+* the sources keep only 0.05 V, and there the copies match only while all three stacks are alike.
+XMpref prefs psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6                $ a fifth of the top source
+XKpref pref pcasc prefs vddhv sg13_hv_pmos w=8u l=0.4u ng=1 m=1               $ a fifth of the top cascode
 XMprep psum tailg pref vddhv sg13_hv_pmos w=2u l=0.4u ng=1 m=1                $ a fifth of a switch, gate near the drive's low level
-XMpcopy ncopy psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6               $ equal to the diode, feeds the bottom mirror
-XMlvl ncopy nbias nbias vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6                $ drops one Vsg, so XMpcopy works at the drain voltage of XMpref
-XMnref nbias nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=6                    $ a fifth of the bottom sink
+XMpcopy ncopys psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=6              $ equal to the diode, feeds the bottom mirror
+XKpcopy ncopy pcasc ncopys vddhv sg13_hv_pmos w=8u l=0.4u ng=1 m=1            $ same as XKpref
+XMpcrep nbias tailg ncopy vddhv sg13_hv_pmos w=2u l=0.4u ng=1 m=1             $ same as XMprep
+XMnref nrefs nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=6                    $ a fifth of the bottom sink
+XKnref nbias ncasc nrefs vss sg13_hv_nmos w=9.6u l=0.45u ng=1 m=1              $ a fifth of the bottom cascode
 cwpsum psum 0 8f
 cwpref pref 0 4f
 cwncopy ncopy 0 4f
+cwprefs prefs 0 2f
+cwncopys ncopys 0 2f
+cwnrefs nrefs 0 2f
 cwnbias nbias 0 8f
 cwiref iref 0 6f
 cwdac0 dac0 0 2f
@@ -90,22 +97,29 @@ cwcode_hvb4 code_hvb4 0 1f
 * The tail reference is a diode fed from vddhv through rppd, so the tail current follows vddhv over
 * the load resistance. It asks for slightly more than the stack passes, so the drive's low level
 * settles where the stack runs out of headroom, 0.3 to 0.6 V over the corners.
-XRc1 vddhv vcas vss rppd w=0.5u l=55u b=0 m=1                               $ with XRc2 puts vcas at 0.72 vddhv, 25 uA
-XRc2 vcas vss vss rppd w=0.5u l=141u b=0 m=1                                $ lower leg of the divider
+* The cascode gates of the output sources take their own taps of the vcas divider.
+XRc1 vddhv vcas vss rppd w=0.5u l=55u b=0 m=1                               $ with the lower legs puts vcas at 0.72 vddhv, 25 uA
+XRc2 vcas pcasc vss rppd w=0.5u l=33.2u b=0 m=1                              $ pcasc at 0.55 vddhv
+XRc3 pcasc ncasc vss rppd w=0.5u l=5.9u b=0 m=1                             $ ncasc at 0.52 vddhv
+XRc4 ncasc vss vss rppd w=0.5u l=101.9u b=0 m=1                               $ lower leg of the divider
 XCc vcas vss cap_cmim w=25u l=25u m=1                                         $ about 0.9 pF, holds vcas against the cascode edges
+XCp pcasc vddhv cap_cmim w=15u l=15u m=1                                      $ about 0.3 pF, holds pcasc against the top edges
+XCn ncasc vss cap_cmim w=15u l=15u m=1                                        $ about 0.3 pF, holds ncasc against the bottom edges
 XRi1 vddhv vcasi vss rppd w=0.5u l=55u b=0 m=1                              $ own divider for the idle cascode, whose edges would kick vcas
 XRi2 vcasi vss vss rppd w=0.5u l=141u b=0 m=1                               $ lower leg
 XCj vcasi vss cap_cmim w=15u l=15u m=1                                        $ about 0.3 pF, takes the kick of every idle edge
 XRt vddhv tailg vss rppd w=0.5u l=47u b=0 m=1                               $ about 80 uA into the diode
-XTd tailg tailg vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1                     $ a fourteenth of each tail
+XTd tailg tailg vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1                     $ a twentieth of each tail
 XCt tailg vss cap_cmim w=10u l=10u m=1                                        $ about 150 fF, keeps the tail gate still through the edges
 cwvcas vcas 0 6f
+cwpcasc pcasc 0 4f
+cwncasc ncasc 0 4f
 cwvcasi vcasi 0 3f
 cwtailg tailg 0 4f
 
 * UP DELAY
-* Twelve inverters on each input put the switches 340 to 610 ps behind the pins, over 100 ps
-* longer than idle's path to the cmfb switch gates. Both inputs see equal chains, and the pair
+* Fourteen inverters on each input put the switches behind the pins by more than idle's path
+* to the cmfb switch gates, which starts at the second inverter. Both inputs see equal chains, and the pair
 * switches on their crossing, so a rise-fall difference in the chain cancels. The last inverter
 * of the up chain has the stronger PMOS and that of the upb chain the stronger NMOS. This widens
 * every window by 6 to 12 ps and centres the window error, which would otherwise run from
@@ -122,8 +136,12 @@ XU5n up5 up4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ 
 XU5p up5 up4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
 XU6n up6 up5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
 XU6p up6 up5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
-XU7n up7 up6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
-XU7p up7 up6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XU6an up6a up6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ extra pair, keeps idle's lead at the slow corner
+XU6ap up6a up6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                      $ same
+XU6bn up6b up6a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ same
+XU6bp up6b up6a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ same
+XU7n up7 up6b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XU7p up7 up6b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
 XU8n up8 up7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
 XU8p up8 up7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
 XU9n up9 up8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
@@ -146,8 +164,12 @@ XV5n upb5 upb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ 
 XV5p upb5 upb4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
 XV6n upb6 upb5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
 XV6p upb6 upb5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
-XV7n upb7 upb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
-XV7p upb7 upb6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XV6an upb6a upb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ extra pair, keeps idle's lead at the slow corner
+XV6ap upb6a upb6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                    $ same
+XV6bn upb6b upb6a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ same
+XV6bp upb6b upb6a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                   $ same
+XV7n upb7 upb6b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XV7p upb7 upb6b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
 XV8n upb8 upb7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
 XV8p upb8 upb7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
 XV9n upb9 upb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
@@ -164,6 +186,8 @@ cwup3 up3 0 1f
 cwup4 up4 0 1f
 cwup5 up5 0 1f
 cwup6 up6 0 1f
+cwup6a up6a 0 1f
+cwup6b up6b 0 1f
 cwup7 up7 0 1f
 cwup8 up8 0 1f
 cwup9 up9 0 1f
@@ -176,6 +200,8 @@ cwupb3 upb3 0 1f
 cwupb4 upb4 0 1f
 cwupb5 upb5 0 1f
 cwupb6 upb6 0 1f
+cwupb6a upb6a 0 1f
+cwupb6b upb6b 0 1f
 cwupb7 upb7 0 1f
 cwupb8 upb8 0 1f
 cwupb9 upb9 0 1f
@@ -186,19 +212,24 @@ cwupb12 upb12 0 1f
 * UP SHIFTER
 * A thin-oxide pair steers the tail into rppd loads through sg13_hv cascodes. Both loads hang
 * from up_x, whose resistor sets the high level near 2 V. up_gp drives the PMOS output switch
-* and the NMOS dump switch, and up_gn the other two, so all four switches turn on one crossing.
-XUT up_tail tailg vss vss sg13_lv_nmos w=28u l=0.3u ng=4 m=1                  $ fourteen diode units, wide for a low drain voltage
-XUA up_ca up12 up_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                 $ under 0.1 V drop at 0.9 mA
-XUB up_cb upb12 up_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                $ matched to XUA
+* and up_gn the PMOS dump switch. The NMOS switches take their gates from taps that swing 45 %
+* as far (up_tn for the output, up_tp for the dump), so their crossing sits 0.4 V higher, where
+* both still conduct. On the full swing both NMOS switches were off through the crossing. The
+* off NMOS leaks 45 nA at the slow corner on this tap, and a smaller tap raises that quickly.
+XUT up_tail tailg vss vss sg13_lv_nmos w=40u l=0.3u ng=4 m=1                  $ twenty diode units, wide for a low drain voltage
+XUA up_ca up12 up_tail vss sg13_lv_nmos w=11.2u l=0.13u ng=2 m=1                 $ under 0.1 V drop at 1.3 mA
+XUB up_cb upb12 up_tail vss sg13_lv_nmos w=11.2u l=0.13u ng=2 m=1                $ matched to XUA
 * The off side's cascode source is pulled to vdd, so every edge starts from the same state
 * whatever the pulse before it was, and no thin-oxide drain goes above vdd.
 XUSA up_ca up12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                    $ restores the node within a 150 ps pulse
 XUSB up_cb upb12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                   $ matched to XUSA
-XUCA up_gp vcas up_ca vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ shields the pair, four fingers to keep the load node light
-XUCB up_gn vcas up_cb vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ matched to XUCA
-XURC vddhv up_x vss rppd w=4u l=8.8u b=0 m=1                                $ common resistor, sets the high level
-XURA up_x up_gp vss rppd w=2u l=13.2u b=0 m=1                               $ with the gate load, about 70 ps
-XURB up_x up_gn vss rppd w=2u l=13.2u b=0 m=1                               $ matched to XURA
+XUCA up_gp vcas up_ca vss sg13_hv_nmos w=22.4u l=0.45u ng=4 m=1                 $ shields the pair, four fingers to keep the load node light
+XUCB up_gn vcas up_cb vss sg13_hv_nmos w=22.4u l=0.45u ng=4 m=1                 $ matched to XUCA
+XURC vddhv up_x vss rppd w=4u l=6.29u b=0 m=1                                $ common resistor, sets the high level
+XURA up_x up_tp vss rppd w=2u l=4.24u b=0 m=1                                $ upper part of the load, tap for an NMOS gate
+XURE up_tp up_gp vss rppd w=2u l=5.19u b=0 m=1                                $ with XURA and the gate load, about 57 ps
+XURB up_x up_tn vss rppd w=2u l=4.24u b=0 m=1                                $ matched to XURA
+XURF up_tn up_gn vss rppd w=2u l=5.19u b=0 m=1                                $ matched to XURE
 XUL1 idle up_gn up_late vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ late idle leg, holds idle low until the gates have crossed back
 XUL2 up_late up_gn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                 $ in series, so the drive's low level leaves the leg off
 XUM1 vss up_gp up_lated vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XUL1
@@ -209,6 +240,8 @@ cwup_tail up_tail 0 4f
 cwup_x up_x 0 3f
 cwup_gp up_gp 0 5f
 cwup_gn up_gn 0 5f
+cwup_tp up_tp 0 3f
+cwup_tn up_tn 0 3f
 
 * DN DELAY
 XD1n dn1 dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1                        $ light load on the pin
@@ -223,8 +256,12 @@ XD5n dn5 dn4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ 
 XD5p dn5 dn4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
 XD6n dn6 dn5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
 XD6p dn6 dn5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
-XD7n dn7 dn6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
-XD7p dn7 dn6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
+XD6an dn6a dn6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ extra pair, keeps idle's lead at the slow corner
+XD6ap dn6a dn6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                      $ same
+XD6bn dn6b dn6a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ same
+XD6bp dn6b dn6a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ same
+XD7n dn7 dn6b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
+XD7p dn7 dn6b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
 XD8n dn8 dn7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
 XD8p dn8 dn7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                       $ twice the NMOS width
 XD9n dn9 dn8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                       $ fanout near two
@@ -247,8 +284,12 @@ XE5n dnb5 dnb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ 
 XE5p dnb5 dnb4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
 XE6n dnb6 dnb5 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
 XE6p dnb6 dnb5 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
-XE7n dnb7 dnb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
-XE7p dnb7 dnb6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
+XE6an dnb6a dnb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ extra pair, keeps idle's lead at the slow corner
+XE6ap dnb6a dnb6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                    $ same
+XE6bn dnb6b dnb6a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ same
+XE6bp dnb6b dnb6a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                   $ same
+XE7n dnb7 dnb6b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
+XE7p dnb7 dnb6b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
 XE8n dnb8 dnb7 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
 XE8p dnb8 dnb7 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1                     $ twice the NMOS width
 XE9n dnb9 dnb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ fanout near two
@@ -265,6 +306,8 @@ cwdn3 dn3 0 1f
 cwdn4 dn4 0 1f
 cwdn5 dn5 0 1f
 cwdn6 dn6 0 1f
+cwdn6a dn6a 0 1f
+cwdn6b dn6b 0 1f
 cwdn7 dn7 0 1f
 cwdn8 dn8 0 1f
 cwdn9 dn9 0 1f
@@ -277,6 +320,8 @@ cwdnb3 dnb3 0 1f
 cwdnb4 dnb4 0 1f
 cwdnb5 dnb5 0 1f
 cwdnb6 dnb6 0 1f
+cwdnb6a dnb6a 0 1f
+cwdnb6b dnb6b 0 1f
 cwdnb7 dnb7 0 1f
 cwdnb8 dnb8 0 1f
 cwdnb9 dnb9 0 1f
@@ -285,16 +330,18 @@ cwdnb11 dnb11 0 1f
 cwdnb12 dnb12 0 1f
 
 * DN SHIFTER
-XDT dn_tail tailg vss vss sg13_lv_nmos w=28u l=0.3u ng=4 m=1                  $ fourteen diode units, wide for a low drain voltage
-XDA dn_ca dn12 dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                 $ under 0.1 V drop at 0.9 mA
-XDB dn_cb dnb12 dn_tail vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1                $ matched to XDA
+XDT dn_tail tailg vss vss sg13_lv_nmos w=40u l=0.3u ng=4 m=1                  $ twenty diode units, wide for a low drain voltage
+XDA dn_ca dn12 dn_tail vss sg13_lv_nmos w=11.2u l=0.13u ng=2 m=1                 $ under 0.1 V drop at 1.3 mA
+XDB dn_cb dnb12 dn_tail vss sg13_lv_nmos w=11.2u l=0.13u ng=2 m=1                $ matched to XDA
 XDSA dn_ca dn12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                    $ restores the node within a 150 ps pulse
 XDSB dn_cb dnb12 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1                   $ matched to XDSA
-XDCA dn_gp vcas dn_ca vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ shields the pair, four fingers to keep the load node light
-XDCB dn_gn vcas dn_cb vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1                 $ matched to XDCA
-XDRC vddhv dn_x vss rppd w=4u l=8.8u b=0 m=1                                $ common resistor, sets the high level
-XDRA dn_x dn_gp vss rppd w=2u l=13.2u b=0 m=1                               $ with the gate load, about 70 ps
-XDRB dn_x dn_gn vss rppd w=2u l=13.2u b=0 m=1                               $ matched to XDRA
+XDCA dn_gp vcas dn_ca vss sg13_hv_nmos w=22.4u l=0.45u ng=4 m=1                 $ shields the pair, four fingers to keep the load node light
+XDCB dn_gn vcas dn_cb vss sg13_hv_nmos w=22.4u l=0.45u ng=4 m=1                 $ matched to XDCA
+XDRC vddhv dn_x vss rppd w=4u l=6.29u b=0 m=1                                $ common resistor, sets the high level
+XDRA dn_x dn_tp vss rppd w=2u l=4.24u b=0 m=1                                $ upper part of the load, tap for an NMOS gate
+XDRE dn_tp dn_gp vss rppd w=2u l=5.19u b=0 m=1                                $ with XDRA and the gate load, about 57 ps
+XDRB dn_x dn_tn vss rppd w=2u l=4.24u b=0 m=1                                $ matched to XDRA
+XDRF dn_tn dn_gn vss rppd w=2u l=5.19u b=0 m=1                                $ matched to XDRE
 XDL1 idle dn_gn dn_late vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ late idle leg, as XUL1
 XDL2 dn_late dn_gn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                 $ in series, so the drive's low level leaves the leg off
 XDM1 vss dn_gp dn_lated vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1                $ dummy of XDL1
@@ -305,35 +352,35 @@ cwdn_tail dn_tail 0 4f
 cwdn_x dn_x 0 3f
 cwdn_gp dn_gp 0 5f
 cwdn_gn dn_gn 0 5f
+cwdn_tp dn_tp 0 3f
+cwdn_tn dn_tn 0 3f
 
 * IDLE
-* Thin-oxide legs on the pins and on every second chain node pull idle_f low, and one cascode
-* passes that to idle. The legs overlap for any pulse of 150 ps or more, and the late legs on
-* up_gn and dn_gn hold idle until the switch gates have crossed back. The inverted chains carry
-* dummy legs, so both inputs of each pair see the same load.
-XJe1 idle_f up vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                     $ first to act, wide for a fast fall
-XJe2 idle_f up2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+* Thin-oxide legs on every second chain node pull idle_f low, and one cascode passes that to
+* idle. The legs overlap for any pulse of 150 ps or more, and the late legs on up_gn and dn_gn
+* hold idle until the switch gates have crossed back. The inverted chains carry dummy legs, so
+* both inputs of each pair see the same load. No leg sits on a pin. A pin leg loaded its pin
+* less once the other side had pulled idle_f low, so the later of two close detector outputs
+* rose up to 4 ps late at the slow corner.
+XJe2 idle_f up2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                    $ first to act, wide for a fast fall
 XJe3 idle_f up4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
 XJe4 idle_f up6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
 XJe5 idle_f up8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
 XJe6 idle_f up10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
 XJe7 idle_f up12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
-XJe8 idle_f dn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                     $ first to act, wide for a fast fall
-XJe9 idle_f dn2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                    $ holds idle_f while the pulse crosses the chain
+XJe9 idle_f dn2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                    $ first to act, wide for a fast fall
 XJe10 idle_f dn4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
 XJe11 idle_f dn6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
 XJe12 idle_f dn8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                   $ holds idle_f while the pulse crosses the chain
 XJe13 idle_f dn10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                  $ holds idle_f while the pulse crosses the chain
 XJe14 idle_f dn12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                  $ holds idle_f while the pulse crosses the chain
-XJf1 vss upb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                       $ dummy leg, equal load
-XJf2 vss upb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf2 vss upb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                      $ dummy leg, equal load
 XJf3 vss upb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
 XJf4 vss upb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
 XJf5 vss upb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
 XJf6 vss upb10 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
 XJf7 vss upb12 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
-XJf8 vss dnb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                       $ dummy leg, equal load
-XJf9 vss dnb2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                      $ dummy leg, equal load
+XJf9 vss dnb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1                      $ dummy leg, equal load
 XJf10 vss dnb4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
 XJf11 vss dnb6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
 XJf12 vss dnb8 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1                     $ dummy leg, equal load
@@ -347,27 +394,36 @@ cwidle idle 0 8f
 cwidle_f idle_f 0 4f
 
 * OUTPUT SOURCES
-* The top_up node holds charge from every crossing, and what is not back by the end of a pulse
-* goes to the dump. Two fingers a device halve the drain area, which keeps that under 1 %.
-XMtopup top_up psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=30             $ 194 uA at code 31 with under 0.3 V across it
-XMtopdn top_dn psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=30             $ same as the up source
-XMbotup bot_up nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=30                 $ long for low noise and output conductance
-XMbotdn bot_dn nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=30                 $ same as the up sink
+* Cascodes keep the large source drains off top_up and bot_up. Without them the charge these
+* nodes take up at each crossing came back over about 300 ps, so a 200 ps pulse delivered half
+* its charge and the gain near lock was 1.25 Icp.
+XMtopup top_us psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=30             $ 194 uA at code 31 with little voltage across it
+XMtopdn top_ds psum vddhv vddhv sg13_hv_pmos w=16u l=1u ng=2 m=30             $ same as the up source
+XMbotup bot_us nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=30                 $ long for low noise and output conductance
+XMbotdn bot_ds nbias vss vss sg13_hv_nmos w=8u l=8u ng=1 m=30                 $ same as the up sink
+XKtopup top_up pcasc top_us vddhv sg13_hv_pmos w=40u l=0.4u ng=4 m=1             $ hides the source's drain from top_up
+XKtopdn top_dn pcasc top_ds vddhv sg13_hv_pmos w=40u l=0.4u ng=4 m=1             $ same as the up cascode
+XKbotup bot_up ncasc bot_us vss sg13_hv_nmos w=48u l=0.45u ng=4 m=1             $ hides the sink's drain, wide for headroom at code 31
+XKbotdn bot_dn ncasc bot_ds vss sg13_hv_nmos w=48u l=0.45u ng=4 m=1             $ same as the up cascode
+cwtop_us top_us 0 3f
+cwtop_ds top_ds 0 3f
+cwbot_us bot_us 0 3f
+cwbot_ds bot_ds 0 3f
 cwtop_up top_up 0 5f
 cwtop_dn top_dn 0 5f
 cwbot_up bot_up 0 5f
 cwbot_dn bot_dn 0 5f
 
 * STEERING SWITCHES
-* Each pair steers on the crossing of its two gates, so its window is the drive's window.
+* Each pair steers on the crossing of its own two gates, and the NMOS pairs cross on the taps.
 XSpo top_up up_gp outn vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ 194 uA with up_gp at 0.6 V at the slow corner
 XSpd top_up up_gn dump vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ equal to the output switch
-XSno outp up_gn bot_up vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ keeps bot_up above 0.5 V at 194 uA
-XSnd dump up_gp bot_up vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ equal to the output switch
+XSno outp up_tn bot_up vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ keeps bot_up above 0.5 V at 194 uA
+XSnd dump up_tp bot_up vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ equal to the output switch
 XSqo top_dn dn_gp outp vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ as XSpo
 XSqd top_dn dn_gn dump vddhv sg13_hv_pmos w=10u l=0.4u ng=2 m=1               $ as XSpd
-XSmo outn dn_gn bot_dn vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ as XSno
-XSmd dump dn_gp bot_dn vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ as XSnd
+XSmo outn dn_tn bot_dn vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ as XSno
+XSmd dump dn_tp bot_dn vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1                 $ as XSnd
 cwoutp outp 0 10f
 cwoutn outn 0 10f
 

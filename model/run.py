@@ -16,6 +16,9 @@ TOP = "hoatileclock_tb"
 # Delays in the model are computed at run time, and the real-number nets carry
 # no drive strength, so these two warnings say nothing about it.
 VERILATOR_QUIET = ["-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-ZERODLY", "-Wno-TIMESCALEMOD"]
+# The C++ is compiled at -O1 rather than Verilator's default -Os. It builds in about
+# a fifth less CPU, and the model runs as fast and prints the same output.
+VERILATOR_MAKE = ["-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1"]
 
 TRACE_FIELDS = ("t_us", "fmean_hz", "phase_ps", "vc", "vcm", "locked", "cal_fail", "band",
                 "code", "p", "hold", "state")
@@ -97,7 +100,8 @@ class Model:
             if build.exists():
                 shutil.rmtree(build)
             command = (["verilator", "--binary", "--timing", "-O3", "--top-module", TOP,
-                        "-Mdir", str(build), "-o", "model_sim"] + VERILATOR_QUIET + files)
+                        "-Mdir", str(build), "-o", "model_sim"] + VERILATOR_MAKE + VERILATOR_QUIET
+                       + files)
             self.binary = [str(build / "model_sim")]
         elif simulator == "icarus":
             image = self.work / "model.vvp"

@@ -58,10 +58,7 @@ CI run of commit 85fcb82 on 2026-12-20 (see Run time).
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | Routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, +0.64, +0.10 | | | stock OpenROAD flow, slow and fast corners with 5 % derate |
 
-Bold figures miss their limit. At slow the loop bench stops before the phase step, because the C1 preset trims
-do not bring the frequency error under 0.1 % (the errors move between -0.54 and +0.37 % from trim to trim),
-so the slow loop rows have no figure. The bandwidth at slow and the model's match at typical follow from the
-detector and pump gain near lock, 1.2 to 1.45 times Icp, which the trim does not see. Every unmet row, and
+Bold figures miss their limit. Every unmet row, and
 every part of the specification not built yet, is listed with its reason in `signoff/pending`, which
 `make test` prints.
 

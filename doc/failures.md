@@ -111,6 +111,17 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Linearity, second attempt (run on a copy of the pump, not yet taken into ip/pump.sp). On the full 0.44 to 1.98 V swing both NMOS switches of a pair were off from mid-swing until the rising gate came within its overdrive of the high level, because each NMOS switch works as a follower and bot_up cannot follow the falling gate. Taking the NMOS switch gates from taps 45 % of the way down the rppd loads (each 13.2 µm load split 5.94 + 7.26 µm) makes them cross near 1.64 V, where both conduct. The NMOS half of a lone 200 ps up pulse then delivered 142 ps of charge instead of 85 ps, and the detector and pump gain error fell from 26.8, 26.0 and 24.9 % to 22.1, 18.7 and 24.3 % (typical, slow, fast), with every pump row and the static phase error still met. The off NMOS leaks 45 nA at slow on this tap, and a 40 % tap let it leak about 1.3 µA.
 - The PMOS pair has the same fault, and its gates could not be moved far enough. Dividers to 0.7 of up_gp and up_gn gave a gain error of 14.6 % at typical, but the off PMOS then leaked 0.64 µA at slow (code 5 charge error 9 %), and at an output of 1.8 V the dump switch took 12 % of the current. A separate PMOS shifter with twice the load resistance improved the PMOS half only from 1.23 to 1.17 Icp, and switches three times as wide slowed the shifter so much that a 200 ps pulse delivered 33 ps of charge. The PMOS pair needs timing-based make-before-break, with the falling gate about 50 ps ahead of the rising gate at both edges.
 
+## pump, third design
+- The gain near lock of 1.25 Icp came from top_up and bot_up. Both switches of a pair are off around the crossing, so these nodes take up the source current, and the drains of the large source and sink put about 0.1 pF on each. With the on switch's low conductance that charge came back over about 300 ps. A 200 ps pulse therefore delivered half its charge, and the loss shrank as the pulse grew. Cascodes (40 µm PMOS, 48 µm NMOS, gates from taps of the vcas divider) now keep those drains off top_up and bot_up, which leaves 34 fF on top_up. On the pump alone, the secant from a 180 ps to a 280 ps pulse fell from 1.25 to 1.08 Icp at typical.
+- With the cascodes the top sources keep only 0.05 V at code 31 at the slow corner, and the bottom read 6.3 % high there, because the bottom copy (XMpcopy with the level diode XMlvl) no longer sat at the drain voltage of the reference. The copy now repeats the reference stack (cascode replica and switch replica XMpcrep), and code 31 reads within 0.7 %. A fixed pcasc cannot shield top_up at code 16 and keep the sources saturated at code 31 at slow.
+- The NMOS switches take their gates from the 45 % taps of the second attempt, and the drive has 1.4 times the tail current with 1.4 times lower load resistors (57 ps instead of 71 ps).
+- The first idle legs sat on the pins. A pin leg loaded its pin less once the other side had pulled idle_f low, so the later of two close detector outputs rose up to 4 ps late at slow. They moved to up2 and dn2. Separate idle_f nodes for up and dn removed the rest of this effect, but idle then led the switches by -10 ps at slow, so they were dropped.
+- The detector's reset stack (XBP1 to XBP4) loads qbu and qbd differently depending on which slave set first, which made the later output up to 2 ps late at slow. The stack devices are now 2 µm instead of 4 µm, with XDR 8 µm instead of 8.6 µm. The pulse in lock is 204, 247 and 170 ps (typical, slow, fast), and the detector's own gain at ±10 ps fell from 1.12, 1.18 and 1.10 to 1.05, 1.09 and 1.03.
+- Tried and dropped, each worse at slow: PMOS switches 1.5 times wider, 60 µm top cascodes, twice the tail current, and NMOS pass devices between the loads and the PMOS gates (high level held near vddhv less one threshold).
+- The detector and pump gain error is now 6.99, 8.30 and 9.56 % (typical, slow, fast), from 26.1, 26.2 and 23.7 %. The drive takes 6.5 mW at typical instead of 4.8 mW, and idle leads the switches by 50, 30 and 50 ps instead of 140, 130 and 110 ps.
+- The pump bench judged an output switch as conducting once its gate was within 0.3 V of its source. On the load taps the off NMOS sits near that level, so the rule read late and gave an idle lead of 30 ps at slow. The bench now reads each output switch's channel current against 1 µA, and idle then led the switches by only 20 ps at slow, at the limit. Two more inverters in each of the four delay chains (fourteen instead of twelve, idle still taken from the second) give 120, 100 and 106 ps (typical, slow, fast), with the window error at 10.5, 14.3 and 8.1 ps and the detector and pump gain error at 9.11 % at slow and 9.73 % at fast.
+- Open: the PMOS pair still has no make-before-break. At slow the output PMOS conducts only below about 1.0 V on its 1.93 V gate swing, and the PMOS half of a pulse gains 1.12 Icp near the lock width, against 1.02 for the NMOS half.
+
 ## cmfb start mode
 - After power-up the CMFB's 1 µA tails took 1.7 to 2.8 µs to bring the output common mode to vrep. A start mode with a second amplifier on 20 µA tails now does it in 0.19 to 0.32 µs while pfd_en is low.
 - Raising the CMFB's own tails to 20 µA in start mode kicked cmc by 18 mV and the output common mode by 55 mV when they fell back to 1 µA, because the mirror's gate charge flowed into cmc. Start mode now has its own amplifier, which a switch disconnects before its tails turn off.
@@ -137,6 +148,9 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The model settled more slowly than the transistor loop after a phase step (34.7 %), because its detector and pump gain was Icp. On transistors the pump loses more of a short pulse than of a long one, which gave 1.2 to 1.3 Icp near lock. The model bench now measures the charge per cycle against phase error, and the model carries it as a width-dependent loss on each side (26.5 % in an offline evaluation on the typical settling run).
 - The model's single-pole opamp gave neither the wrong-way step through C2 nor the 370 MHz ringing after each pump pulse, because the loaded opamp keeps only 13° to 15° at its unity crossing. The filter model is now a two-pole opamp behind its output resistance and load, fitted at each corner to the measured response from pump current to control and summing node (within 0.07 Np rms). model_match stayed at 26.6 %, because the ring integrates the ringing to little area.
 - In the typical settling run the pump delivered about 1.4 times the charge that the model's charge run measures for the same errors (48 against 34.4 fC at 284 ps). The real cmfb, a 100 ps time step and the loop's own error sequence each changed the charge run by under 0.5 %. With the pump currents scaled by 1.4 the gap fell to 8.6 % in the offline evaluation, so the difference lies in what only the loop bench has (the bias cell and tune_replica, the reference source and the feedback from cml2cmos).
+- Every op of the model bench spent up to 1,000 direct Newton iterations before gmin stepping (itl1 = 1000), and a cold VBIC start rarely converges directly. The pump's twelve ops took 41 s of CPU at typical. With the default of 100 they take 14 s and give the same currents.
+- A DC sweep over the pump codes, meant to start each code from the last, fell back to gmin stepping at every code and took longer than one op a code. The bench keeps one op a code.
+- Band windows sized for a ring 30 % slower than the guess instead of 40 % moved the band frequencies by up to 0.07 % and flipped the trim code at N = 27 (typical) and N = 26 (slow). The windows stay as they were.
 
 ## Noise bench
 - The first kick run fitted one drift polynomial over 60 ns. Self-heating drift is not polynomial, so the residual was 223 fs and the ISF came out two to three times high. Each kick's step is now fitted locally on the settled edges around it (6 fs residual).
@@ -144,6 +158,7 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Fit plateaus of 1 to 3 ns read Krel 25 % low and the supply sensitivity two to three times high at slow, because the steering needs about 4 ns to settle and self-heating about 5 ns. Plateaus are now 6 ns, read over their last 1.5 ns.
 - Cold operating points at the bias points need gmin stepping (1,000 to 3,000 iterations), and one point of 16 failed when all ran in one process. Each point now runs in its own process with fallback option sets.
 - Open, first attempt at the jitter row: the estimate is 6.23 ps at typical against 6 ps. The ring's bias and steering network adds about 200 Hz/√Hz of white frequency noise (5.75 ps of the total), against 1.2 ps for the whole ring in the budget. About 70 % of it at 1 MHz comes from the splitter and steering-tail transistors, a quarter from the PMOS turnarounds.
+- A kick run at 160 or 130 steps a cycle moved the bias-network shares by up to a third and the jitter by 3 % against 200 steps, more than shifting every kick by 0.02 cycle did. The step stays at 200 a cycle, and 20 kicks a node replace 25.
 
 ## Logic flow
 - Detailed routing of the control logic took 30 CPU-minutes, with 2,041 violations after the first pass and 881 after the third, nearly all on Metal2. Global routing had filled Metal2, which also carries the pin access, to 40 % and left Metal4 at 5 %. Adjustments of 0.75 on Metal2 and 0.5 on Metal3 move the vertical wires to Metal4, and detailed routing now takes 12 CPU-minutes.
@@ -164,6 +179,13 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The free run and the counted run each powered the deck up from zero. The bench (bench/loop_ten.py) now runs one transient. It stops after the first two feedback edges, times the next one, moves the reference and the PFD enable there with alter, and resumes.
 - Open: at typical the ten-cycle run takes 2,289 s of CPU in 59,887 steps (39.5 minutes with the ring fit), against 25 minutes. At slow the free-running ring ran 12 % fast in the whole deck (feedback period 7.11 ns against 8.0 ns) and was still speeding up, so the feedback edge came 253 ps early and the run measured a pull-in.
 - Settling run in the clean-clone CI run: at typical the loop settled to 16.9 ppm, 12.0 ps, 2.0 ps cycle to cycle and 2.3 mV of ripple. At slow and fast the preset passes diverged, leaving a frequency error of -37 % and +99 % at the step. Each pass scales the forced pulse by the ratio of the wanted to the reached control, with no bound, so a reading near zero control scales it far past the fit range. Open: the correction needs a clamp and a check that the reached control lies inside the fit.
+- Ten-cycle run, fifth attempt: at slow the run measured a pull-in, but the fitted preset was not the cause. hold fell at a fixed 600 ns with the filter output common mode 210 mV above vrep, and 80 ns later the common mode was at 0.003 V (vrep 1.344 V). The ring ran at 3.94 GHz at an undefined control, and the divider gave 7.1 and 3.55 ns feedback periods. At typical one 14.9 ns preset pulse left 74.9 of the 107.7 mV wanted. The run now waits for the common-mode settle, presets with a train of pulses of at most 3 ns, raises ring_en once the common mode has been back within 10 mV for 20 ns, and stops if it is more than 100 mV off.
+- With the opamp and cmfb before the second closed-loop power-up attempt, hold falling at slow with the PFD disabled, the ring still and no pulse sent the common mode from 1.354 V to 0.003 V in 85 ns. The opamp inputs followed it down, and the loop bench's settling run showed the same. With the current opamp and cmfb it stayed within 40 mV at slow.
+- The ring fit uses ideal bias currents and controls with the divider in reset. The whole deck ran 1.0 to 1.8 % slow of it, and the fit read 2.5 % high at fast. The run now reads the first feedback period after the release and trims C1 once, beyond 0.1 %. At fast this left -0.03 %.
+- The filter output swings by up to 0.7 V during a trim train and settles in about 15 ns. A feedback edge taken 2 ns after the train placed the reference 460 ps off at fast, so the edge is now taken 15 ns after it.
+- At the default tolerances the divider chain stops with a NaN 0.46 ns after leaving reset, even with the ring input still. It stayed with ideal bias currents, without the converter, with self-heating off everywhere, with gmin 1e-12, xmu 0.45, reltol 3e-4 or a 2 ns reset edge. Gear stopped at a pump pulse instead. The run stays on trap at reltol 1e-4 and trtol 1, about 500 to 600 steps a ns with the ring running, and takes 46 to 62 minutes of CPU a corner.
+- ngspice here uses the sparse solver unless klu is given. KLU cut a test deck from 105 s to 72 s of CPU.
+- ngspice's stop messages on the error stream split the rusage lines of a combined log, so the bench now writes the error stream to a file of its own.
 
 ## Closed loop, preset and common mode
 
@@ -175,12 +197,32 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - At fast the phase error jumped by 12 ps every fourth reference cycle (phase_jump_ps 13.5). The cml2cmos output behind the phase-domain divider moved by up to 24 ps from edge to edge with the default truncation error limit and 100 ps steps, as a bench of the divider stand-in, cml2cmos and tspc_div2 alone showed (2.8 ps with 50 ps steps). The settling run now uses trtol = 1, which gives 1.9 ps there and 0.5 ps of phase jump in the loop at fast, for about 50 % more CPU in the settling run.
 - At slow the filter common mode stalled near 0 V after power-up. While the outputs sat at the top, cmc wound up to 0.3 V above its settled value. The outputs then fell past vrep into the range where the opamp's NMOS input pair is off, and there every current in the output stage collapsed except the cmc sink. Each first-stage node now has a 10 µA bleed, so the output stage keeps pulling up when the pair is off. The cmc sinks are capped at 2.5 times their share by a copy of the sink bias, and the start amplifier's tails are 8 µA instead of 20 µA, which limits the wind-up. In the closed-loop power-up the common mode is now within 10 mV of vrep at 0.37 µs at fast, 0.47 µs at typical, 0.65 µs at slow-cold and 0.83 µs at slow, where it had stalled at slow and taken 0.85 µs at fast.
 - The filter bench's power-up used an ideal vrep and ideal bias currents and passed at every corner while the closed loop failed. A second filter on its own ramped supplies inside the same deck stopped the operating-point search (NaN in an npn13G2 thermal node), so the closed-loop power-up has its own deck (filter_up) and row (cm_settle_loop).
-- Open: in the closed-loop power-up the common mode is within 5 mV of vrep only at 0.52 µs at typical, and stays 8 to 9 mV off at slow. vrep rises only 250 to 300 ns after the supplies at slow, and cmc must then slew up to 1.64 V.
+- Closed-loop power-up, second attempt. At slow the start loop did not settle but oscillated at about 11 MHz, ±9 mV around vrep. The opamp's 150 kΩ load-gate resistors and the load gates put a common-mode pole near 7 MHz, and with the slow bias currents the start loop crossed near 10 MHz with almost no margin. The resistors are now 75 kΩ (gain 64.4 dB at slow, was 66.8), which leaves 56° at 7 MHz. The slew of cmc from ground then set the time. The 8 µA start tails moved it at 5 V/µs, and at slow the bias came up 150 ns after the supplies. The start tails are now 24 µA, the zero resistor under the hold capacitor is 12.5 kΩ to hold the overshoot, and the bias enable shifter's loads are 0.5/2 µm instead of 0.5/4 µm, which starts the bias about 30 ns sooner at slow. The common mode is within 5 mV of vrep at 0.37 µs at typical, 0.46 µs at slow and 0.28 µs at fast (0.41 µs slow-cold, 0.47 µs fast-hot at low supply).
+- At slow the last 100 ns are a tail of about 10 mV after the common mode first reaches vrep. While the outputs sit at the top rail after power-up, the pump's common-mode loop saturates, and as it recovers over about 200 ns its keeper current flows through R into the outputs. The start loop follows it with a lag, because the opamp's common-mode response holds its bandwidth near 7 MHz.
+- A 1/1 µm start kicker in the bias cell brought vrep 120 ns sooner at slow, but it lengthened the start-up at fast from 260 to 1,040 ns, so only the shifter change was kept. Precharging cmc before vrep arrived, with the start amplifier held off until then, let cmc overshoot by 0.26 V when the amplifier woke with the outputs still at the rail. The outputs then stuck near ground for 250 ns, so the precharge was dropped.
+
+## Closed loop, slow preset and start of the step
+- At slow the C1 preset trims did not converge (-0.54 to +0.37 % over two runs). The reached control matched the fitted gain at every check, so the filter common mode was at fault. hold fell with cmfb in its start mode, because its mode input is pfd_en and the PFD stays off for the preset, a state the sequencer never enters. The common mode then rose 85 mV within 20 ns and fell to 0 V 75 ns later, also with no pulse. It stayed there for 0.2 µs and rang for another 0.3 µs, and C1 lost its charge meanwhile. In the settling run cmfb now takes its mode from its own input (cm_mode), raised as hold falls.
+- With cmfb sampled, 3 ns forced pump pulses (2·Icp·R across the opamp outputs) still lifted the common mode about 30 mV each, and the swing that followed took the opamp inputs below 1.2 V and the outputs to 0 V. A pump pulse of width t also delivered the charge of about t - 0.32 ns at slow (3.9 mV on the control for 1 ns, 15.4 mV for 3 ns). The preset charge now comes from an ideal differential source of 25 µA into the summing nodes, in one pulse and single-pulse trims. One pulse and one trim leave -0.014, -0.005 and -0.017 % at slow, typical and fast.
+- With the opamp's first-stage common-mode resistors at 150 kΩ, the sampled common mode at slow rang ±85 mV at 8.7 MHz through the whole run with cmc within ±3 mV (cm_err_mv -26 mV). With 75 kΩ it settles within 0.1 µs of hold and of the step (-2.6 mV).
+- With hold falling as soon as the common mode settled, the step came 0.76 µs after power-up at typical and the loop's first cycles differed from the model. Steps 0.76, 0.86 and 1.02 µs after power-up gave step_match_pct of 28.8, 24.6 and 9.1 %, and the third-edge phase error rose from 65 to 121 ps (the model gives 143 ps). The settling run now looks at the common mode from 0.7 µs on, and forces one 2 ns pump pulse each way under hold as the gain trim does. Typical now gives 8.4 % and fast 8.4 %. The node still settling after 0.8 µs was not found.
+- The preset window is 50 to 70 ns after the pulse instead of 60 to 100 ns. The model's block measurements and step run go in their own process from the start of the bench, so a corner takes 11 to 14 min of wall time instead of 21.
+
+## Gain trim window
+- The first trim-window run started the forced pump 0.6 µs after power-up and read a control step of 0.47 V instead of 0.75 V, 17 % asymmetric, with the common mode 183 mV off. At code 5 the pump's bottom mirror gate (about 10 pF of sink gates on 6 µA) takes 1.6 µs to charge from power-up, so the sinks were still off and the top sources drove the dump buffer to the rail. The sequencer sets code 5 when the band search starts, several microseconds before the trim, so the bench now starts the trim at 2 µs. The step is then 0.756 V with 0.005 % asymmetry at typical.
+- At slow the common mode swung ±25 to 29 mV at every forced edge, because the start-mode common-mode loop rang at about 9 MHz. The opamp and cmfb changes of the second closed-loop power-up attempt (see Closed loop, preset and common mode) bring it to 9.5 mV at slow, 6.1 mV at typical and 6.0 mV at fast.
 
 ## Static phase error bench
 - The first 30-sample run gave 3σ of 528 ps at typical, read as up and dn charge differing by 10 fC a pump event. Most of it came from the bench. Its 1 GΩ path across the integrator turned each sample's standing pump current (up to ±32 nA) into volts at the filter output, so several samples ran with the filter at a rail and the pump out of compliance. The path is now 1 MΩ (28 µs with C1). Thirty samples give -17 to +25 ps at 3σ, and the detector's own share is σ 5.8 ps.
 - One sample in 30 found no operating point. The bench now has the pump bench's 10 GΩ shunt.
-- Open: in the clean-clone CI run of 85fcb82 the filter common mode at slow settled (1.352 V against vrep 1.344 V when hold fell at 801 ns), but the C1 preset trims did not converge. The frequency error moved between -0.54 and +0.37 % from trim to trim and ended at +0.18 % after two runs of four trims, so the loop bench stopped before the step. The cause is not found yet.
+
+## Block bench run time
+- At the slow corner the divider bench stopped at 6.8 ns with a time step too small in the last cell (x3.xqq6) when its step limit went from a 24th to a 12th of the 6 GHz input period with reltol at its default. With reltol 1e-4 the run went through but rejected a sixth of its steps and saved nothing. At a 24th the default reltol gives the old figures at every corner, so reltol 1e-4 was dropped and the step limit kept.
+- At an 18th of the input period the first feedback edge after power-up (N = 31) came two input cycles earlier than at a 24th. The first restart depends on the time step, so restart_cycles is compared only between runs with the same step.
+- A 10 ns step limit in the temperature runs of the bias bench stopped the -40 °C start-up at 144 ns with a time step too small in xqcb. The bias bench keeps its 1 ns limit.
+- A 25 ps step limit through the whole detector bench moved net_p50_ps by 2.1 ps and cin_ref_ff by 3.5 %. The small-error runs now keep the step under 5 ps only through the read cycle, using a breakpoint grid, and take 40 ps elsewhere.
+- A 20 ps step limit in the converter bench moved rise_ps by 4.6 ps and delay_ps by 1.4 ps. The step now stays fine only in 0.8 ns windows over the timed edges.
+- In the static phase error bench a 20 ps step moved pfd_offset_ps by 0.17 ps, against 0.04 ps between 10 ps and 5 ps runs. The 10 ps step stays, and only the idle first 3 ns were cut.
 
 ## Planted faults
 - A first circuit fault for the model halved the zero resistors. It moved no row, because the gain trim forces the pump through R alone and so measures R with the ring's gain: the code doubled and the bandwidth stayed at 9.1 MHz. The fault now drops the multiplier of C1, which the trim cannot see (peaking 4.15 dB at typical on the schematic).

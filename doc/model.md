@@ -23,7 +23,7 @@ reference.
 
 Time is kept in femtoseconds, because one of the two simulators rounds `$realtime` to the time unit. A fixed
 50 ps step (`+step_ps`) serves the filter and the ring; the detector, pump, divider and logic act at the exact
-times of their edges. The hop run of bench model (about 1 ms of loop time) takes 25 s in Verilator, and
+times of their edges. The hop run of bench model (about 0.9 ms of loop time) takes about 17 s in Verilator, and
 Icarus gives the same results about 40 times slower.
 
 ## Parameters
@@ -90,14 +90,14 @@ signoff sim signoff/hoatileclock.toml logic                    # logic bench, ab
 
 bench model runs one script: a cold start at every N (run cleared between them, so each is a full start with
 bias, settle, search and trim), a 30 ps reference step 4 µs after lock at N = 16 and 31, a warm start at N = 16 and
-then all 240 ordered hops between the 16 calibrated settings, 3 µs apart, in one Euler circuit. It prints:
+then all 240 ordered hops between the 16 calibrated settings, 2 µs apart, in one Euler circuit. It prints:
 
 | Figure | Meaning |
 |---|---|
 | `coldstart_us` | slowest cold start, from the run bit to lock |
 | `bw_n16_mhz`, `bw_n31_mhz` | -3 dB frequency of the closed-loop transfer from reference phase to feedback phase, from the step response sampled at each comparison |
 | `peak_n16_db`, `peak_n31_db` | peak of that transfer |
-| `hop_settle_us` | slowest hop, from the write of SETTING to the end of the last reference cycle whose mean output frequency is more than 100 ppm off; the 3 µs window if any hop never settles |
+| `hop_settle_us` | slowest hop, from the write of SETTING to the end of the last reference cycle whose mean output frequency is more than 100 ppm off; the 2 µs window if any hop never settles |
 | `hops_unsettled` | hops not settled within the window |
 | `start_bias_us`, `start_cm_us`, `start_band_us`, `start_trim_us`, `start_lock_us` | time of the slowest cold start spent in each sequencer step (see below) |
 

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 this bench is an estimate. It is built from simulated sensitivities and the kit's device noise, and
 the bench prints it as such. A noiseless run never stands in for random jitter here.
 
-The bench (`bench/noise.py`, bench `noise`) runs at each corner in about 3 to 4 minutes of one
+The bench (`bench/noise.py`, bench `noise`) runs at each corner in about 2 to 3 minutes of one
 ngspice thread. It closes a numpy budget around the trimmed loop at N = 31 and prints the integrated
 jitter from 100 kHz to 62.5 MHz at 3.875 GHz (`noise.rj_ps`), the jitter added by 20 mV peak to
 peak at 800 kHz on the 2.5 V supply (`noise.ripple_ps`) and one line for each source. It also
@@ -19,7 +19,7 @@ buffer follower on each side (`loads.sp`).
 - A short fit holds the control on plateaus of 0, +0.3 and -0.3 V, and then raises the supply by
   50 mV for 10 ns. It picks the band that holds 3.875 GHz nearest zero control, and it gives Krel
   and the ring's supply sensitivity with self-heating settled.
-- One transient at that setting, with 200 steps a cycle, puts 25 charge kicks of 1 fC each into
+- One transient at that setting, with 200 steps a cycle, puts 20 charge kicks of 1 fC each into
   s2p and into oscp at phases spread over the cycle. The step in edge timing at each kick, fitted
   on the settled edges on both sides, gives the impulse sensitivity function (ISF) of that node.
   Stages 1 and 3 take the stage 2 result shifted by their measured delay, and each n node takes
@@ -40,6 +40,19 @@ buffer follower on each side (`loads.sp`).
   resistors and the rest.
 
 `.noise` runs on the sparse solver, because KLU gives wrong noise results.
+
+## Run time
+
+The kick run takes most of the bench's time. We set it from runs at the typical corner:
+
+- 20 kicks a node instead of 25 moved no estimate by more than a shift of every kick by 0.02 of
+  a cycle does (1.5 % on `noise.rj_ps`, up to 13 % on the bias shares). The rms residual of the
+  kick fits (`noise.isf_fit_fs`) rose from 10.6 to 11.9 fs.
+- The step must stay at 200 a cycle. At 160 the bias shares moved by up to a third and
+  `noise.rj_ps` by 3 %.
+
+Every operating point gets the default 100 direct Newton iterations before gmin stepping. With
+1000, the held-ring and pump decks spent most of their time failing there, for the same results.
 
 ## Loop
 
