@@ -150,9 +150,13 @@ def control_settings(args, band):
 
 
 def run_ngspice(deck, log, strict=True):
+    # ngspice's notes on the error stream (gmin stepping, stop conditions) can land inside a
+    # printed line of the output stream, so the error stream goes after the output in the log.
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
+        status = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.PIPE,
                                 cwd=Path(deck).parent)
+    with open(log, "ab") as out:
+        out.write(status.stderr)
     text = Path(log).read_text(errors="replace")
     failed = strict and re.search(r"^\s*error\b|simulation\(s\) aborted|timestep too small", text,
                                   flags=re.M | re.I)

@@ -610,8 +610,10 @@ def filter_run(corner, vrep):
               "ac dec 20 1e4 1e9", "let zf = (v(ctlp) - v(ctln))/2", "wrdata filter_zf.txt zf",
               "noise v(ctlp,ctln) ipump dec 20 1e4 1e9 1", "setplot previous",
               f"write {corner.work / 'filter_noise.raw'}",
-              f"alter vholdsrc dc = {corner.vdd}", "alter ipump dc = 10u", "op",
-              "let rf = abs(v(ctlp) - v(ctln))/2e-5", 'echo "filter_r_ohm $&rf"',
+              # A cold operating point with the 10 uA already on fails at slow, so the
+              # current is swept up from zero with hold high.
+              f"alter vholdsrc dc = {corner.vdd}", "dc ipump 0 10u 1u",
+              "let rf = abs(v(ctlp)[10] - v(ctln)[10])/2e-5", 'echo "filter_r_ohm $&rf"',
               "quit", ".endc", ".end"]
     deck = corner.work / "filter.sp"
     deck.write_text("\n".join(lines) + "\n")

@@ -1,7 +1,7 @@
 pfd and pump into the loop filter: net charge a reference cycle against phase error
 
 .param vrep_v=1.5 force_run=0 large_run=0 up_on=1 dn_on=1
-.options method=trap
+.options method=trap gmin=1e-15 rshunt=1e10 itl1=1000
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

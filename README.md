@@ -27,33 +27,39 @@ the divider and the output buffer, which are phase-domain stand-ins with the rin
 model figures come from the real-number model around the real control logic, with its block parameters
 measured at that corner. The jitter figures are estimates from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis. All figures are from the whole `signoff run` of the clean-clone
-CI run of commit 85fcb82 on 2026-12-20 (see Run time).
+CI run of commit 8949aeb on 2026-12-21 (see Run time), except the noise bench at typ and slow and the on-time
+of the pfd_pump bench at typ, which stopped in that run on a log and an operating-point fault of the benches
+(Design failures, Noise bench and pump, third design). Those come from `signoff sim` runs of the mended
+benches on the same circuits.
 
 | Row | Specification | typ | slow | fast | Source |
 |---|---|---|---|---|---|
 | Lowest and highest output frequency (GHz) | 2.0 and 3.875 covered | 1.54 / 5.73 | 1.25 / 4.48 | 1.86 / 7.01 | vco bench |
-| Adjacent band overlap | at least 15 % | 62.4 | 62.1 | 66.4 | vco bench |
-| Lock error, last 10 reference cycles | at most 100 ppm | 3.6 | no run | 10.0 | loop bench, settling run |
-| Largest PFD phase error, last 10 cycles | at most 100 ps | 14.4 | no run | 6.9 | loop bench, settling run |
-| Largest cycle-to-cycle phase change (project) | at most 10 ps | 2.7 | no run | 1.2 | loop bench, settling run |
-| Control ripple, last 10 cycles (project) | at most 20 mV | 2.3 | no run | 1.0 | loop bench, settling run |
-| Frequency error at the step (project) | within ±0.1 % | +0.029 | **+0.18** | -0.028 | loop bench, settling run |
-| Reference spur | at most -32 dBc | -58.4 | no run | -64.1 | loop bench, settling run |
-| Power at 3.875 GHz | at most 60 mW (typ) | 49.7 | no run | 59.4 | loop bench, settling run plus ring fit run |
-| Model against transistors, 300 ps step | at most 20 % | **24.6** | no run | 8.8 | loop bench, model and settling run |
-| Closed-loop bandwidth, N = 16 / 31 (MHz) | 5 to 10 | 8.82 / 8.99 | **11.18 / 10.35** | 7.85 / 7.68 | model |
-| Peaking, N = 16 / 31 (dB) | at most 2 | 1.15 / 1.14 | 0.90 / 0.93 | 1.47 / 1.49 | model |
-| Worst of 240 hops to 100 ppm (µs) | at most 1.5 | 0.69 | 0.81 | 0.69 | model |
+| Adjacent band overlap | at least 15 % | 62.4 | 62.0 | 66.4 | vco bench |
+| Lock error, last 10 reference cycles | at most 100 ppm | 17.5 | 24.0 | 6.9 | loop bench, settling run |
+| Largest PFD phase error, last 10 cycles | at most 100 ps | 14.0 | 23.4 | 6.5 | loop bench, settling run |
+| Largest cycle-to-cycle phase change (project) | at most 10 ps | 1.3 | 0.7 | 0.7 | loop bench, settling run |
+| Control ripple, last 10 cycles (project) | at most 20 mV | 2.2 | 2.9 | 1.2 | loop bench, settling run |
+| Frequency error at the step (project) | within ±0.1 % | -0.005 | -0.014 | -0.017 | loop bench, settling run |
+| Reference spur | at most -32 dBc | -59.4 | -58.2 | -63.7 | loop bench, settling run |
+| Power at 3.875 GHz | at most 60 mW (typ) | 51.5 | 41.3 | 61.6 | loop bench, settling run plus ring fit run |
+| Model against transistors, 300 ps step | at most 20 % | 8.5 | 6.2 | 8.7 | loop bench, model and settling run |
+| Ten-cycle run, count error and correction (project) | 0, right sign | **stopped**, 31 in every period, 144 to 8 ps | **14**, **wrong sign** | not finished in the run | loop_ten bench, every block on transistors |
+| Closed-loop bandwidth, N = 16 / 31 (MHz) | 5 to 10 | 7.86 / 8.00 | 9.61 / 8.89 | 7.94 / 8.62 | model |
+| Peaking, N = 16 / 31 (dB) | at most 2 | 1.24 / 1.23 | 0.97 / 1.01 | 1.46 / 1.39 | model |
+| Worst of 240 hops to 100 ppm (µs) | at most 1.5 | 0.68 | 0.83 | 0.65 | model |
 | Cold start (stretch, µs) | 8 | **28.2** | **28.2** | **28.2** | model |
-| Random jitter, 100 kHz to 62.5 MHz (ps) | at most 6 (typ) | 4.88 | 5.06 | 4.36 | noise bench, estimate |
-| Jitter from 20 mV at 800 kHz on 2.5 V (stretch, ps) | 3 | **7.3** | **21.8** | **6.1** | noise bench, estimate |
-| Static phase error, 3σ of 30 samples (ps) | within ±80 | -18.5 / +16.5 | | | mismatch bench |
-| Detector and pump gain error (project) | at most 10 % | **26.1** | **26.2** | **23.7** | pfd_pump bench |
-| Pump current at code 16 (project, µA) | 90 to 110 | 100.3 | 100.1 | 100.7 | pump bench |
-| Pump window against its input pulse (project, ps) | at most 20 | 8.8 | 12.7 | 6.1 | pump bench |
-| Filter CM within 5 mV, bench power-up (project, µs) | at most 0.5 | 0.40 | 0.48 | 0.33 | filter bench |
-| Filter CM within 5 mV, closed-loop power-up (project, µs) | at most 0.5 | **0.52** | **not reached** | 0.37 | filter_up bench |
-| Output duty cycle (project) | 45 to 55 % | 49.7 | 47.1 | 50.8 | clkout bench |
+| Random jitter, 100 kHz to 62.5 MHz (ps) | at most 6 (typ) | 4.89 | 5.05 | 4.37 | noise bench, estimate |
+| Jitter from 20 mV at 800 kHz on 2.5 V (stretch, ps) | 3 | **7.4** | **21.8** | **6.1** | noise bench, estimate |
+| Static phase error, 3σ of 30 samples (ps) | within ±80 | -22.8 / +19.4 | | | mismatch bench |
+| Detector and pump gain error (project) | at most 10 % | 5.5 | 9.1 | 9.7 | pfd_pump bench |
+| Pump current at code 16 (project, µA) | 90 to 110 | 100.0 | 100.1 | 100.2 | pump bench |
+| Pump window against its input pulse (project, ps) | at most 20 | 10.5 | 14.3 | 8.1 | pump bench |
+| idle ahead of the first switch (project, ps) | at least 20 | 120 | 100 | 107 | pump bench |
+| Filter CM within 5 mV, bench power-up (project, µs) | at most 0.5 | 0.23 | 0.40 | 0.23 | filter bench |
+| Filter CM within 5 mV, closed-loop power-up (project, µs) | at most 0.5 | 0.37 | 0.46 | 0.28 | filter_up bench |
+| Filter CM through a gain-trim window (project, mV) | within ±10 | 6.8 | **12.3** | 6.4 | trim bench |
+| Output duty cycle (project) | 45 to 55 % | 49.7 | 47.1 | 50.7 | clkout bench |
 | Logic bench failures | 0 | 0 | | | logic bench around the model |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | Routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, +0.64, +0.10 | | | stock OpenROAD flow, slow and fast corners with 5 % derate |
@@ -80,14 +86,12 @@ python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step resp
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 85fcb82 started at 23:11 on 2026-12-20 on this 8-core machine, with one
-other simulation job beside it for its first 25 minutes. Its block, loop, model, noise, logic and flow benches
-had all finished by 00:20. The ten-cycle run started at 23:39, behind the block benches, and took 29 min of
-wall time at slow and 50 min at typical (count error 0, a correction of the right sign), and at fast it did not
-finish within its 50 minute limit. The settling run of the loop
-bench took 21 min of wall time at typical, the flow about 8 min on two threads, and the whole run takes over
-70 minutes, against the 30 minute aim. The benches are now listed with the long runs first, so that the
-ten-cycle runs start at once.
+The clean-clone `.ci/run` of commit 8949aeb started at 04:58 on 2026-12-21 on this 8-core machine, with up to
+three other simulation jobs beside it at times. The ten-cycle runs started 27 minutes into the run, behind the benches of the locked rows, and took 39 minutes of wall time at slow and 57 at typical; at fast the run was still going after 64 minutes. The ten-cycle run needs trap at reltol 1e-4,
+because at looser tolerances the divider chain stops with a NaN on leaving reset, and so takes 46 to 62
+minutes of CPU a corner. The whole run therefore takes over an hour against the 30 minute aim, while the other
+benches' jobs add up to about 260 minutes of wall time (about 33 minutes on eight cores). The settling run of the loop bench takes 11 to 14 minutes of wall
+time a corner and the flow about 8 minutes on two threads.
 
 ## Tools
 

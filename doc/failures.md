@@ -120,6 +120,7 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Tried and dropped, each worse at slow: PMOS switches 1.5 times wider, 60 µm top cascodes, twice the tail current, and NMOS pass devices between the loads and the PMOS gates (high level held near vddhv less one threshold).
 - The detector and pump gain error is now 6.99, 8.30 and 9.56 % (typical, slow, fast), from 26.1, 26.2 and 23.7 %. The drive takes 6.5 mW at typical instead of 4.8 mW, and idle leads the switches by 50, 30 and 50 ps instead of 140, 130 and 110 ps.
 - The pump bench judged an output switch as conducting once its gate was within 0.3 V of its source. On the load taps the off NMOS sits near that level, so the rule read late and gave an idle lead of 30 ps at slow. The bench now reads each output switch's channel current against 1 µA, and idle then led the switches by only 20 ps at slow, at the limit. Two more inverters in each of the four delay chains (fourteen instead of twelve, idle still taken from the second) give 120, 100 and 106 ps (typical, slow, fast), with the window error at 10.5, 14.3 and 8.1 ps and the detector and pump gain error at 9.11 % at slow and 9.73 % at fast.
+- In the clean-clone CI run of 8949aeb the on-time run of the pfd_pump bench found no initial operating point at typical (time step too small at node iref) once one pump half was held off through its 1 Ω and 1 TΩ pin resistors, so ontime_ps had no value. The bench now runs with gmin 1e-15, rshunt 1e10 and itl1 1000, as the other block benches do, and gives 199, 234 and 157 ps (typical, slow, fast) with every other figure unchanged.
 - Open: the PMOS pair still has no make-before-break. At slow the output PMOS conducts only below about 1.0 V on its 1.93 V gate swing, and the PMOS half of a pulse gains 1.12 Icp near the lock width, against 1.02 for the NMOS half.
 
 ## cmfb start mode
@@ -159,6 +160,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Cold operating points at the bias points need gmin stepping (1,000 to 3,000 iterations), and one point of 16 failed when all ran in one process. Each point now runs in its own process with fallback option sets.
 - Open, first attempt at the jitter row: the estimate is 6.23 ps at typical against 6 ps. The ring's bias and steering network adds about 200 Hz/√Hz of white frequency noise (5.75 ps of the total), against 1.2 ps for the whole ring in the budget. About 70 % of it at 1 MHz comes from the splitter and steering-tail transistors, a quarter from the PMOS turnarounds.
 - A kick run at 160 or 130 steps a cycle moved the bias-network shares by up to a third and the jitter by 3 % against 200 steps, more than shifting every kick by 0.02 cycle did. The step stays at 200 a cycle, and 20 kicks a node replace 25.
+- In the clean-clone CI run of 8949aeb the noise bench stopped at typical and slow with no pump current at code 16. ngspice's notes on gmin stepping, on the error stream, had landed inside the printed line of the current, because the log took both streams as they came. The error stream now goes after the output in every log the benches write.
+- With the opamp and cmfb of the second closed-loop power-up attempt, the filter run's cold operating point with hold high and 10 µA of pump current failed at slow. The current is now swept up from zero with hold high, which converges at every corner and gives the same R (6.83 kΩ at slow).
 
 ## Logic flow
 - Detailed routing of the control logic took 30 CPU-minutes, with 2,041 violations after the first pass and 881 after the third, nearly all on Metal2. Global routing had filled Metal2, which also carries the pin access, to 40 % and left Metal4 at 5 %. Adjustments of 0.75 on Metal2 and 0.5 on Metal3 move the vertical wires to Metal4, and detailed routing now takes 12 CPU-minutes.
@@ -186,6 +189,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - At the default tolerances the divider chain stops with a NaN 0.46 ns after leaving reset, even with the ring input still. It stayed with ideal bias currents, without the converter, with self-heating off everywhere, with gmin 1e-12, xmu 0.45, reltol 3e-4 or a 2 ns reset edge. Gear stopped at a pump pulse instead. The run stays on trap at reltol 1e-4 and trtol 1, about 500 to 600 steps a ns with the ring running, and takes 46 to 62 minutes of CPU a corner.
 - ngspice here uses the sparse solver unless klu is given. KLU cut a test deck from 105 s to 72 s of CPU.
 - ngspice's stop messages on the error stream split the rusage lines of a combined log, so the bench now writes the error stream to a file of its own.
+- Ten-cycle run in the clean-clone CI run of 8949aeb. At typical the free-running ring was 2.24 % slow, the in-run trim moved the control by +79 mV, and every feedback period then held 31 output cycles while the phase error fell from 144 to 8 ps. The reference edge was placed from a feedback edge taken 15 ns after the trim, but the ring was still speeding up, so the first error was 144 ps instead of 200 to 300 ps and the bench stopped on its own check. Open: the placement needs a later or a repeated timing of the feedback edge.
+- At slow the ring ran steadily at 3.87 to 3.92 GHz while the divider gave 31 output cycles for six reference cycles and then 30, 23, 20, 17 and 18 with p held at 15, so the phase error ran from +264 ps to -1792 ps (count error 14). The divider bench at slow counts every N with an ideal sine input. Open: the cause (ring swing into the first div23 cell at slow, its bias or its modulus path) is not found.
 
 ## Closed loop, preset and common mode
 
@@ -211,6 +216,7 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 ## Gain trim window
 - The first trim-window run started the forced pump 0.6 µs after power-up and read a control step of 0.47 V instead of 0.75 V, 17 % asymmetric, with the common mode 183 mV off. At code 5 the pump's bottom mirror gate (about 10 pF of sink gates on 6 µA) takes 1.6 µs to charge from power-up, so the sinks were still off and the top sources drove the dump buffer to the rail. The sequencer sets code 5 when the band search starts, several microseconds before the trim, so the bench now starts the trim at 2 µs. The step is then 0.756 V with 0.005 % asymmetry at typical.
 - At slow the common mode swung ±25 to 29 mV at every forced edge, because the start-mode common-mode loop rang at about 9 MHz. The opamp and cmfb changes of the second closed-loop power-up attempt (see Closed loop, preset and common mode) bring it to 9.5 mV at slow, 6.1 mV at typical and 6.0 mV at fast.
+- In the clean-clone CI run of 8949aeb, with the third pump design, the common mode at slow reached 12.3 mV in the first forced stretch (6.8 mV typical, 6.4 mV fast) against the ±10 mV of trim_cm. It rises with the differential step (0 to 12 mV as the control goes from 0 to 0.36 V), because the opamp's outputs shift their common mode with a large differential swing, and the start-mode loop takes it back to zero within about 40 ns. The shift is the same in the up and the down window, so it cancels in D to first order. Open, first attempt.
 
 ## Static phase error bench
 - The first 30-sample run gave 3σ of 528 ps at typical, read as up and dn charge differing by 10 fC a pump event. Most of it came from the bench. Its 1 GΩ path across the integrator turned each sample's standing pump current (up to ±32 nA) into volts at the filter output, so several samples ran with the filter at a rail and the pump out of compliance. The path is now 1 MΩ (28 µs with C1). Thirty samples give -17 to +25 ps at 3σ, and the detector's own share is σ 5.8 ps.

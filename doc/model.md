@@ -146,23 +146,24 @@ runs at the measured currents. The option skips the hops and the other cold star
 `make model-gain` runs it as bench model_gain at the slow and fast corners, which carry the slow and fast
 passives, and collects both tables in build/model_gain.txt.
 
-Results on the schematic (`make model-gain` on the working tree on 2026-12-20, before commit 38a20e1),
-bandwidth in MHz and peaking in dB. The loop gain of 1 is bench model itself.
+Results on the schematic (`make model-gain` on the tree of commit 8949aeb on 2026-12-21; the loop gain of 1
+is bench model in the clean-clone CI run of that commit), bandwidth in MHz and peaking in dB.
 
 | Corner | Loop gain | Bandwidth, N = 16 | Peaking, N = 16 | Bandwidth, N = 31 | Peaking, N = 31 |
 |---|---|---|---|---|---|
-| typ | 1.0 | 8.89 | 1.15 | 9.05 | 1.14 |
-| slow | 0.8 | 8.66 | 1.02 | 8.00 | 1.06 |
-| slow | 1.0 | 11.10 | 0.90 | 10.27 | 0.93 |
-| slow | 1.2 | 13.42 | 0.85 | 12.48 | 0.86 |
-| fast | 0.8 | 6.35 | 1.69 | 6.22 | 1.71 |
-| fast | 1.0 | 8.03 | 1.46 | 7.86 | 1.47 |
-| fast | 1.2 | 9.86 | 1.29 | 9.63 | 1.31 |
+| typ | 1.0 | 7.86 | 1.24 | 8.00 | 1.23 |
+| slow | 0.8 | 7.49 | 1.11 | 6.92 | 1.16 |
+| slow | 1.0 | 9.61 | 0.97 | 8.89 | 1.01 |
+| slow | 1.2 | 11.70 | 0.88 | 10.85 | 0.91 |
+| fast | 0.8 | 6.28 | 1.69 | 6.78 | 1.61 |
+| fast | 1.0 | 7.94 | 1.46 | 8.62 | 1.39 |
+| fast | 1.2 | 9.74 | 1.30 | 10.62 | 1.24 |
 
-At slow the bandwidth is above 10 MHz from a loop gain of 1. The trim sets the pump code from the DC current,
-but for errors within ±50 ps the detector and pump deliver 1.3 to 1.45 Icp at slow (1.28 Icp at typical).
-With the pump gain set to exactly Icp the slow corner gives 7.46 and 6.88 MHz. Peaking stays under 2 dB
-everywhere, with 1.71 dB at fast and a loop gain of 0.8 the highest.
+Every corner meets the bandwidth and peaking rows at a loop gain of 1, since the detector and pump became
+linear near lock (1.07 to 1.09 Icp over ±100 ps, Design failures, pump, third design). At a loop gain of 1.2
+the slow corner and fast at N = 31 still pass 10 MHz, so the bandwidth row holds only up to a loop gain of
+about 1.04 at slow (N = 16) and 1.14 at fast (N = 31). The trim code steps by one LSB in about 11 (about 9 % of the loop gain), which takes up half of
+that budget. Peaking stays under 2 dB everywhere, with 1.69 dB at fast and a loop gain of 0.8 the highest.
 
 ## Model against the transistor loop
 
