@@ -44,7 +44,7 @@ benches on the same circuits.
 | Reference spur | at most -32 dBc | -59.4 | -58.2 | -63.7 | loop bench, settling run |
 | Power at 3.875 GHz | at most 60 mW (typ) | 51.5 | 41.3 | 61.6 | loop bench, settling run plus ring fit run |
 | Model against transistors, 300 ps step | at most 20 % | 8.5 | 6.2 | 8.7 | loop bench, model and settling run |
-| Ten-cycle run, count error and correction (project) | 0, right sign | **stopped**, 31 in every period, 144 to 8 ps | **14**, **wrong sign** | not finished in the run | loop_ten bench, every block on transistors |
+| Ten-cycle run, count error and correction (project) | 0, right sign | **stopped**, 31 in every period, 144 to 8 ps | **14**, **wrong sign** | **stopped**, 31 in every period, 183 to -51 ps | loop_ten bench, every block on transistors |
 | Closed-loop bandwidth, N = 16 / 31 (MHz) | 5 to 10 | 7.86 / 8.00 | 9.61 / 8.89 | 7.94 / 8.62 | model |
 | Peaking, N = 16 / 31 (dB) | at most 2 | 1.24 / 1.23 | 0.97 / 1.01 | 1.46 / 1.39 | model |
 | Worst of 240 hops to 100 ppm (µs) | at most 1.5 | 0.68 | 0.83 | 0.65 | model |
@@ -87,8 +87,8 @@ python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step resp
 ## Run time
 
 The clean-clone `.ci/run` of commit 8949aeb started at 04:58 on 2026-12-21 on this 8-core machine, with up to
-three other simulation jobs beside it at times. The ten-cycle runs started 27 minutes into the run, behind the benches of the locked rows, and took 39 minutes of wall time at slow and 57 at typical; at fast the run was still going after 64 minutes. The ten-cycle run needs trap at reltol 1e-4,
-because at looser tolerances the divider chain stops with a NaN on leaving reset, and so takes 46 to 62
+three other simulation jobs beside it at times. The ten-cycle runs started 27 minutes into the run, behind the benches of the locked rows, and took 39 minutes of wall time at slow, 57 at typical and 82 at fast, so the spec part of the run took 106 minutes. The ten-cycle run needs trap at reltol 1e-4,
+because at looser tolerances the divider chain stops with a NaN on leaving reset, and so takes 36 to 77
 minutes of CPU a corner. The whole run therefore takes over an hour against the 30 minute aim, while the other
 benches' jobs add up to about 260 minutes of wall time (about 33 minutes on eight cores). The settling run of the loop bench takes 11 to 14 minutes of wall
 time a corner and the flow about 8 minutes on two threads.

@@ -186,10 +186,10 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - With the opamp and cmfb before the second closed-loop power-up attempt, hold falling at slow with the PFD disabled, the ring still and no pulse sent the common mode from 1.354 V to 0.003 V in 85 ns. The opamp inputs followed it down, and the loop bench's settling run showed the same. With the current opamp and cmfb it stayed within 40 mV at slow.
 - The ring fit uses ideal bias currents and controls with the divider in reset. The whole deck ran 1.0 to 1.8 % slow of it, and the fit read 2.5 % high at fast. The run now reads the first feedback period after the release and trims C1 once, beyond 0.1 %. At fast this left -0.03 %.
 - The filter output swings by up to 0.7 V during a trim train and settles in about 15 ns. A feedback edge taken 2 ns after the train placed the reference 460 ps off at fast, so the edge is now taken 15 ns after it.
-- At the default tolerances the divider chain stops with a NaN 0.46 ns after leaving reset, even with the ring input still. It stayed with ideal bias currents, without the converter, with self-heating off everywhere, with gmin 1e-12, xmu 0.45, reltol 3e-4 or a 2 ns reset edge. Gear stopped at a pump pulse instead. The run stays on trap at reltol 1e-4 and trtol 1, about 500 to 600 steps a ns with the ring running, and takes 46 to 62 minutes of CPU a corner.
+- At the default tolerances the divider chain stops with a NaN 0.46 ns after leaving reset, even with the ring input still. It stayed with ideal bias currents, without the converter, with self-heating off everywhere, with gmin 1e-12, xmu 0.45, reltol 3e-4 or a 2 ns reset edge. Gear stopped at a pump pulse instead. The run stays on trap at reltol 1e-4 and trtol 1, about 500 to 600 steps a ns with the ring running, and took 46 to 62 minutes of CPU a corner in its development runs.
 - ngspice here uses the sparse solver unless klu is given. KLU cut a test deck from 105 s to 72 s of CPU.
 - ngspice's stop messages on the error stream split the rusage lines of a combined log, so the bench now writes the error stream to a file of its own.
-- Ten-cycle run in the clean-clone CI run of 8949aeb. At typical the free-running ring was 2.24 % slow, the in-run trim moved the control by +79 mV, and every feedback period then held 31 output cycles while the phase error fell from 144 to 8 ps. The reference edge was placed from a feedback edge taken 15 ns after the trim, but the ring was still speeding up, so the first error was 144 ps instead of 200 to 300 ps and the bench stopped on its own check. Open: the placement needs a later or a repeated timing of the feedback edge.
+- Ten-cycle run in the clean-clone CI run of 8949aeb. At typical the free-running ring was 2.24 % slow, the in-run trim moved the control by +79 mV, and every feedback period then held 31 output cycles while the phase error fell from 144 to 8 ps. The reference edge was placed from a feedback edge taken 15 ns after the trim, but the ring was still speeding up, so the first error was 144 ps instead of 200 to 300 ps and the bench stopped on its own check. At fast it was 183 ps, with 31 cycles in every period and the error falling to -51 ps. Open: the placement needs a later or a repeated timing of the feedback edge.
 - At slow the ring ran steadily at 3.87 to 3.92 GHz while the divider gave 31 output cycles for six reference cycles and then 30, 23, 20, 17 and 18 with p held at 15, so the phase error ran from +264 ps to -1792 ps (count error 14). The divider bench at slow counts every N with an ideal sine input. Open: the cause (ring swing into the first div23 cell at slow, its bias or its modulus path) is not found.
 
 ## Closed loop, preset and common mode
