@@ -33,6 +33,10 @@ PROBES = ["ref", "fb", "xpll.oscp", "xpll.oscn", "xpll.ctlp", "xpll.ctln", "xpll
 NAMES = {k: f"v(xpll.{k})" for k in ("oscp", "oscn", "ctlp", "ctln", "vrep", "idle", "up", "dn")}
 
 OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=1000"
+# Direct Newton gets the default 100 iterations before gmin stepping takes over. A cold
+# VBIC start rarely converges directly, and with 1000 each block op spent most of its time
+# failing there.
+OP_OPTIONS_FAST = "method=trap gmin=1e-15 rshunt=1e10 itl1=100"
 # With the default truncation error limit, the cml2cmos output behind the phase-domain divider
 # moved by up to 24 ps from one feedback edge to the next at fast, with 100 ps steps.
 # trtol = 1 brings that under 2 ps for about a third more time points.

@@ -14,14 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "bench"))
 
-from loop import Corner, bits, replica_vrep, run_ngspice  # noqa: E402
+from loop import OP_OPTIONS_FAST, Corner, bits, replica_vrep, run_ngspice  # noqa: E402
 from measure import edges, rawfile  # noqa: E402
 from model import analysis, run as model_run  # noqa: E402
 
-# Direct Newton gets the default 100 iterations before gmin stepping takes over. A
-# cold VBIC start rarely converges directly, and with 1000 each op spent most of its
-# time failing there.
-OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=100"
+OPTIONS = OP_OPTIONS_FAST
 # The filter's operating point with the hold switch closed converges only with
 # the default gmin and its stepping.
 FILTER_OPTIONS = "method=trap rshunt=1e10 itl1=100 itl6=200"

@@ -24,9 +24,7 @@ BAND_HZ = (100e3, 62.5e6)
 CROSSOVER_HZ = 4.8e6
 UNIT_A = 6.25e-6
 CODE_NOMINAL = 16
-# Direct Newton gets the default 100 iterations before gmin stepping takes over. A cold
-# VBIC start rarely converges directly, and with 1000 it spent most of each op failing.
-OPTIONS = "method=trap gmin=1e-15 rshunt=1e10 itl1=100"
+OPTIONS = loop.OP_OPTIONS_FAST
 
 # STATED FIGURES
 # These are not simulated here. Each one is printed and labelled as stated.
