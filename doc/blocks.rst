@@ -87,6 +87,7 @@ Notes
   1.1 V, then runs an sg13_lv pair on an npn tail and a symmetrical OTA stage into three inverters.
 - clkout couples the ring through npn followers and 216 fF cmim capacitors into self-biased sg13_lv
   inverters. en is retimed by two TSPC flops and a latch that is open only while the clock is low.
+  clk_out is sized for a load of 150 fF, and the output and power figures hold at that load.
 - The PFD is a static three-state detector. An RC sets most of the reset delay, and a rise-only delay chain
   takes the gate part out of the output pulse, so the pulse follows the RC over the corners.
 - The bias core is a ΔVBE cell with an 8:1 emitter ratio. A VBE/R leg is added to one PTAT unit for the

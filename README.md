@@ -41,7 +41,7 @@ noise analysis. All figures are from the whole `signoff run` of the clean-clone 
 | Control ripple, last 10 cycles (project) | at most 20 mV | 1.7 | 2.5 | 1.3 | loop bench, settling run |
 | Frequency error at the step (project) | within ±0.1 % | -0.005 | +0.002 | -0.023 | loop bench, settling run |
 | Reference spur | at most -32 dBc | -60.0 | -57.8 | -63.6 | loop bench, settling run |
-| Power at 3.875 GHz | at most 60 mW (typ) | 58.5 | 54.2 | 62.6 | loop bench, settling run plus ring fit run |
+| Power at 3.875 GHz, clk_out into 150 fF | at most 60 mW (typ) | 58.5 | 54.2 | 62.6 | loop bench, settling run plus ring fit run |
 | Model against transistors, 300 ps step | at most 20 % | 7.2 | 7.7 | 3.5 | loop bench, model and settling run |
 | Ten-cycle run, count error and correction (project) | 0, right sign | 0, right | 0, right | 0, right | loop_ten bench, every block on transistors |
 | Closed-loop bandwidth, N = 16 / 31 (MHz) | 5 to 10 | 9.32 / 8.61 | **10.13 / 10.26** | 8.33 / 9.07 | model |
@@ -68,7 +68,7 @@ noise analysis. All figures are from the whole `signoff run` of the clean-clone 
 | Filter CM through the sequencer's trains (project, mV) | within ±50 | **241** | **189** | **no value** | cm_trains bench |
 | Summing nodes inside the opamp's input range (project, mV) | at least 0 | **-7.6** | **-18.1** | **no value** | cm_trains bench |
 | Filter CM back from either rail (project, µs) | at most 0.5 | 0.30 | 0.38 | **no value**, the deck stops at 2.67 µs | cm_trains bench |
-| Output duty cycle, 3.875 GHz / top of the ring (project) | 45 to 55 % | 49.9 / 49.4 | 50.0 / 53.3 | 50.1 / 49.9 | clkout bench |
+| Output duty cycle into 150 fF, 3.875 GHz / top of the ring (project) | 45 to 55 % | 49.9 / 49.4 | 50.0 / 53.3 | 50.1 / 49.9 | clkout bench |
 | Logic bench failures | 0 | 0 | | | logic bench around the model |
 | Unknown outputs after reset | 0 | 0 | | | Icarus reset test |
 | Routing violations, setup and hold slack (ns) | 0, at least 0, at least 0 | 0, +0.71, +0.08 | | | stock OpenROAD flow, slow and fast corners with 5 % derate |
