@@ -3,8 +3,8 @@ Architecture
 
 hoatileclock multiplies a 125 MHz reference by N = 16 to 31 in a fully differential, wideband charge-pump
 loop. A four-stage npn13G2 ECL ring runs at the output frequency (2.0 to 3.875 GHz), so there is no output
-divider. The loop bandwidth is about 7 MHz, one eighteenth of the reference, so the reference path and not
-the ring sets the noise inside it.
+divider. The loop bandwidth is about 7 MHz by design, one eighteenth of the reference, so the reference path
+and not the ring sets the noise inside it.
 
 Loop
 ----
@@ -38,7 +38,7 @@ README.
 The differential control is Vc = 2·i·Zf. We halved the control swing of the first plan (±1 V at 0.1 /V),
 because at 2.375 V and -40 °C the steering pair's upper input then came within 0.2 V of the supply and the
 pair saturated against its PMOS mirror. Doubling Krel and halving R keeps the crossover, and C1 and C2 double
-to keep the zero and the third pole.
+to keep the zero and the third pole. The 0.2 V is the design review's hand calculation (case 9).
 
 Sign convention
 ---------------
@@ -112,15 +112,17 @@ The loop bench (``bench/loop.py``) runs at N = 31 at each corner in three steps.
    reference edge is step_match_pct. The model's block measurements run in a process of their own beside
    the settling run.
 3. The ten-cycle run (bench loop_ten, ``bench/loop_ten.py``) powers the whole transistor deck up from zero
-   in one transient with a 100 ns supply ramp, ring_en low and the divider in reset. As in the settling run,
-   C1 stays shorted until the filter common mode has settled, and the fitted control goes onto C1 as a train
-   of forced pulses. ring_en rises once the common mode is back within 10 mV of vrep, the start kick follows
-   35 ns later and the divider is released 5 ns after that. The run times the first feedback period and,
-   beyond 0.1 %, trims C1 with one forced train. 15 ns later it moves the reference 250 ps ahead of a
-   feedback edge, and the PFD enable 2 ns ahead of it, with alter. It then runs ten reference cycles on trap
-   at reltol 1e-4 with KLU. Its rows are the output cycles counted in each feedback period against N and the
-   sign of the correction against the starting phase error. It also prints the free-running error, the
-   fit's error and the error after the trim, and logs its CPU time and steps for each phase.
+   in one transient with a 100 ns supply ramp, hold high, the PFD disabled, ring_en low and the divider in
+   reset. The pump is never forced, so the control stays at zero differential. ring_en rises after 1 µs, as
+   in the sequencer's common-mode settle, and the run stops there if the filter common mode is more than
+   100 mV off vrep. The start kick follows 35 ns later and the divider is released 40 ns after ring_en. The
+   run times the free-running feedback period and sets the reference 0.25 % faster than that period, so its
+   reference is the band's free-running rate and not 125 MHz. With alter it places the reference 250 ps
+   ahead of a feedback edge, and hold falls and the PFD is enabled 2 ns ahead of that edge. It then runs ten
+   reference cycles on trap at reltol 1e-4 with KLU. Its rows are the output cycles counted in each feedback
+   period against N and the sign of the correction against the starting phase error. It also prints the
+   free-running error against 125 MHz and the reference it used, and logs its CPU time and steps for each
+   phase.
 
 Lock, phase error, its largest cycle-to-cycle change, the control ripple, spur, the filter's output common
 mode against vrep and the CMFB switch's share of each reference period come from the last 10 (spur 16)

@@ -229,7 +229,8 @@ or run that covers it now. Where the part is not built yet, the run is named as 
        injection), and the model bench row opamp_fit_margin (fit against double injection within 10°), at
        every corner
    * - 31
-     - No document named clk_out's load. By C·V²·f, 420 fF instead of 150 fF lifts typical power past 60 mW.
+     - No document named clk_out's load. By C·V²·f on 58.5 mW (schematic, CI run of 6cfae1b), 420 fF passes
+       60 mW.
      - Power row missed
      - README rows and clkout note name 150 fF
      - vco, clkout and loop benches load 150 fF

@@ -36,7 +36,7 @@ noise analysis. All figures are from the whole `signoff run` of the clean-clone 
 | Lowest and highest output frequency (GHz) | 2.0 and 3.875 covered | 1.54 / 5.72 | 1.25 / 4.48 | 1.86 / 7.01 | vco bench |
 | Adjacent band overlap | at least 15 % | 62.5 | 62.3 | 66.4 | vco bench |
 | Lock error, last 10 reference cycles | at most 100 ppm | 7.4 | 21.5 | 7.4 | loop bench, settling run |
-| Largest PFD phase error, last 10 cycles | at most 100 ps | 6.8 | 23.4 | 13.3 | loop bench, settling run |
+| Largest PFD phase error, last 10 cycles | at most 100 ps | 13.3 | 23.4 | 6.8 | loop bench, settling run |
 | Largest cycle-to-cycle phase change (project) | at most 10 ps | 2.6 | 0.7 | 1.2 | loop bench, settling run |
 | Control ripple, last 10 cycles (project) | at most 20 mV | 1.7 | 2.5 | 1.3 | loop bench, settling run |
 | Frequency error at the step (project) | within ±0.1 % | -0.005 | +0.002 | -0.023 | loop bench, settling run |

@@ -1,8 +1,12 @@
 # Design failures
 
-Each note gives what failed, why, and what changed. Figures come from schematic simulations with estimated wire loads.
+Each note gives what failed, why, and what changed. Figures come from schematic simulations with estimated wire loads,
+and those of the logic from its own benches and the flow. Each heading is followed by the commit before which its
+notes' runs were made on the work tree, where the section or a note does not name its run.
 
 ## Closed loop
+
+Runs on the work tree before commits 1f7bdde (notes 1 to 5) and fdc7b49 (notes 6 to 10).
 
 - The behavioural stand-in of the detector would not load, because a digital inverter in ngspice takes scalar connections only. Each output now has its own inverter.
 - ngspice could not find the operating point of the whole transistor loop at the typical corner. The VBIC self-heating of an npn13G2 received NaN on the first iteration, and gmin stepping, source stepping and the transient operating point all failed. Removing any single block did not help, and neither did rshunt or looser tolerances. A power-up from zero with ramped supplies, with the ring held still, reached a clean state in 3 µs.
@@ -17,11 +21,15 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 
 ## bias
 
+Runs on the work tree before commit 1f7bdde.
+
 - The core stayed at about 1 nA after a supply ramp at typical. The first start-up leg kicked only the PMOS mirror gate, but the cascode bias comes from the core and was still off, so no current could pass the cascodes, and the PMOS kicker reached only 1.7 V against its body effect. An inverter now drives two NMOS kickers that pull both the mirror gate and the cascode gate to ground.
 - The start-up leg then stayed half on and the outputs settled at 26 µA instead of 20 µA. A quarter-unit sense copy against a 20 µm keeper left the sense node at 1.0 V, so the kick never fully released. The sense copy is now half a unit against a 50 µm keeper.
 - ngspice could not solve the operating point from cold at -40 °C, at 125 °C or with en low. VBIC self-heating reported NaN and gmin and source stepping failed. The bench now reads every static figure as a 100 ns mean late in a transient that starts from a supply ramp or from an .ic state.
 
 ## opamp, lpf_net and cmfb
+
+Runs on the work tree before commit 1f7bdde.
 
 - With hold closed the opamp had a second operating point with both outputs near 0 V and the input pair off, because the output sinks were mirrored from ibias and R tied the low outputs back to the inputs. The fixed sinks now copy the first-stage load current, so they turn off with the pair.
 - With idle held low the output common mode drifted 21 mV/µs, because the ibias-mirrored sinks did not follow the tail current as the input common mode moved it. The same change to the sinks brought the drift to 0.01 to 0.05 mV/µs.
@@ -33,6 +41,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The CM loop settled in 1.15 µs with 10 pF and 200 kΩ. 3.3 pF and 100 kΩ give 0.45 to 0.62 µs with at least 59° of CM phase margin.
 
 ## pump
+
+Runs on the work tree before commit 1f7bdde.
 - A code source was written without its second node, so the MSB floated and code 16 read 0 µA. The ground node was added.
 - A latch level shifter with a 4 µm thick-oxide NMOS at 1.2 V gate drive could not flip within 200 ps, because that NMOS is too weak against the latch PMOS. The pull-down was widened and the PMOS weakened.
 - A current-mirror level shifter was tried and dropped. Its diode node swung 1.7 V at 0.5 mA because the thick-oxide PMOS is weak, and the pulse was lost.
@@ -44,6 +54,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Resetting the cascode took part of the stretch away (down to 0.65 ns) and 150 ps pulses failed again at slow. The latch PMOS was lengthened to 0.9 µm.
 
 ## clkout
+
+Runs on the work tree before commits 1f7bdde (notes 1 to 7) and 38a20e1 (notes 8 to 10).
 - Weak cross-coupled keepers on the small first inverters latched, because the 0.35 V coupled swing could not flip them. The first stage was widened to 6/12 µm with 216 fF coupling, and the keepers moved to the full-swing second stage.
 - A replica-biased input gave 54 to 59 % duty, because small-swing inverters fall fast and rise slowly. Each first inverter is now self-biased through its own feedback resistor.
 - At slow the driver chain shrank or stretched pulses by 3 to 4 % a stage. It now has a stronger taper (fanout at most 2.5, driver 36/18 µm).
@@ -56,6 +68,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Open: at slow the front end does not follow 4.48 GHz (duty_top_pct 0). At slow and cold (ss, 1.14 V, -40 °C) the output stays low at 3.875 GHz, because clkp swings only 0.07 to 0.72 V. Half-size keepers, no keepers and a third inverter pair gave no output in hand runs. At slow the driver chain is near its limit: 2 µm more on pre1's PMOS moved the duty from 47 to 57 %.
 
 ## pfd, tspc_div2 and cml2cmos
+
+Runs on the work tree before commits 1f7bdde (notes 1 to 6) and 38a20e1 (notes 7 to 8).
 - The first PFD gave a 505 ps reset pulse, because a plain RC drove a weak gate and the nodes had a fanout of 5 to 7. The loop was made leaner and the RC detector upsized.
 - A reset delay made of gates alone spread 1.84 times over the corners, against the 1.67 times that 150 to 250 ps allows. An RC now sets most of the pulse, and a rise-only delay chain takes the gate part out of the output pulse.
 - A small RC detector inverter made the RC path track the transistors. It was upsized to 1.6/0.8 µm.
@@ -66,6 +80,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The TSPC bench timed its reset delay on the last falling edge of q, so a divider stuck low voided the divide figure with a failed measure. The bench now counts the falling edges after reset first.
 
 ## div23
+
+Runs on the work tree before commits 1f7bdde (notes 1 to 4) and bfe4a0b (notes 5 to 9).
 - A dummy npn with collector and emitter on vddhv and its base on mip made the kit's thermal node NaN, and the operating point aborted. The dummy was removed.
 - One hv NMOS finger 40 µm wide gave 266 µA where 20 parallel 2 µm units gave 409 µA. Every tail is now m copies of the 20 µA unit.
 - In the 0.5 mA cells the modulus-out arrived 1.5 input cycles after its clock and missed the sampling edge, so p0 and p1 had no effect. The clock followers, latches and the modulus-in gate now have current floors.
@@ -78,6 +94,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Open: the operating point of the divider bench does not converge at the slow corner, with the old and the new cell alike.
 
 ## ring and tune_replica
+
+Runs on the work tree before commits 1f7bdde (notes 1 to 6), b78225a (notes 7 to 10) and 38a20e1 (notes 11 to 12).
 
 - The first sizing ran far too fast, because the bare npn13G2 stage has little capacitance. A 10 fF capacitor now sits across each stage and the band units are 9 fF.
 - Krel was 0.29 /V with 10 kΩ of steering degeneration, above the 0.2 /V target. The degeneration is now 15 kΩ and Krel reads 0.20 to 0.28 /V over the corners.
@@ -93,10 +111,14 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Emitter degeneration of 0.25 V on the line diodes and stage tails gave 4.1 ps, but Krel fell 4 to 6 %. The fine range at fast then read 1.7 % against 2 %, and the ring's supply sensitivity at slow rose from 400 to 700 MHz/V. With the 0.34 pF line capacitors it also put a pole near 80 MHz into the control path. The larger line current replaced it.
 
 ## bias ring enable
+
+Runs on the work tree before commit b78225a.
 - Cutting the two ring currents with series switches let the cascode drains rise to the rail, and their gate charge moved the other outputs by 7 to 15 % at each ring_en edge. While off, the currents are now steered into an 18 kΩ resistor.
 - The weak cross-coupled shifter takes about 10 ns to rise, which left both the pin and dump switches off at once. Two hv inverters now drive the switches with sharp edges.
 
 ## pump, second design
+
+Runs on the work tree before commits 3f32589 (notes 1 to 8), 38a20e1 (notes 9 to 10) and 6a2dc44 (notes 11 to 12).
 - The latch shifters stretched every switch window by 0.7 to 1.6 ns, so a lone 190 ps pulse gave about 1.5 ns of one-sided current and the loop limit-cycled. The drive is now a thin-oxide steering pair under hv cascodes into rppd loads, with no latch, and windows follow their input within 13 ps.
 - The off side's cascode source drifted up during a pulse and had to discharge on the next edge, so 150 ps pulses narrowed by about 10 ps more than long ones. A thin-oxide PMOS now pulls it to vdd.
 - A 150 ps pulse narrowed by 25 ps at slow, 4 ps in the first inverter, about 0.6 ps a stage and 9 ps in the drive. The last inverters are skewed to widen every window by 6 to 12 ps, which centres the error.
@@ -112,6 +134,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The PMOS pair has the same fault, and its gates could not be moved far enough. Dividers to 0.7 of up_gp and up_gn gave a gain error of 14.6 % at typical, but the off PMOS then leaked 0.64 µA at slow (code 5 charge error 9 %), and at an output of 1.8 V the dump switch took 12 % of the current. A separate PMOS shifter with twice the load resistance improved the PMOS half only from 1.23 to 1.17 Icp, and switches three times as wide slowed the shifter so much that a 200 ps pulse delivered 33 ps of charge. The PMOS pair needs timing-based make-before-break, with the falling gate about 50 ps ahead of the rising gate at both edges.
 
 ## pump, third design
+
+Runs on the work tree before commits 8949aeb (notes 1 to 8), 434fac7 (note 9) and 8949aeb (note 10).
 - The gain near lock of 1.25 Icp came from top_up and bot_up. Both switches of a pair are off around the crossing, so these nodes take up the source current, and the drains of the large source and sink put about 0.1 pF on each. With the on switch's low conductance that charge came back over about 300 ps. A 200 ps pulse therefore delivered half its charge, and the loss shrank as the pulse grew. Cascodes (40 µm PMOS, 48 µm NMOS, gates from taps of the vcas divider) now keep those drains off top_up and bot_up, which leaves 34 fF on top_up. On the pump alone, the secant from a 180 ps to a 280 ps pulse fell from 1.25 to 1.08 Icp at typical.
 - With the cascodes the top sources keep only 0.05 V at code 31 at the slow corner, and the bottom read 6.3 % high there, because the bottom copy (XMpcopy with the level diode XMlvl) no longer sat at the drain voltage of the reference. The copy now repeats the reference stack (cascode replica and switch replica XMpcrep), and code 31 reads within 0.7 %. A fixed pcasc cannot shield top_up at code 16 and keep the sources saturated at code 31 at slow.
 - The NMOS switches take their gates from the 45 % taps of the second attempt, and the drive has 1.4 times the tail current with 1.4 times lower load resistors (57 ps instead of 71 ps).
@@ -124,6 +148,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Open: the PMOS pair still has no make-before-break. At slow the output PMOS conducts only below about 1.0 V on its 1.93 V gate swing, and the PMOS half of a pulse gains 1.12 Icp near the lock width, against 1.02 for the NMOS half.
 
 ## cmfb start mode
+
+Runs on the work tree before commit 3f32589.
 - After power-up the CMFB's 1 µA tails took 1.7 to 2.8 µs to bring the output common mode to vrep. A start mode with a second amplifier on 20 µA tails now does it in 0.19 to 0.32 µs while pfd_en is low.
 - Raising the CMFB's own tails to 20 µA in start mode kicked cmc by 18 mV and the output common mode by 55 mV when they fell back to 1 µA, because the mirror's gate charge flowed into cmc. Start mode now has its own amplifier, which a switch disconnects before its tails turn off.
 - Sharing the sense divider, the start pair's channel charge at turn-off held the sampled amplifier's input 0.14 V high for 40 ns and moved cmc by 5 mV. The start amplifier has its own divider.
@@ -134,12 +160,16 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Open: at slow with vrep forced to 1.25 V the start loop has 28° of phase margin and settles in 0.58 µs. The replica gives 1.42 V at that corner.
 
 ## Control logic
+
+Runs on the work tree before commit 3f32589.
 - The first reset test showed every output unknown. The testbench started rst_n low through its declaration, which gives no falling edge, so no asynchronous reset acted. The test now asserts reset after time zero, as the reset net does at power-up.
 - At a hop, band, code and p changed one cycle before the PFD was disabled, so the pump ran for one cycle with the new band. They are now registered with the other control outputs and change on the same edge as hold, div_rst and pfd_en.
 - The trim formula of the plan, code = round(A·N·512/(W·D)), had the window inverted. With the divider at 31 during the trim D grows as W·N, so the logic computes round(A·N·W/(512·D)).
 - At the fast corner the slowest band sits 11 % above 2.0 GHz at zero control, and a 10 % limit on the kept band's error made every calibration at N = 16 fail. The limit is now 15 %, inside that corner's fine range of about ±17 %.
 
 ## Model
+
+Runs on the work tree before commits 3f32589 (notes 1 to 4), 38a20e1 (notes 5 to 9) and 8949aeb (notes 10 to 12).
 - A ring fit by a 2 ns triangle sweep of the control was 6 to 9 % off, because the ring follows its control with about 0.45 ns of lag. The fit uses a staircase of five levels, each held 1.8 ns.
 - With the hold switch closed the filter's operating point did not converge at typical with gmin = 1e-15, nor at slow at all. The hold is raised inside the transient, and the switch resistance and output swing come from a ±300 µA ramp.
 - Model phase errors came out in whole picoseconds under Verilator, because `$realtime` in always blocks is rounded to the time unit. All model time runs in femtoseconds.
@@ -154,6 +184,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - Band windows sized for a ring 30 % slower than the guess instead of 40 % moved the band frequencies by up to 0.07 % and flipped the trim code at N = 27 (typical) and N = 26 (slow). The windows stay as they were.
 
 ## Noise bench
+
+Runs on the work tree before commits 3f32589 (notes 1 to 5), 8949aeb (note 6) and 434fac7 (notes 7 to 8).
 - The first kick run fitted one drift polynomial over 60 ns. Self-heating drift is not polynomial, so the residual was 223 fs and the ISF came out two to three times high. Each kick's step is now fitted locally on the settled edges around it (6 fs residual).
 - At slow a per-kick phase step of 1/50 cycle was cancelled by a 0.48 % period error, so all 25 kicks on a node landed within 0.03 cycle. The step is now 0.08 cycle, and a run whose phase gap exceeds 0.15 is repeated once on the measured period.
 - Fit plateaus of 1 to 3 ns read Krel 25 % low and the supply sensitivity two to three times high at slow, because the steering needs about 4 ns to settle and self-heating about 5 ns. Plateaus are now 6 ns, read over their last 1.5 ns.
@@ -164,6 +196,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - With the opamp and cmfb of the second closed-loop power-up attempt, the filter run's cold operating point with hold high and 10 µA of pump current failed at slow. The current is now swept up from zero with hold high, which converges at every corner and gives the same R (6.83 kΩ at slow).
 
 ## Logic flow
+
+Runs on the work tree before commits b78225a (notes 1 to 3) and 38a20e1 (notes 4 to 5).
 - Detailed routing of the control logic took 30 CPU-minutes, with 2,041 violations after the first pass and 881 after the third, nearly all on Metal2. Global routing had filled Metal2, which also carries the pin access, to 40 % and left Metal4 at 5 %. Adjustments of 0.75 on Metal2 and 0.5 on Metal3 move the vertical wires to Metal4, and detailed routing now takes 12 CPU-minutes.
 - With the platform's routing tracks the router saw 1,390 distinct pin-access patterns. Tracks on the cell grid (0.48 µm across, 0.42 µm up) bring this to 91.
 - Timing repair after global routing ran for six minutes on the failing sequencer path and gained 0.5 ns. The flow repairs timing once, after the clock tree, on the worst 5 % of endpoints. Placement stays timing driven, because without it the routed setup slack was 2.1 ns worse.
@@ -171,6 +205,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - With the cells abutting, pin access took about 85 s in global routing and again in detailed routing. One free site beside every cell in detailed placement cut it to 20 s. With the Metal2 adjustment also raised from 0.75 to 0.9, detailed routing finishes after four passes, and the flow takes about 8 minutes on two threads instead of 13.
 
 ## Closed loop, second round
+
+Runs on the work tree before commits 3f32589 (notes 1 to 6), 38a20e1 (notes 7 to 10), b78225a (note 11), 8949aeb (notes 12 to 18) and 434fac7 (notes 19 to 20).
 - The settling run spent most of its CPU on a 2.5 µs power-up waiting for the common mode. With the cmfb start mode the power-up is 0.6 µs, and the typical settling run took 5 min of CPU (148 s up to PFD enable, 160 s of loop).
 - The preset pulse, computed from the nominal C1 and Icp, left the frequency 0.04 % off at typical. The bench then measured the error before the PFD was enabled and trimmed the pulse in up to three passes (replaced, see the next section).
 - ngspice's `stop when time > T` stays true after `resume`, so a second `resume` stopped again at once. The bench deletes each stop before it resumes.
@@ -194,6 +230,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 
 ## Closed loop, preset and common mode
 
+Runs on the work tree before commits 38a20e1 (notes 1 to 8) and 8949aeb (notes 9 to 11).
+
 - At slow and fast the C1 preset passes diverged. Each pass scaled the pulse by the ratio of wanted to reached control with no bound, so a reading near zero control scaled it by 50 and more. The trim is now a secant on the measured frequency error against the forced width, with the nominal slope after one check, at most 0.2 V of control per step and 0.5 V in all. The bench stops with the error, the reached control and the filter common mode when it cannot get within 0.1 %.
 - The readings near zero control came from the filter, not from the ring fit. When hold fell at 0.6 µs the filter output common mode was 0.03 V at slow and 0.56 V at fast, against vrep 1.345 V and 1.484 V, and the forced pulse ran into its recovery. hold now stays high until the common mode has stayed within 10 mV of vrep for 30 ns, checked every 25 ns from 0.3 µs, and at most for the 1 µs of the sequencer's common-mode settle. It fell at 376 ns at typical and at 901 ns at fast.
 - One long forced pulse puts 2·Icp·R, about 1.2 V, across the opamp outputs for its whole length. The rising output follows, but the falling one is held back by the fixed sinks, so the common mode rose by 0.3 V in 14 ns and rang below 1 V after the pulse. With a 21 ns pulse it fell into the opamp's stuck state near 0 V, and 1 mV of the 152 mV put on C1 was left. The preset charge now goes in as a train of pulses of at most 3 ns, 25 ns apart.
@@ -207,6 +245,8 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - A 1/1 µm start kicker in the bias cell brought vrep 120 ns sooner at slow, but it lengthened the start-up at fast from 260 to 1,040 ns, so only the shifter change was kept. Precharging cmc before vrep arrived, with the start amplifier held off until then, let cmc overshoot by 0.26 V when the amplifier woke with the outputs still at the rail. The outputs then stuck near ground for 250 ns, so the precharge was dropped.
 
 ## Closed loop, slow preset and start of the step
+
+Runs on the work tree before commit 8949aeb.
 - At slow the C1 preset trims did not converge (-0.54 to +0.37 % over two runs). The reached control matched the fitted gain at every check, so the filter common mode was at fault. hold fell with cmfb in its start mode, because its mode input is pfd_en and the PFD stays off for the preset, a state the sequencer never enters. The common mode then rose 85 mV within 20 ns and fell to 0 V 75 ns later, also with no pulse. It stayed there for 0.2 µs and rang for another 0.3 µs, and C1 lost its charge meanwhile. In the settling run cmfb now takes its mode from its own input (cm_mode), raised as hold falls.
 - With cmfb sampled, 3 ns forced pump pulses (2·Icp·R across the opamp outputs) still lifted the common mode about 30 mV each, and the swing that followed took the opamp inputs below 1.2 V and the outputs to 0 V. A pump pulse of width t also delivered the charge of about t - 0.32 ns at slow (3.9 mV on the control for 1 ns, 15.4 mV for 3 ns). The preset charge now comes from an ideal differential source of 25 µA into the summing nodes, in one pulse and single-pulse trims. One pulse and one trim leave -0.014, -0.005 and -0.017 % at slow, typical and fast.
 - With the opamp's first-stage common-mode resistors at 150 kΩ, the sampled common mode at slow rang ±85 mV at 8.7 MHz through the whole run with cmc within ±3 mV (cm_err_mv -26 mV). With 75 kΩ it settles within 0.1 µs of hold and of the step (-2.6 mV).
@@ -214,15 +254,21 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - The preset window is 50 to 70 ns after the pulse instead of 60 to 100 ns. The model's block measurements and step run go in their own process from the start of the bench, so a corner takes 11 to 14 min of wall time instead of 21.
 
 ## Gain trim window
+
+Runs on the work tree before commits 8949aeb (notes 1 to 2) and 434fac7 (note 3).
 - The first trim-window run started the forced pump 0.6 µs after power-up and read a control step of 0.47 V instead of 0.75 V, 17 % asymmetric, with the common mode 183 mV off. At code 5 the pump's bottom mirror gate (about 10 pF of sink gates on 6 µA) takes 1.6 µs to charge from power-up, so the sinks were still off and the top sources drove the dump buffer to the rail. The sequencer sets code 5 when the band search starts, several microseconds before the trim, so the bench now starts the trim at 2 µs. The step is then 0.756 V with 0.005 % asymmetry at typical.
 - At slow the common mode swung ±25 to 29 mV at every forced edge, because the start-mode common-mode loop rang at about 9 MHz. The opamp and cmfb changes of the second closed-loop power-up attempt (see Closed loop, preset and common mode) bring it to 9.5 mV at slow, 6.1 mV at typical and 6.0 mV at fast.
 - In the clean-clone CI run of 8949aeb, with the third pump design, the common mode at slow reached 12.3 mV in the first forced stretch (6.8 mV typical, 6.4 mV fast) against the ±10 mV of trim_cm. It rises with the differential step (0 to 12 mV as the control goes from 0 to 0.36 V), because the opamp's outputs shift their common mode with a large differential swing, and the start-mode loop takes it back to zero within about 40 ns. The shift is the same in the up and the down window, so it cancels in D to first order. Open, first attempt.
 
 ## Static phase error bench
+
+Runs on the work tree before commit 38a20e1.
 - The first 30-sample run gave 3σ of 528 ps at typical, read as up and dn charge differing by 10 fC a pump event. Most of it came from the bench. Its 1 GΩ path across the integrator turned each sample's standing pump current (up to ±32 nA) into volts at the filter output, so several samples ran with the filter at a rail and the pump out of compliance. The path is now 1 MΩ (28 µs with C1). Thirty samples give -17 to +25 ps at 3σ, and the detector's own share is σ 5.8 ps.
 - One sample in 30 found no operating point. The bench now has the pump bench's 10 GΩ shunt.
 
 ## Block bench run time
+
+Runs on the work tree before commit 8949aeb.
 - At the slow corner the divider bench stopped at 6.8 ns with a time step too small in the last cell (x3.xqq6) when its step limit went from a 24th to a 12th of the 6 GHz input period with reltol at its default. With reltol 1e-4 the run went through but rejected a sixth of its steps and saved nothing. At a 24th the default reltol gives the old figures at every corner, so reltol 1e-4 was dropped and the step limit kept.
 - At an 18th of the input period the first feedback edge after power-up (N = 31) came two input cycles earlier than at a 24th. The first restart depends on the time step, so restart_cycles is compared only between runs with the same step.
 - A 10 ns step limit in the temperature runs of the bias bench stopped the -40 °C start-up at 144 ns with a time step too small in xqcb. The bias bench keeps its 1 ns limit.
@@ -231,9 +277,12 @@ Each note gives what failed, why, and what changed. Figures come from schematic 
 - In the static phase error bench a 20 ps step moved pfd_offset_ps by 0.17 ps, against 0.04 ps between 10 ps and 5 ps runs. The 10 ps step stays, and only the idle first 3 ns were cut.
 
 ## Planted faults
+
+Runs on the work tree before commit 01e3d26.
 - A first circuit fault for the model halved the zero resistors. It moved no row, because the gain trim forces the pump through R alone and so measures R with the ring's gain: the code doubled and the bandwidth stayed at 9.1 MHz. The fault now drops the multiplier of C1, which the trim cannot see (peaking 4.15 dB at typical on the schematic).
 
 ## Filter common mode in the sequencer's own sequences
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The ten-cycle run at slow stopped with the filter in a second stable state. A forced dn train with hold open and the cmfb in start mode, a state the sequencer never enters, lifted the output common mode by 167 mV. The outputs and the summing nodes then fell together until the opamp's NMOS input pair turned off, the outputs latched near 0 V and the ring lost its steering drive. What read as a divider miscount was the filter.
 - The cm_trains deck (bias cell, tune_replica, pfd, pump, opamp, lpf_net, cmfb and a copy of the ring's control input) runs the sequencer's trim windows, four lock entries at ±8 % and ±5 % of frequency error, four hops from lock and the release from either rail. Its first run at slow, on the circuit as it stood, showed the output common mode rising by 262 mV at every lock entry. The parked start amplifier woke with its mirror off and pulled cmc down by 0.25 V in about 15 ns. The start amplifier now keeps running in sampled mode, and only its output switch opens.
@@ -245,6 +294,7 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - Open: in the clean-clone CI run of 6cfae1b the deck stopped at fast at 2.674 µs with a time step too small in an npn13G2 of the copy of the ring's control input (xqt2), so the three rows have no value at fast.
 
 ## Filter phase margin
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The filter rang at about 400 MHz after every pump pulse while the filter bench read 61 to 67° of loop margin. That figure came from one voltage injection at the opamp outputs, where the opamp's output resistance (420 to 460 Ω) is of the same size as its load near the crossing, so the ratio read high. The model note's 13 to 15° was the phase of the output over the error in the closed filter, which carries the feedforward through C2, and is not a loop margin either. Double injection at the opamp outputs gives 41.1° at 308 MHz at typical, 45.1° at slow and 37.5° at fast on the old compensation, and breaking the loop at the opamp inputs gives the same. The fitted model's own loop gain agrees within 2.1°.
 - The wrong-way step after each pulse is the pump charge lifting the summing node, carried to the outputs through C2, which the opamp's output resistance holds too weakly for the first nanosecond.
@@ -253,6 +303,7 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - cm_settle at slow is 0.53 µs with the bias cell in the bench. The bias cell's mirror gate stays off until about 100 ns and its outputs settle by 300 to 400 ns, while the output common mode rises to +860 mV at 150 ns. The same bench fed an ideal bias current reads 0.40 µs. Open: in the sequencer the bias step comes first, but the row counts from the supply ramp.
 
 ## Pump code change
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - A code change took about 300 ns to settle within 2 % at typical, because the DAC current of code × 1.25 µA also recharged psum (about 5 pF) and nbias (about 20 pF), while the sequencer enables the PFD 64 ns after a calibration and 8 ns after a hop. At 32 ns after a step from 5 to 12 the top and bottom carried 62.9 and 34.6 µA against 74.9 and 73.1 µA final. The DAC moved to the output side: the gate lines carry a fixed 25 µA at every code, and each side has 31 units of 6.25 µA whose cascode pairs steer them to the output switches or to the dump node. The gates never move, and a code step settles in 1.6 to 7.0 ns at typical and fast and 25.4 ns at slow (clean-clone CI run of 6cfae1b).
 - The first output-side version left the top sources only 0.13 V under 1.3 µm unit cascodes, and the units ran 1 to 3 % high. Since every unit's current passes the dump node, 2 to 4 µA of top and bottom difference held the dump 52 mV above vrep, and the top charge at code 5 was 3.9 % off. Unit cascodes of 2.6 µm from one common finger give 1.0 %.
@@ -261,11 +312,13 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - Attempts at the hop settling (against the hop hold): 3.6 ns at typical and 25.4 ns at slow and cold with the first output-side version, separate dividers for the cascode lines of the off units (83 ns, reverted), 4.8 pF on pcasc and ncasc (10.9 ns, reverted), and the final design with 2.7 pF (7.0 ns at typical, 10.3 ns at slow and cold, on the step from 31 to 1, top side). The sequencer's hop hold is now two reference cycles (16 ns).
 
 ## Sequencer retries
+
 The logic bench and the unit tests ran on the work tree of 2026-12-21 at 11:08 UTC (RTL and model).
 - The sequencer retried after a slip or a lock time-out with the PFD off for one cycle, so the cmfb start mode had no time to bring the common mode back. The PFD now stays off with hold high for RETRY_HOLD = 63 cycles (504 ns) before each retry, and a hop requested during that hold waits a whole hold.
 - The logic bench's hops case checked nothing when it hopped back and forth on stored codes. Its wait for lock came straight after the hop write and read the previous setting's lock, met after 4 ns. Each hop now waits for locked to fall before it waits for lock.
 
 ## Bias cell in every bench
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The bias bench stopped at fast, hot and low supply with a time step too small at 2.01 µs, reported in the core's xq1. The core was steady then. At the rising edge of ring_en the dump switches opened about 0.4 ns before the series switches closed, so ring_p and ring_f were left on the cascode drains alone and ring_p rose from 0.79 to 1.40 V within 0.7 ns. The dump switches now take the NAND of ring_go and ring_on, which makes the switching make-before-break on both edges, and ring_p peaks at 0.88 V.
 - With the bias cell in the vco deck and the old 0.2 ns div23 supply ramp, 3 of 14 runs stopped at about 0.17 ns. The div23 tails were already biased by the bias cell, so the ramp turned them on while the supply was still rising. A 0.4 ns ramp with a corner every 2 ps passes at every corner. It limits the step rather than removing the cause. div23 powered from the start failed its operating point at slow and fast. The vco bench now takes 7 to 9 minutes of CPU a corner, against 3.
@@ -275,6 +328,7 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - The bias cell's outputs measured in the bias bench, each into a copy of its consumer's input device: PTAT 20.0 µA at typical, 23.9 at slow, 17.3 at fast, 14.1 at slow and cold, 29.4 at fast, hot and low supply. The flat outputs stay within 18.0 to 22.3 µA.
 
 ## Ten-cycle run, fifth attempt
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The ring never started and the run ended in a NaN at release. The script moved pulse sources with alter, and ngspice sets no breakpoint for a pulse delay changed after time zero. With the ring still the steps were 0.6 to 0.7 ns, so the 40 ps kick fell between time points and the release edge fell inside one step. The ring start sources now have fixed times in the deck.
 - The release NaN is still not explained. With the ring running and 4 to 20 ps steps the whole deck ends in a NaN 0.5 to 0.8 ns after release at reltol 1e-3 and 3e-4, and gear at 1e-3 stops 2 ns after the kick. The divider alone stops 0.85 ns after release at slow. Self-heating off, KLU, gmin 1e-12, abstol, vntol, itl4 and xmu do not move the failing time point, and resistors from the clock-pair collectors to the tail move it unpredictably (100 kΩ and 1 MΩ pass, 300 kΩ fails). The run stays at reltol 1e-4.
@@ -282,6 +336,7 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - The band comes from a table per corner. Its free-running ring is 4.3 % slow at typical and 5.8 % slow at fast, so the reference of the ten-cycle run is 119.9 MHz at typical and 118.1 MHz at fast, not 125 MHz.
 
 ## clkout at slow and cold
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - At slow the front end did not follow 4.48 GHz. The coupled gate swing was 0.26 V at slow and cold and the first inverters gained about 1.7, so clkp sat at 0.03 to 0.43 V and clkn at 0.66 to 1.08 V, held apart by the keepers. A bipolar preamplifier (320 µA pair, 2.8 kΩ loads), 320 µA output followers and a third inverter pair now follow 4.48 GHz at slow (53.3 %). The buffer takes 6.5 mW at typical, over the 5 mW budget for clkout and cml2cmos together.
 - Follower tails of Nx = 24 stopped the transient at 15 to 18 ps, also with selft = 0. The kit's npn13G2 is valid only for Nx 1 to 10, so larger tails are parallel Nx = 8 devices.
@@ -289,10 +344,12 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - Open, seven attempts, best 47.6 % in the 6 to 8 ns window with no settled output: at slow and cold each CMOS stage takes 45 to 60 ps with 55 to 100 ps edges against a 129 ps half period, midn swings only 0.13 to 0.84 V and each stage stretches the pulse a little more (34 ps over six stages) until the NAND stops switching. The attempts were the real bias current, Nx = 16 followers, small first inverters, three follower units, larger preamplifier loads, a smaller second stage, a passive duty feedback from pre2 (stuck low), and no keepers or a stronger third stage (stuck high).
 
 ## pfd at slow and cold
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The reset pulse was 256 ps at slow and cold and 170 ps at fast. A 7 µm reset resistor (about 3.9 kΩ) gives 159 to 241 ps over every corner and crossing, and the ±7 ns lead holds at slow (6.989 ns).
 
 ## Model and loop benches on the bias cell
+
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The model bench's divider deck at fast found no operating point with the bias cell in it (NaN in the npn13G2 self-heating at xbias.xq1 with every option set), so the bench gave no figures at fast. The chain and converter now have their own rails, ramped over 5 ns, while the bias cell starts from its operating point. Reset is released at 9 ns, which keeps its phase against the input. Divider and converter delays move by under 2 ps at typical.
 - The loop bench's ring fit at fast stopped with the same NaN in band 7, so every fast loop row was lost. The ring, divider and clkout rails now ramp over 2 ns, and the kick follows the ramp.

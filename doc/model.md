@@ -23,8 +23,9 @@ reference.
 
 Time is kept in femtoseconds, because one of the two simulators rounds `$realtime` to the time unit. A fixed
 50 ps step (`+step_ps`) serves the filter and the ring; the detector, pump, divider and logic act at the exact
-times of their edges. The hop run of bench model (about 0.9 ms of loop time) takes about 17 s in Verilator, and
-Icarus gives the same results about 40 times slower.
+times of their edges. In the clean-clone CI run of dc4d399 the hop run of bench model (about 0.9 ms of loop
+time) took about 10 s of CPU in Verilator after an 11 s build. Icarus gave the same results about 40 times
+slower in a run on the work tree before commit 3f32589.
 
 ## Parameters
 
@@ -49,9 +50,11 @@ lines. The same names may be given by hand in any parameter file.
 
 The DC currents alone give a detector and pump gain of exactly Icp. On transistors the pump loses part of
 every pulse, and it loses more of a short pulse than of a long one. Near lock both pulses are close to the
-lock width (about 200 ps), so a phase error adds charge faster than Icp. At typical we measured 1.28 Icp
-over ±20 and ±100 ps, 1.23 Icp over ±300 ps and 1.05 Icp over ±2 ns, and -0.5 fC a cycle at zero error.
-At slow the gain over ±20 ps is 1.45 Icp.
+lock width, so a phase error adds charge faster than Icp. In the clean-clone CI run of dc4d399 (schematic)
+the lock width is about 190 ps at typical (`pfd_overlap_ps`), and the gain at typical is 1.23 Icp over
+±20 ps, 1.13 Icp over ±100 ps, 1.05 Icp over ±300 ps and 1.01 Icp over ±2 ns, with less than 0.01 fC a
+cycle at zero error. At slow the gain over ±20 ps is 1.36 Icp. These figures are derived from that run's
+charge measurement (its `pump_short` and pump current entries) with the equations below.
 
 The charge run gives the net charge Q(p) of a cycle at phase error p (positive when the feedback lags). With
 the shortening s(x) of a pulse that is x longer than the lock width, the bench sets
@@ -66,11 +69,12 @@ unchanged at every code.
 
 ### Opamp and filter
 
-C2 couples the summing node straight into the opamp's output, whose resistance (about 0.5 kΩ) is of the same
-size as its load near the crossing. After each pump pulse the transistor filter output first moves the
-wrong way and then rings at about 370 MHz. A single pole at the unity crossing gives neither, so the bench fits
-the two-pole opamp behind Rout instead. With the typical values the model rings at 354 MHz after a pulse and
-shows the same wrong-way step. The fit must stay within 0.15 Np rms, or the bench stops.
+C2 couples the summing node straight into the opamp's output, whose resistance (about 0.42 kΩ in the fit
+below) is of the same size as its load near the crossing. After each pump pulse the transistor filter output
+first moves the wrong way and then rings at about 360 MHz (filter bench, clean-clone CI run of dc4d399,
+schematic). A single pole at the unity crossing gives neither, so the bench fits the two-pole opamp behind
+Rout instead. With the typical values of the work tree before commit 38a20e1 the model rang at 354 MHz after
+a pulse and showed the same wrong-way step. The fit must stay within 0.15 Np rms, or the bench stops.
 
 The phase left at the loaded opamp's unity crossing in the table below is the phase of the output over the
 error in the closed filter. It carries the feedforward through C2 and is not a loop margin. The bench also
@@ -78,13 +82,17 @@ breaks the filter loop at the opamp outputs in the same AC run and measures its 
 injection (a series voltage and a shunt current), and it computes the fitted model's own loop gain at the same
 point. It prints both margins (opamp_pm_filter_deg, opamp_pm_fit_deg), and the row opamp_fit_margin holds them
 within 10° at every corner. On the opamp of the work tree of 12:38 UTC on 2026-12-21 they were 56.8° and 57.0°
-at typical, schematic.
+at typical, schematic. In the clean-clone CI run of dc4d399 they are 49.3° and 50.2° at typical.
+
+The table is from the clean-clone CI run of dc4d399 (schematic). The bench no longer prints the phase left,
+so that column is derived from the same run's AC data of the filter as 180° plus the phase of the loaded gain
+at its unity crossing.
 
 | Corner | Loaded gain, unity crossing, phase left | A0 | GBW | p2 | Rout | Cout | Cin | rms misfit |
 |---|---|---|---|---|---|---|---|---|
-| typ | 2,441, 429 MHz, 13.8° | 2,317 | 390 MHz | 964 MHz | 496 Ω | 0.60 pF | 74 fF | 0.065 Np |
-| slow | 1,976, 342 MHz, 15.2° | 1,866 | 293 MHz | 827 MHz | 559 Ω | 0.63 pF | 64 fF | 0.068 Np |
-| fast | 2,662, 502 MHz, 12.7° | 2,540 | 484 MHz | 1,052 MHz | 464 Ω | 0.58 pF | 86 fF | 0.063 Np |
+| typ | 1,735, 390 MHz, 19.6° | 1,638 | 320 MHz | 1,371 MHz | 421 Ω | 0.74 pF | 62 fF | 0.071 Np |
+| slow | 1,395, 344 MHz, 21.5° | 1,310 | 259 MHz | 1,486 MHz | 442 Ω | 0.74 pF | 49 fF | 0.073 Np |
+| fast | 1,800, 408 MHz, 18.5° | 1,706 | 363 MHz | 1,219 MHz | 421 Ω | 0.73 pF | 79 fF | 0.070 Np |
 
 ## Running it
 
@@ -95,6 +103,9 @@ python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step resp
 python3 bench/model.py --loop-gain 0.8 1.2                     # loop-gain sweep (see below)
 signoff sim signoff/hoatileclock.toml logic                    # logic bench, about 1 min
 ```
+
+The time of bench model is from the clean-clone CI run of dc4d399 (285 to 330 s of CPU a corner), and that of
+bench logic from the work tree before commit 3f32589.
 
 bench model runs one script: a cold start at every N (run cleared between them, so each is a full start with
 bias, settle, search and trim), a 30 ps reference step 4 µs after lock at N = 16 and 31, a warm start at N = 16 and
@@ -128,7 +139,7 @@ RTL by name.
 | Gain trim | TRIM_UP, TRIM_DN, DIVIDE | `start_trim_us` |
 | Lock | PRELOCK, LOCK | `start_lock_us` |
 
-The slowest cold start is at N = 16 to 23, where the trim windows are 1,024 reference cycles long. Results of
+The slowest cold starts are below N = 24, where the trim windows are 1,024 reference cycles long. Results of
 bench model on the schematic (`signoff sim` of the working tree on 2026-12-20, before commit 38a20e1), in µs:
 
 | Step | typ | slow | fast |
@@ -140,9 +151,9 @@ bench model on the schematic (`signoff sim` of the working tree on 2026-12-20, b
 | Lock | 1.10 | 1.10 | 1.10 |
 | Cold start | 28.21 | 28.21 | 28.21 |
 
-Every step but the lock is a count of reference cycles, so it does not move with the corner. From N = 24 the
-trim takes 8.55 µs and the cold start about 20.0 µs. The trim is therefore what keeps the cold start above its
-8 µs target.
+Every step but the lock is a count of reference cycles, so it does not move with the corner. The clean-clone
+CI run of dc4d399 (schematic) gives the same table, and in it the trim takes 8.55 µs from N = 24 and the cold
+start 20.0 to 20.5 µs. The trim is therefore what keeps the cold start above its 8 µs target.
 
 ## Loop-gain sweep
 
@@ -167,11 +178,17 @@ is bench model in the clean-clone CI run of that commit), bandwidth in MHz and p
 | fast | 1.0 | 7.94 | 1.46 | 8.62 | 1.39 |
 | fast | 1.2 | 9.74 | 1.30 | 10.62 | 1.24 |
 
-Every corner meets the bandwidth and peaking rows at a loop gain of 1, since the detector and pump became
-linear near lock (1.07 to 1.09 Icp over ±100 ps, Design failures, pump, third design). At a loop gain of 1.2
-the slow corner and fast at N = 31 still pass 10 MHz, so the bandwidth row holds only up to a loop gain of
-about 1.04 at slow (N = 16) and 1.14 at fast (N = 31). The trim code steps by one LSB in about 11 (about 9 % of the loop gain), which takes up half of
+In that sweep every corner meets the bandwidth and peaking rows at a loop gain of 1, since the detector and
+pump became linear near lock (1.07 to 1.09 Icp over ±100 ps on the schematic of the work tree before commit
+434fac7, Design failures, pump, third design). At a loop gain of 1.2 the slow corner and fast at N = 31 still
+pass 10 MHz, so the bandwidth row holds only up to a loop gain of about 1.04 at slow (N = 16) and 1.14 at fast
+(N = 31). The trim code steps by one LSB in about 11 (about 9 % of the loop gain), which takes up half of
 that budget. Peaking stays under 2 dB everywhere, with 1.69 dB at fast and a loop gain of 0.8 the highest.
+
+The sweep was not rerun on the output-side pump DAC of commit 6cfae1b. In the clean-clone CI run of dc4d399
+(schematic) the detector and pump give 1.17 Icp over ±100 ps at slow (typical in Detector and pump charge),
+the trim codes run from 9 to 14, and the slow corner misses the bandwidth rows at a loop gain of 1 (README,
+Results).
 
 ## Model against the transistor loop
 
@@ -193,7 +210,8 @@ cause explains.
 
 The two-pole opamp reproduces the wrong-way step and the ringing of the control after each pulse, but the
 step response barely moves, because the ring integrates the control and the ringing carries little area.
-The gap is largest in the second to fourth cycle, where the transistor loop moves faster. The causes are:
+The gap is largest in the second to fourth cycle, where the transistor loop moves faster. The causes found in
+that evaluation are:
 
 - In the settling run the pump delivers about 1.4 times the charge that the charge run measures for the same
   phase error. We integrated the half-circuit equations of the filter (R, C1, C2 and Cin of this bench) over
@@ -204,12 +222,14 @@ The gap is largest in the second to fourth cycle, where the transistor loop move
   by more than 0.5 %. The difference therefore lies in what the settling run has and the charge run does
   not: the bias cell and tune_replica in place of ideal sources for the pump's reference current and vrep,
   the reference through 200 Ω, and the feedback from cml2cmos.
-- The loop bench fits its own ring stand-in at band 4 and finds 3.78 GHz at zero control with 1.12 GHz/V.
-  This bench and the oscillator bench find 3.57 and 3.56 GHz, and the model has 1.01 GHz/V there. This
+- The loop bench fitted its own ring stand-in at band 4 and found 3.78 GHz at zero control with 1.12 GHz/V.
+  This bench and the oscillator bench found 3.57 and 3.56 GHz, and the model had 1.01 GHz/V there. This
   accounts for about 5 points of the gap.
-- The first transistor error is 284 ps, against 304 ps in the model (the step on top of its 4 ps lock
+- The first transistor error was 284 ps, against 304 ps in the model (the step on top of its 4 ps lock
   offset). In the settling run the reference starts at the step, and the first feedback edge is placed by
   the preset of C1 rather than by a locked loop. This 20 ps is most of what is left in the what-if runs.
+
+The current model_match figures are in the README's results.
 
 ## Testbench and test knobs
 
@@ -251,14 +271,16 @@ calibration rather than the first lock.
 ## Limits of the model
 
 - The ring follows its control with a time constant of about 0.45 ns and drifts by about 0.3 % over the first
-  few nanoseconds of a run as its devices heat. The model has neither; the first is 1° at the crossover.
+  few nanoseconds of a run as its devices heat (ring runs on the schematic of the work tree before commit
+  3f32589). The model has neither; the first is 1° at the crossover.
 - After a code change each side of the pump settles toward its new current with one time constant,
   `pump_code_tau_ns`, measured on a step from 5 to 12. The model does not show a top and bottom mismatch
   during that settling.
 - The pump's loss of charge with pulse width is measured at code 16 only, on a virtual ground at vrep, and
   taken as the same time at every code. The pump's common-mode loop is not modelled.
 - The opamp is linear up to its swing limit. On transistors the summing node swings about ±0.17 V after a
-  300 ps step, where the input pair is no longer linear.
+  300 ps step (settling run on the schematic of the work tree before commit 38a20e1), where the input pair is
+  no longer linear.
 - The restart count of 24 is the divider's structure (a first division of 16, then the 8 cycles to the
   feedback edge), seen at N = 16 and 31 on transistors; only its delay is measured at each corner.
 - The output common mode is an observation. It does not act on the ring.

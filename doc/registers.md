@@ -52,7 +52,7 @@ Writing run = 1 starts the sequence below. Every control output is decoded from 
 4. Gain trim. With the kept band, hold high, p = 15 and code 5, frc_up is high for 7 of every 8 reference cycles, then frc_dn the same way. The idle cycle lets the cmfb sample once every 64 ns. Each direction settles for 16 cycles, is counted for W cycles (W = 1,024 below N = 24 and 512 from N = 24) and is judged in 3 more. D = C(up) - C(down) and the code is round(A·N·W/(512·D)), clamped to 1..31, worked out by a five-step restoring divider.
 5. Lock. The new codes and p = N - 16 are loaded with hold and div_rst high for 8 cycles, which brings the control back to zero after the trim. div_rst falls and pfd_en rises on the same reference edge, and hold falls with them.
 
-Cold start takes about 20 µs from N = 24 to 31 and about 28 µs below N = 24, where the trim windows are twice as long. Most of it is spent in the search and the trim.
+Cold start takes about 20 µs from N = 24 to 31 and 26 to 28 µs below N = 24, where the trim windows are twice as long (bench model at every corner, clean-clone CI run of dc4d399). Most of it is spent in the search and the trim.
 
 ## Lock detection
 
@@ -66,7 +66,7 @@ In lock the feedback edges sit at a fixed place in the reference cycle, so the s
 - The retry count clears only when a calibration ends or a hop starts, never on lock, so a slow drift that keeps slipping ends in a recalibration.
 - A write to SETTING while running is a hop. A valid entry loads its band and code with p, pulses hold and div_rst for one reference cycle and enables the PFD on the next edge, with no search. An entry that is not valid runs steps 3 to 5. A hop during a calibration abandons it.
 - Writing recal = 1 while running recalibrates the current setting at once. During steps 1 and 2 it is remembered until step 2 ends.
-- Calibration fails when the kept band's count lies more than 15 % from the target (outside the fine range), when D is under 20 or over 400, or when lock is not declared within 4 µs after a fresh calibration. The 15 % limit leaves room for the fast corner, where the slowest band sits 11 % above 2.0 GHz at zero control, inside that corner's fine range of about ±17 %. The sequencer then parks in FAIL with the PFD off, hold high and the ring running, clears the entry's valid bit and raises cal_fail. It leaves FAIL on recal, on a write to SETTING or on run = 0.
+- Calibration fails when the kept band's count lies more than 15 % from the target (outside the fine range), when D is under 20 or over 400, or when lock is not declared within 4 µs after a fresh calibration. The 15 % limit leaves room for the fast corner, where the slowest band sits 11 % above 2.0 GHz at zero control, inside that corner's fine range of about ±17 % (schematic run on the work tree before commit 3f32589). The sequencer then parks in FAIL with the PFD off, hold high and the ring running, clears the entry's valid bit and raises cal_fail. It leaves FAIL on recal, on a write to SETTING or on run = 0.
 - run = 0 parks the sequencer in OFF from any state.
 
 ## Gain trim constant
@@ -79,7 +79,7 @@ with G = Iu·R·Krel and Iu = 6.25 µA. The loop gain goes as code·G, and the d
 
     code = 16 · G0 · 17.5 · (512/31) · N·W/(512·D) = A · N·W/(512·D),   A = 34.7
 
-so the default is A = 35. At typical (Krel about 0.27 /V) D is about 92 at N = 31 with W = 512, and the code is round(35·31/92) = 12, a loop gain of 1.03. The code does not depend on N or W for a given G, because D grows with both. At N = 23 (W = 1,024) and N = 24 (W = 512) D is about 136 and 71 at typical and both give code 12. With Krel = 0.2 /V at N = 24, D falls to about 52, where one count is 2 % of the loop gain.
+so the default is A = 35. At typical (Krel about 0.27 /V) D is about 92 at N = 31 with W = 512, and the code is round(35·31/92) = 12, a loop gain of 1.03 (model on block parameters of the schematic, work tree before commit 3f32589). In the clean-clone CI run of dc4d399 the model's trim picks code 11 or 12 at typical, 11 at N = 31. The code does not depend on N or W for a given G, because D grows with both. At N = 23 (W = 1,024) and N = 24 (W = 512) D is about 136 and 71 at typical and both give code 12. With Krel = 0.2 /V at N = 24, D falls to about 52, where one count is 2 % of the loop gain.
 
 ## Counters and reset
 
