@@ -29,7 +29,8 @@ which are phase-domain stand-ins with the ring fitted at that corner. The model 
 real-number model around the real control logic, with its block parameters measured at that corner. The
 jitter figures are estimates from simulated sensitivities and device noise, because ngspice has no periodic
 noise analysis. All figures are from the whole `signoff run` of the clean-clone CI run of commit 6cfae1b on
-2026-12-21 (see Run time).
+2026-12-21. The clean-clone CI runs of dc4d399 and cabcaee on 2026-12-22, whose commits change only documents,
+gave the same figure for every row (see Run time).
 
 | Row | Specification | typ | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -99,20 +100,20 @@ python3 -m model.step --params FILE --step-ps 300 --cycles 100 # phase step resp
 
 ## Run time
 
-CI wall time: 82 minutes (clean-clone `.ci/run` of commit 6cfae1b, 2026-12-21, 8 cores)
+CI wall time: 45 minutes (clean-clone `.ci/run` of commit cabcaee, 2026-12-22, 8 cores)
 
-CI CPU time: 501 minutes (same run, user and system time of every process `make test` waited for)
+CI CPU time: 276 minutes (same run, user and system time of every process `make test` waited for)
 
-The spec part of that run took 64 minutes and the planted faults 17 more. That run did not pass: it ended
-SIGNOFF FAIL, because the clone's list of open items was the one from before the run. Its 13 failing items
-are the `hoatileclock:` rows of `signoff/pending` in the commits after it, which change only documents, that
-list and a make target for the cm_trains bench. No `.ci/run` was made on those later commits, because one run
-takes longer than the session had left. The longest benches were the
-ten-cycle runs (28.5, 22.3 and 36.7 minutes of CPU at typ, slow and fast), the settling runs of the loop bench
-(26 to 29 minutes of CPU a corner, 21 to 23 minutes of wall time), the divider bench with the bias cell
+That run passed and ended SIGNOFF OPEN, with every failing item on the list in `signoff/pending`. The spec part
+took 36 minutes and the planted faults 9 more. The run of dc4d399 before it took 47 minutes and 288 minutes of
+CPU, and that of 6cfae1b on 2026-12-21 took 82 minutes and 501 minutes of CPU. The runs of 2026-12-22 had the
+machine to themselves, and the cause of the difference was not looked into. The commits after cabcaee change
+only documents and `signoff/pending`, and no `.ci/run` was made on them. In the run of cabcaee the longest
+benches are the ten-cycle runs (15.4, 11.8 and 20.4 minutes of CPU at typ, slow and fast), the loop bench (13.0
+to 14.7 minutes of CPU and 10.7 to 11.7 minutes of wall time a corner), the divider bench with the bias cell
 (its reset is held until the bias cell has settled) and the cm_trains deck. The ten-cycle run still needs trap
 at reltol 1e-4, because the divider chain stops with a NaN on leaving reset at looser tolerances. The run is
-over the 30 minute aim on eight cores, and its CPU is twice the 240 minutes that would let a two-core machine
+over the 30 minute aim on eight cores, and its CPU is above the 240 minutes that would let a two-core machine
 finish within CI's limit.
 
 ## Tools

@@ -282,7 +282,6 @@ Runs on the work tree before commit 01e3d26.
 - A first circuit fault for the model halved the zero resistors. It moved no row, because the gain trim forces the pump through R alone and so measures R with the ring's gain: the code doubled and the bandwidth stayed at 9.1 MHz. The fault now drops the multiplier of C1, which the trim cannot see (peaking 4.15 dB at typical on the schematic).
 
 ## Filter common mode in the sequencer's own sequences
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The ten-cycle run at slow stopped with the filter in a second stable state. A forced dn train with hold open and the cmfb in start mode, a state the sequencer never enters, lifted the output common mode by 167 mV. The outputs and the summing nodes then fell together until the opamp's NMOS input pair turned off, the outputs latched near 0 V and the ring lost its steering drive. What read as a divider miscount was the filter.
 - The cm_trains deck (bias cell, tune_replica, pfd, pump, opamp, lpf_net, cmfb and a copy of the ring's control input) runs the sequencer's trim windows, four lock entries at ±8 % and ±5 % of frequency error, four hops from lock and the release from either rail. Its first run at slow, on the circuit as it stood, showed the output common mode rising by 262 mV at every lock entry. The parked start amplifier woke with its mirror off and pulled cmc down by 0.25 V in about 15 ns. The start amplifier now keeps running in sampled mode, and only its output switch opens.
@@ -294,7 +293,6 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - Open: in the clean-clone CI run of 6cfae1b the deck stopped at fast at 2.674 µs with a time step too small in an npn13G2 of the copy of the ring's control input (xqt2), so the three rows have no value at fast.
 
 ## Filter phase margin
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The filter rang at about 400 MHz after every pump pulse while the filter bench read 61 to 67° of loop margin. That figure came from one voltage injection at the opamp outputs, where the opamp's output resistance (420 to 460 Ω) is of the same size as its load near the crossing, so the ratio read high. The model note's 13 to 15° was the phase of the output over the error in the closed filter, which carries the feedforward through C2, and is not a loop margin either. Double injection at the opamp outputs gives 41.1° at 308 MHz at typical, 45.1° at slow and 37.5° at fast on the old compensation, and breaking the loop at the opamp inputs gives the same. The fitted model's own loop gain agrees within 2.1°.
 - The wrong-way step after each pulse is the pump charge lifting the summing node, carried to the outputs through C2, which the opamp's output resistance holds too weakly for the first nanosecond.
@@ -303,7 +301,6 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - cm_settle at slow is 0.53 µs with the bias cell in the bench. The bias cell's mirror gate stays off until about 100 ns and its outputs settle by 300 to 400 ns, while the output common mode rises to +860 mV at 150 ns. The same bench fed an ideal bias current reads 0.40 µs. Open: in the sequencer the bias step comes first, but the row counts from the supply ramp.
 
 ## Pump code change
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - A code change took about 300 ns to settle within 2 % at typical, because the DAC current of code × 1.25 µA also recharged psum (about 5 pF) and nbias (about 20 pF), while the sequencer enables the PFD 64 ns after a calibration and 8 ns after a hop. At 32 ns after a step from 5 to 12 the top and bottom carried 62.9 and 34.6 µA against 74.9 and 73.1 µA final. The DAC moved to the output side: the gate lines carry a fixed 25 µA at every code, and each side has 31 units of 6.25 µA whose cascode pairs steer them to the output switches or to the dump node. The gates never move, and a code step settles in 1.6 to 7.0 ns at typical and fast and 25.4 ns at slow (clean-clone CI run of 6cfae1b).
 - The first output-side version left the top sources only 0.13 V under 1.3 µm unit cascodes, and the units ran 1 to 3 % high. Since every unit's current passes the dump node, 2 to 4 µA of top and bottom difference held the dump 52 mV above vrep, and the top charge at code 5 was 3.9 % off. Unit cascodes of 2.6 µm from one common finger give 1.0 %.
@@ -312,13 +309,11 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - Attempts at the hop settling (against the hop hold): 3.6 ns at typical and 25.4 ns at slow and cold with the first output-side version, separate dividers for the cascode lines of the off units (83 ns, reverted), 4.8 pF on pcasc and ncasc (10.9 ns, reverted), and the final design with 2.7 pF (7.0 ns at typical, 10.3 ns at slow and cold, on the step from 31 to 1, top side). The sequencer's hop hold is now two reference cycles (16 ns).
 
 ## Sequencer retries
-
 The logic bench and the unit tests ran on the work tree of 2026-12-21 at 11:08 UTC (RTL and model).
 - The sequencer retried after a slip or a lock time-out with the PFD off for one cycle, so the cmfb start mode had no time to bring the common mode back. The PFD now stays off with hold high for RETRY_HOLD = 63 cycles (504 ns) before each retry, and a hop requested during that hold waits a whole hold.
 - The logic bench's hops case checked nothing when it hopped back and forth on stored codes. Its wait for lock came straight after the hop write and read the previous setting's lock, met after 4 ns. Each hop now waits for locked to fall before it waits for lock.
 
 ## Bias cell in every bench
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The bias bench stopped at fast, hot and low supply with a time step too small at 2.01 µs, reported in the core's xq1. The core was steady then. At the rising edge of ring_en the dump switches opened about 0.4 ns before the series switches closed, so ring_p and ring_f were left on the cascode drains alone and ring_p rose from 0.79 to 1.40 V within 0.7 ns. The dump switches now take the NAND of ring_go and ring_on, which makes the switching make-before-break on both edges, and ring_p peaks at 0.88 V.
 - With the bias cell in the vco deck and the old 0.2 ns div23 supply ramp, 3 of 14 runs stopped at about 0.17 ns. The div23 tails were already biased by the bias cell, so the ramp turned them on while the supply was still rising. A 0.4 ns ramp with a corner every 2 ps passes at every corner. It limits the step rather than removing the cause. div23 powered from the start failed its operating point at slow and fast. The vco bench now takes 7 to 9 minutes of CPU a corner, against 3.
@@ -328,7 +323,6 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - The bias cell's outputs measured in the bias bench, each into a copy of its consumer's input device: PTAT 20.0 µA at typical, 23.9 at slow, 17.3 at fast, 14.1 at slow and cold, 29.4 at fast, hot and low supply. The flat outputs stay within 18.0 to 22.3 µA.
 
 ## Ten-cycle run, fifth attempt
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The ring never started and the run ended in a NaN at release. The script moved pulse sources with alter, and ngspice sets no breakpoint for a pulse delay changed after time zero. With the ring still the steps were 0.6 to 0.7 ns, so the 40 ps kick fell between time points and the release edge fell inside one step. The ring start sources now have fixed times in the deck.
 - The release NaN is still not explained. With the ring running and 4 to 20 ps steps the whole deck ends in a NaN 0.5 to 0.8 ns after release at reltol 1e-3 and 3e-4, and gear at 1e-3 stops 2 ns after the kick. The divider alone stops 0.85 ns after release at slow. Self-heating off, KLU, gmin 1e-12, abstol, vntol, itl4 and xmu do not move the failing time point, and resistors from the clock-pair collectors to the tail move it unpredictably (100 kΩ and 1 MΩ pass, 300 kΩ fails). The run stays at reltol 1e-4.
@@ -336,7 +330,6 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - The band comes from a table per corner. Its free-running ring is 4.3 % slow at typical and 5.8 % slow at fast, so the reference of the ten-cycle run is 119.9 MHz at typical and 118.1 MHz at fast, not 125 MHz.
 
 ## clkout at slow and cold
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - At slow the front end did not follow 4.48 GHz. The coupled gate swing was 0.26 V at slow and cold and the first inverters gained about 1.7, so clkp sat at 0.03 to 0.43 V and clkn at 0.66 to 1.08 V, held apart by the keepers. A bipolar preamplifier (320 µA pair, 2.8 kΩ loads), 320 µA output followers and a third inverter pair now follow 4.48 GHz at slow (53.3 %). The buffer takes 6.5 mW at typical, over the 5 mW budget for clkout and cml2cmos together.
 - Follower tails of Nx = 24 stopped the transient at 15 to 18 ps, also with selft = 0. The kit's npn13G2 is valid only for Nx 1 to 10, so larger tails are parallel Nx = 8 devices.
@@ -344,12 +337,10 @@ Figures in this section come from `signoff sim` and hand runs of the benches nam
 - Open, seven attempts, best 47.6 % in the 6 to 8 ns window with no settled output: at slow and cold each CMOS stage takes 45 to 60 ps with 55 to 100 ps edges against a 129 ps half period, midn swings only 0.13 to 0.84 V and each stage stretches the pulse a little more (34 ps over six stages) until the NAND stops switching. The attempts were the real bias current, Nx = 16 followers, small first inverters, three follower units, larger preamplifier loads, a smaller second stage, a passive duty feedback from pre2 (stuck low), and no keepers or a stronger third stage (stuck high).
 
 ## pfd at slow and cold
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The reset pulse was 256 ps at slow and cold and 170 ps at fast. A 7 µm reset resistor (about 3.9 kΩ) gives 159 to 241 ps over every corner and crossing, and the ±7 ns lead holds at slow (6.989 ns).
 
 ## Model and loop benches on the bias cell
-
 Figures in this section come from `signoff sim` and hand runs of the benches named, on the work tree of 2026-12-21 between 11:00 and 13:35 UTC (schematic), unless the clean-clone CI run of 6cfae1b is named.
 - The model bench's divider deck at fast found no operating point with the bias cell in it (NaN in the npn13G2 self-heating at xbias.xq1 with every option set), so the bench gave no figures at fast. The chain and converter now have their own rails, ramped over 5 ns, while the bias cell starts from its operating point. Reset is released at 9 ns, which keeps its phase against the input. Divider and converter delays move by under 2 ps at typical.
 - The loop bench's ring fit at fast stopped with the same NaN in band 7, so every fast loop row was lost. The ring, divider and clkout rails now ramp over 2 ns, and the kick follows the ramp.
